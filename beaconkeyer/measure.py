@@ -1,0 +1,222 @@
+"""Envelope, timing, frequency, harmonic and bit measurements on ngspice wrdata records."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CARRIER_HZ = 433e6
+
+
+class MeasureError(Exception):
+    pass
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def read_columns(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no such record: {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"record {path} holds fewer than two rows")
+
+    names = lines[0].split()
+    if not names or names[0] not in ("time", "frequency", "v-sweep", "i-sweep", "temp-sweep"):
+        raise MeasureError(f"record {path} has no vector names in its first line")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path} line {number}: {len(fields)} fields for {len(names)} names")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path} line {number}: not a number") from None
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"record {path} holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"record {path}: {names[0]} runs backwards")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(columns, name):
+    # wrdata keeps ngspice's spelling, so look the name up without case
+    for key, values in columns.items():
+        if key.lower() == name.lower():
+            return values
+    raise MeasureError(f"record has no vector {name}")
+
+
+def _window(t, start, stop):
+    if start >= stop:
+        raise MeasureError(f"empty window {start:g} to {stop:g}")
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} lies outside the record {t[0]:g} to {t[-1]:g}")
+    mask = (t >= start) & (t <= stop)
+    if np.count_nonzero(mask) < 2:
+        raise MeasureError(f"window {start:g} to {stop:g} holds fewer than two samples")
+    return mask
+
+
+def envelope(t, v, window=1.0 / CARRIER_HZ):
+    """Peak of |v| in each window of one carrier period, placed at the peak's own time."""
+    t = np.asarray(t, dtype=float)
+    v = np.abs(np.asarray(v, dtype=float))
+    if len(t) != len(v) or len(t) < 2:
+        raise MeasureError("envelope needs two equal vectors")
+    edges = np.arange(t[0], t[-1] + window, window)
+    index = np.searchsorted(t, edges)
+    times, peaks = [], []
+    for low, high in zip(index[:-1], index[1:]):
+        if high > low:
+            peak = low + int(np.argmax(v[low:high]))
+            times.append(t[peak])
+            peaks.append(v[peak])
+    if len(peaks) < 2:
+        raise MeasureError("record too short for an envelope")
+    return np.array(times), np.array(peaks)
+
+
+def steady(t, y, start, stop):
+    t = np.asarray(t, dtype=float)
+    mask = _window(t, start, stop)
+    return float(np.median(np.asarray(y, dtype=float)[mask]))
+
+
+def crossing(t, y, level, after, direction="rise"):
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if direction == "rise":
+        hits = (y[:-1] < level) & (y[1:] >= level)
+    elif direction == "fall":
+        hits = (y[:-1] > level) & (y[1:] <= level)
+    else:
+        raise MeasureError(f"unknown direction {direction}")
+    hits &= t[1:] > after
+    found = np.flatnonzero(hits)
+    if len(found) == 0:
+        raise MeasureError(f"no {direction} through {level:g} after {after:g}")
+    i = found[0]
+    fraction = (level - y[i]) / (y[i + 1] - y[i])
+    return float(max(t[i] + fraction * (t[i + 1] - t[i]), after))
+
+
+def start_time(t_env, env, key_rise, level):
+    """Time from key_rise until the envelope first reaches 90% of level."""
+    t_env = np.asarray(t_env, dtype=float)
+    env = np.asarray(env, dtype=float)
+    before = env[t_env <= key_rise]
+    if len(before) == 0:
+        raise MeasureError("the envelope starts after the key edge")
+    if before[-1] >= 0.9 * level:
+        raise MeasureError("the envelope is already at 90% at the key edge")
+    return crossing(t_env, env, 0.9 * level, key_rise, "rise") - key_rise
+
+
+def stop_time(t_env, env, key_fall, level, until=None):
+    """Time from key_fall until the envelope falls below 10% of level for good."""
+    t_env = np.asarray(t_env, dtype=float)
+    env = np.asarray(env, dtype=float)
+    until = t_env[-1] if until is None else until
+    inside = np.flatnonzero((t_env > key_fall) & (t_env <= until))
+    if len(inside) < 2:
+        raise MeasureError("no envelope after the falling key edge")
+    threshold = 0.1 * level
+    above = inside[env[inside] >= threshold]
+    if len(above) == 0:
+        raise MeasureError("the envelope is already below 10% at the key edge")
+    last = above[-1]
+    if last == inside[-1]:
+        raise MeasureError("the envelope never falls below 10% in the window")
+    fraction = (env[last] - threshold) / (env[last] - env[last + 1])
+    return float(t_env[last] + fraction * (t_env[last + 1] - t_env[last]) - key_fall)
+
+
+def frequency(t, v, start, stop):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    mask = _window(t, start, stop)
+    ts, vs = t[mask], v[mask] - np.mean(v[mask])
+    hits = np.flatnonzero((vs[:-1] < 0) & (vs[1:] >= 0))
+    if len(hits) < 3:
+        raise MeasureError(f"fewer than three rising zero crossings in {start:g} to {stop:g}")
+    times = ts[hits] - vs[hits] * (ts[hits + 1] - ts[hits]) / (vs[hits + 1] - vs[hits])
+    return float((len(times) - 1) / (times[-1] - times[0]))
+
+
+def harmonic_dbc(t, v, f0, n, start, stop, points_per_period=64):
+    """Level of harmonic n against the fundamental, Hann-windowed over whole periods."""
+    t = np.asarray(t, dtype=float)
+    _window(t, start, stop)
+    periods = int(math.floor((stop - start) * f0))
+    if periods < 8:
+        raise MeasureError("fewer than eight carrier periods for a harmonic")
+    if n * 2 >= points_per_period:
+        raise MeasureError(f"harmonic {n} is above the resampling limit")
+    count = periods * points_per_period
+    grid = start + np.arange(count) / (f0 * points_per_period)
+    samples = np.interp(grid, t, np.asarray(v, dtype=float))
+    samples = samples - np.mean(samples)
+    weights = np.hanning(count)
+
+    def level(k):
+        return abs(np.sum(samples * weights * np.exp(-2j * np.pi * k * f0 * grid)))
+
+    fundamental = level(1)
+    if fundamental <= 0:
+        raise MeasureError("no fundamental")
+    return float(20 * np.log10(max(level(n), 1e-30) / fundamental))
+
+
+def bits(t_env, env, slot_starts, slot_length, threshold):
+    """Decide each slot from the envelope in the middle half of the slot."""
+    t_env = np.asarray(t_env, dtype=float)
+    env = np.asarray(env, dtype=float)
+    decisions = []
+    for start in slot_starts:
+        low = start + slot_length / 4
+        high = start + 3 * slot_length / 4
+        mask = _window(t_env, low, high)
+        decisions.append(1 if np.median(env[mask]) > threshold else 0)
+    return decisions
+
+
+def worst(values, pick):
+    values = [float(value) for value in values]
+    if not values:
+        raise MeasureError("nothing to pick the worst of")
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("a value to pick from is not finite")
+    if pick == "min":
+        return min(values)
+    if pick == "max":
+        return max(values)
+    raise MeasureError(f"unknown pick {pick}")
+
+
+def emit(name, value):
+    value = float(value)
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def main_guard(function):
+    """Run a post step; a failed measurement exits non-zero with its reason."""
+    try:
+        function()
+    except MeasureError as failure:
+        print(f"measurement failed: {failure}", file=sys.stderr)
+        sys.exit(1)

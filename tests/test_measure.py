@@ -1,0 +1,137 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from beaconkeyer import measure
+from beaconkeyer.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+
+# the synthetic burst: 433 MHz, 0.25 V differential peak plus 1% second harmonic,
+# key rise at 20 ns with a 5 ns growth constant, key fall at 150 ns with 7 ns decay
+KEY_RISE = 20e-9
+KEY_FALL = 150e-9
+
+
+@pytest.fixture(scope="module")
+def burst():
+    columns = measure.read_columns(CASES / "burst.txt")
+    t = columns["time"]
+    differential = measure.column(columns, "V(OUTP)") - measure.column(columns, "v(outn)")
+    t_env, env = measure.envelope(t, differential)
+    level = measure.steady(t_env, env, 100e-9, 145e-9)
+    return t, differential, t_env, env, level
+
+
+def test_steady_level(burst):
+    level = burst[4]
+    assert level == pytest.approx(0.2525, rel=0.02)
+
+
+def test_start_time_is_five_tau_ln10(burst):
+    _, _, t_env, env, level = burst
+    assert measure.start_time(t_env, env, KEY_RISE, level) == pytest.approx(11.51e-9, abs=0.6e-9)
+
+
+def test_stop_time_is_seven_tau_ln10(burst):
+    _, _, t_env, env, level = burst
+    assert measure.stop_time(t_env, env, KEY_FALL, level) == pytest.approx(16.12e-9, abs=0.6e-9)
+
+
+def test_start_from_the_wrong_edge_fails(burst):
+    _, _, t_env, env, level = burst
+    with pytest.raises(MeasureError):
+        measure.start_time(t_env, env, KEY_FALL - 10e-9, level)
+
+
+def test_stop_from_the_wrong_edge_is_not_the_stop(burst):
+    _, _, t_env, env, level = burst
+    with pytest.raises(MeasureError):
+        measure.stop_time(t_env, env, KEY_RISE - 10e-9, level, until=KEY_FALL)
+
+
+def test_frequency(burst):
+    t, differential = burst[0], burst[1]
+    assert measure.frequency(t, differential, 60e-9, 140e-9) == pytest.approx(433e6, rel=1e-3)
+
+
+def test_second_harmonic_level_and_sign(burst):
+    t, differential = burst[0], burst[1]
+    assert measure.harmonic_dbc(t, differential, 433e6, 2, 60e-9, 145e-9) == pytest.approx(-40.0, abs=0.5)
+    assert measure.harmonic_dbc(t, differential, 433e6, 3, 60e-9, 145e-9) < -70
+
+
+def test_crossing_direction():
+    t = np.linspace(0, 10, 11)
+    y = np.array([0, 1, 2, 3, 2, 1, 0, 1, 2, 3, 4], dtype=float)
+    assert measure.crossing(t, y, 1.5, 0, "rise") == pytest.approx(1.5)
+    assert measure.crossing(t, y, 1.5, 0, "fall") == pytest.approx(4.5)
+    assert measure.crossing(t, y, 1.5, 5, "rise") == pytest.approx(7.5)
+    with pytest.raises(MeasureError):
+        measure.crossing(t, y, 5.0, 0, "rise")
+
+
+def test_bits_from_clock_slots():
+    columns = measure.read_columns(CASES / "pattern.txt")
+    t, env = columns["time"], columns["envelope"]
+    slots = [k * 500e-9 for k in range(6)]
+    assert measure.bits(t, env, slots, 500e-9, 0.15) == [1, 0, 1, 1, 1, 0]
+
+
+def test_bits_counted_one_slot_late_differ():
+    columns = measure.read_columns(CASES / "pattern.txt")
+    t, env = columns["time"], columns["envelope"]
+    slots = [k * 500e-9 for k in range(1, 6)]
+    assert measure.bits(t, env, slots, 500e-9, 0.15) == [0, 1, 1, 1, 0]
+
+
+def test_bits_outside_the_record_fail():
+    columns = measure.read_columns(CASES / "pattern.txt")
+    with pytest.raises(MeasureError):
+        measure.bits(columns["time"], columns["envelope"], [3000e-9], 500e-9, 0.15)
+
+
+@pytest.mark.parametrize("values", [[0.41, 0.33], [0.33, 0.41], [0.5, 0.33, 0.41]])
+def test_worst_minimum_in_any_order(values):
+    assert measure.worst(values, "min") == 0.33
+
+
+@pytest.mark.parametrize("values", [[12e-9, 31e-9], [31e-9, 12e-9]])
+def test_worst_maximum_in_any_order(values):
+    assert measure.worst(values, "max") == 31e-9
+
+
+def test_worst_rejects_nothing_and_nan():
+    with pytest.raises(MeasureError):
+        measure.worst([], "min")
+    with pytest.raises(MeasureError):
+        measure.worst([1.0, float("nan")], "max")
+
+
+@pytest.mark.parametrize("name", ["empty.txt", "garbled.txt", "short_row.txt", "no_names.txt", "absent.txt"])
+def test_bad_records_fail(name):
+    with pytest.raises(MeasureError):
+        measure.read_columns(CASES / name)
+
+
+def test_window_outside_record_fails(burst):
+    t, differential = burst[0], burst[1]
+    with pytest.raises(MeasureError):
+        measure.steady(t, differential, 200e-9, 300e-9)
+
+
+def test_emit_format_and_nan(capsys):
+    measure.emit("vout_pp_mv", 512.34)
+    assert capsys.readouterr().out == "vout_pp_mv = 512.34\n"
+    with pytest.raises(MeasureError):
+        measure.emit("vout_pp_mv", float("nan"))
+
+
+def test_failed_post_exits_non_zero():
+    def failing():
+        raise MeasureError("no record")
+
+    with pytest.raises(SystemExit) as stop:
+        measure.main_guard(failing)
+    assert stop.value.code == 1
