@@ -126,22 +126,28 @@ def start_time(t_env, env, key_rise, level):
 
 
 def stop_time(t_env, env, key_fall, level, until=None):
-    """Time from key_fall until the envelope falls below 10% of level for good."""
+    """Time from key_fall until the envelope falls below 10% of level for good.
+
+    The search starts at the last envelope sample before the edge, because a keyed buffer can
+    silence the output within one envelope window.
+    """
     t_env = np.asarray(t_env, dtype=float)
     env = np.asarray(env, dtype=float)
     until = t_env[-1] if until is None else until
-    inside = np.flatnonzero((t_env > key_fall) & (t_env <= until))
+    before = np.flatnonzero(t_env <= key_fall)
+    if len(before) == 0:
+        raise MeasureError("the envelope starts after the key edge")
+    inside = np.flatnonzero((t_env >= t_env[before[-1]]) & (t_env <= until))
     if len(inside) < 2:
         raise MeasureError("no envelope after the falling key edge")
     threshold = 0.1 * level
-    above = inside[env[inside] >= threshold]
-    if len(above) == 0:
+    if env[inside[0]] < threshold:
         raise MeasureError("the envelope is already below 10% at the key edge")
-    last = above[-1]
+    last = inside[env[inside] >= threshold][-1]
     if last == inside[-1]:
         raise MeasureError("the envelope never falls below 10% in the window")
     fraction = (env[last] - threshold) / (env[last] - env[last + 1])
-    return float(t_env[last] + fraction * (t_env[last + 1] - t_env[last]) - key_fall)
+    return float(max(t_env[last] + fraction * (t_env[last + 1] - t_env[last]) - key_fall, 0.0))
 
 
 def frequency(t, v, start, stop):

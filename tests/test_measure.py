@@ -135,3 +135,12 @@ def test_failed_post_exits_non_zero():
     with pytest.raises(SystemExit) as stop:
         measure.main_guard(failing)
     assert stop.value.code == 1
+
+
+def test_stop_inside_one_envelope_window():
+    # a keyed buffer silences the output between two envelope samples
+    t_env = np.array([96e-9, 98e-9, 100e-9, 102e-9, 104e-9])
+    env = np.array([0.3, 0.3, 0.3, 0.0, 0.0])
+    assert measure.stop_time(t_env, env, 101e-9, 0.3) == pytest.approx(0.8e-9, abs=1e-12)
+    with pytest.raises(MeasureError):
+        measure.stop_time(t_env, env, 103e-9, 0.3)

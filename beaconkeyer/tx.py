@@ -1,0 +1,86 @@
+"""Post step of the tx bench: six bits keyed by the sequencer, decided from the antenna envelope."""
+
+import os
+
+import numpy as np
+
+from beaconkeyer import measure
+from beaconkeyer.measure import MeasureError
+
+PATTERN = [1, 0, 1, 1, 1, 0]
+
+# the record starts at EN, which rises between e0 and e1, so its first CLK rise is e1
+# and bit k occupies e(3+k) to e(4+k)
+FIRST_SLOT_RISE = 2
+
+# half of the smallest steady peak that the specification allows (300 mV pp differential)
+THRESHOLD = 0.075
+
+STEADY_AFTER_RISE = 150e-9
+STEADY_BEFORE_FALL = 5e-9
+
+
+def clock_rises(t, clock):
+    vdd = float(os.environ.get("SIGNOFF_VDD", np.max(clock)))
+    rises = []
+    after = t[0]
+    while True:
+        try:
+            edge = measure.crossing(t, clock, 0.5 * vdd, after, "rise")
+        except MeasureError:
+            break
+        rises.append(edge)
+        after = edge + 1e-9
+    return rises
+
+
+def bursts(pattern):
+    """Runs of ones as (first slot, slot after the last)."""
+    runs, start = [], None
+    for slot, bit in enumerate([*pattern, 0]):
+        if bit and start is None:
+            start = slot
+        elif not bit and start is not None:
+            runs.append((start, slot))
+            start = None
+    return runs
+
+
+def measure_tx():
+    columns = measure.read_columns(measure.run_dir() / "tx.txt")
+    t = columns["time"]
+    clock = measure.column(columns, "v(clk)")
+    differential = measure.column(columns, "v(outp)") - measure.column(columns, "v(outn)")
+
+    # slots from the bench clock
+    rises = clock_rises(t, clock)
+    needed = FIRST_SLOT_RISE + len(PATTERN) + 1
+    if len(rises) < needed:
+        raise MeasureError(f"{len(rises)} CLK rises in the record, {needed} needed")
+    edges = np.array(rises[FIRST_SLOT_RISE:needed])
+    slot_length = float(np.median(np.diff(edges)))
+    if not 450e-9 < slot_length < 550e-9:
+        raise MeasureError(f"slot of {slot_length * 1e9:.1f} ns, not 500 ns")
+
+    # bit decisions
+    t_env, env = measure.envelope(t, differential)
+    decided = measure.bits(t_env, env, edges[:-1], slot_length, THRESHOLD)
+    errors = sum(bit != want for bit, want in zip(decided, PATTERN))
+    print("keyed: " + " ".join(map(str, decided)))
+
+    # steady peak to peak of each burst
+    t_upper, upper = measure.envelope(t, np.maximum(differential, 0))
+    t_lower, lower = measure.envelope(t, np.maximum(-differential, 0))
+    levels = []
+    for first, last in bursts(PATTERN):
+        start, stop = edges[first] + STEADY_AFTER_RISE, edges[last] - STEADY_BEFORE_FALL
+        swing = measure.steady(t_upper, upper, start, stop) + measure.steady(t_lower, lower, start, stop)
+        print(f"burst in slots {first} to {last - 1}: {swing * 1e3:.1f} mV pp")
+        levels.append(swing)
+
+    measure.emit("bit_errors", errors)
+    measure.emit("vout_pp_mv", 1e3 * measure.worst(levels, "min"))
+
+
+if __name__ == "__main__":
+    measure.main_guard(measure_tx)

@@ -1,0 +1,49 @@
+trim: carrier of bk_tx at each tuning code
+.include ../ip/bk_tx.sp
+
+* supply and reference
+vsupply vdda 0 {vdd}
+iref 0 iref 100u
+rref iref 0 1meg
+cref iref 0 0.5p
+
+* key from a kit buffer, high for the whole run
+vkey keysrc 0 pulse(0 {vdd} 2n 0.5n 0.5n 1u 2u)
+rkey keysrc keyin 50
+xkeybuf key keyin vdda 0 sg13g2_buf_4
+
+* tuning pins, set by the loop below
+vtune3 tunesrc3 0 0
+vtune2 tunesrc2 0 0
+vtune1 tunesrc1 0 0
+vtune0 tunesrc0 0 0
+rtune3 tunesrc3 tune3 50
+rtune2 tunesrc2 tune2 50
+rtune1 tunesrc1 tune1 50
+rtune0 tunesrc0 tune0 50
+
+xtx vdda 0 iref key tune3 tune2 tune1 tune0 outp outn bk_tx
+rantenna outp outn 74
+
+.save v(outp) v(outn)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+let high = @vsupply[dc]
+let code = 0
+while code < 16
+  alter vtune0 dc = high * (code - 2 * floor(code / 2))
+  alter vtune1 dc = high * (floor(code / 2) - 2 * floor(code / 4))
+  alter vtune2 dc = high * (floor(code / 4) - 2 * floor(code / 8))
+  alter vtune3 dc = high * floor(code / 8)
+
+  * the carrier has settled by 50 ns; only the measured window is kept
+  tran 10p 100n 48n
+  wrdata code{$&code}.txt v(outp) v(outn)
+  let code = code + 1
+end
+.endc
+
+.end

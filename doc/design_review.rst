@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and saw only
+the specification, the locked limits and the plan. Each finding below came with a failing case
+worked by hand. The plan was changed for every finding before the first circuit was written, and
+each row names the bench and figure of this project that covers it. A second reading of the plan
+against the specification added case S1.
+
+Severity is one of: breaks a row (a limit of the specification would be missed), breaks a budget
+(a plan number is wrong, with a risk to a row), or small.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A follower only sources current, so the antenna current is limited by the opposite sink.
+       With 3 mA sinks the output is at most 2 x 3 mA x 74 ohm = 444 mV pp, and at ss_cold the
+       sink enters triode at the negative output peak.
+     - breaks a budget, risks vout_pp
+     - Sinks of 4.5 mA (666 mV pp ceiling). The sink is keyed at its gate, so no series switch
+       eats its headroom.
+     - burst: ``vout_pp_mv`` and ``sink_margin_mv`` at every corner
+   * - R2
+     - Bank switch nodes driven straight from CMOS drivers leave off bits as lossy capacitors and
+       forward-bias the driver's junction above the supply.
+     - breaks Q and trim steps
+     - Switch nodes fed through rhigh of at least 100 kohm, held at VDDA when off.
+     - trim: ``f_step_pct``, ``f_code0_mhz`` and ``f_code15_mhz``; burst ``amp_tank_mv``
+   * - R3
+     - With a 72 fF LSB and cap_cmim moving 0.9x to 1.1x between corners, ff_hot needs a code
+       beyond 15 and a 0.1 pF parasitic miss gives 1.2% error.
+     - breaks carrier_trimmed
+     - 100 fF LSB and 3.25 pF fixed per side, centred near code 7 at tt.
+     - trim: ``f_err_pct``, ``code`` and the carrier at codes 0 and 15 at every corner
+   * - R4
+     - A 1 mA tail drives the pair into triode at its peaks. Amplitude, growth and ring-down were
+       not derived from one tank resistance.
+     - breaks the amplitude and start budgets
+     - 0.8 mA tail, 0.7 V differential peak from (2/pi) I Rp, kick of 0.15 to 0.4 V.
+     - burst: ``amp_tank_mv`` and ``t_start_ns`` at every corner
+   * - R5
+     - PAT[0] is keyed at the third CLK rise after EN, so a 3.5 us record ends before the sixth
+       bit, and slots counted from EN read the pattern one or two slots late.
+     - breaks the tx rows
+     - Slots counted from the bench's own CLK rises (bit k from rise 3+k after EN), record to
+       100 ns after the sixth slot.
+     - tx: ``bit_errors``; the measurement test ``test_bits_counted_one_slot_late_differ``
+   * - R6
+     - The sequencer's kit transistors in the same RF transient as the oscillator take longer
+       than the CI run allows.
+     - breaks p_on and i_off by time-out
+     - Separate VDDA and VDDD. The sequencer runs as kit cells in a deck of its own and a command
+       bench sums the two supplies.
+     - power: ``p_on_mw`` and ``i_off_ua``
+   * - R7
+     - After a 1 bit the followers recharge the coupling capacitors through the bleeds, which a
+       keyed-off reading taken before any burst never sees.
+     - risks i_off
+     - Buffer keyed at both ends, and i_off read from 100 ns after a falling KEY to the next CLK
+       rise over a 0 that follows a 1.
+     - power: ``i_off_ua``; the planted fault ``buffer_bias_unkeyed``
+   * - R8
+     - A first-order envelope fitted on the burst it is compared with reproduces it by
+       construction, while one fitted from small-signal constants misses the kicked start.
+     - breaks the model row's meaning
+     - Logistic envelope started at the kick level, fitted from block benches only.
+     - not built yet (listed as pending ``R8``)
+   * - R9
+     - A configuration of kind analog for bk_osc cannot include the models limits file, and one
+       without locked limits of its own name judges unlocked rows.
+     - breaks a rule
+     - The locked limits supply bk_osc.limits.toml before layout starts.
+     - not built yet (listed as pending ``R9``)
+   * - R10
+     - Keying the mirror drains moves NBIAS at each edge, so the tail and sink currents overshoot
+       and recover with a second time constant.
+     - risks t_start
+     - NBIAS decoupled with at least 13 times the gate capacitance it feeds, IREF 100 uA.
+     - burst: ``tail_overshoot_pct``
+   * - R11
+     - bk_kick had no TN port, so its symmetry dummy could not be connected.
+     - small
+     - bk_kick ports VDDA VSS KEYD TP TN, dummy on TN with its gate held off.
+     - built in bk_kick; its LVS comes with the layout of bk_osc
+   * - R12
+     - The phase-noise estimate left out tail-device noise.
+     - risk to the stretch row only
+     - The estimate includes tail noise.
+     - pnoise: ``pn_1m_dbc`` (a Leeson estimate)
+   * - S1
+     - The event-free envelope model receives its kick level only once. After a 0 bit its state
+       has decayed by some 70 time constants, so every later burst grows from almost nothing and
+       starts far too late. A constant floor at the kick level would break the 10% stop limit.
+     - breaks model_start and model_pattern
+     - The model must restore the kick level at each rising key edge without events, and its
+       start-up is compared on every burst of the pattern, not only the first.
+     - not built yet (listed as pending ``model``)
