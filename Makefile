@@ -1,0 +1,48 @@
+PDK_ROOT ?= /opt/pdk
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
+
+RTL := rtl/bk_seq.sv
+BUILD := build/rtl
+
+.PHONY: all cosim cells
+
+all: cosim cells
+
+cosim: $(BUILD)/bk_seq_cosim.vvp
+
+cells: $(BUILD)/bk_seq_cells.sp
+
+$(BUILD)/bk_seq_cosim.vvp: rtl/bk_seq_cosim.sv $(RTL)
+	mkdir -p $(BUILD)
+	iverilog -g2012 -o $@ rtl/bk_seq_cosim.sv $(RTL)
+
+$(BUILD)/bk_seq_cells.v: $(RTL)
+	mkdir -p $(BUILD)
+	TMPDIR=/tmp yosys -q -l $(BUILD)/yosys.log -p "read_slang $(RTL); synth -top bk_seq; \
+		dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); \
+		hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean; \
+		stat -liberty $(LIBERTY); write_verilog -noattr $@"
+
+$(BUILD)/bk_seq_cells.sp: $(BUILD)/bk_seq_cells.v scripts/cells_to_spice.py
+	python3 scripts/cells_to_spice.py $< $(CELL_SPICE) $@
+
+# main job: the whole transmitter at typical, with a plot of the keyed output
+TX_RUN := build/signoff/beaconkeyer.sim.tx/spec/tx/tt
+
+.PHONY: tx test
+
+tx: all
+	signoff sim signoff/beaconkeyer.toml tx --corner tt --samples 0
+	PYTHONPATH=. python3 scripts/plot_tx.py $(TX_RUN)/tx.txt build/tx_tt.png
+
+# measurement tests, then the sign-off of every configuration
+test: all
+	python3 -m pytest -q tests
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		signoff run $$config || exit 1; \
+	done
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending

@@ -1,0 +1,199 @@
+"""Power bench: bk_tx on VDDA and the sequencer as kit cells on VDDD, keyed 1 then 0, summed."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from beaconkeyer import measure
+from beaconkeyer.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+SEQUENCER = ROOT / "build/rtl/bk_seq_cells.sp"
+
+BIT = 500e-9
+STEADY_AFTER_RISE = 150e-9
+OFF_AFTER_FALL = 100e-9
+
+# fails the run on what ngspice reports only in its log
+LOG_FAILURES = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                          r"unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
+
+# The key source stands in for the sequencer, so the bit clock of this deck is the key's own
+# timing: the 1 bit runs from 20 to 520 ns and the 0 bit to 1020 ns. The key buffer runs from
+# its own source because it belongs to VDDD, where its current is added.
+ANALOG_DECK = """\
+power, VDDA: bk_tx keyed for one 1 bit and one 0 bit
+.include "{header}"
+.include "{netlist}"
+.include "{stdcell}"
+.include "{root}/ip/bk_tx.sp"
+
+.param tune3=0 tune2=1 tune1=1 tune0=1
+
+vdda vdda 0 {{vdd}}
+vkeybuf keysupply 0 {{vdd}}
+
+vkeysrc keysrc 0 pulse(0 {{vdd}} 20n 0.5n 0.5n 499.5n 2u)
+rkeysrc keysrc keyin 50
+xkeybuf key keyin keysupply 0 sg13g2_buf_4
+
+vtune3 tune3src 0 {{tune3*vdd}}
+vtune2 tune2src 0 {{tune2*vdd}}
+vtune1 tune1src 0 {{tune1*vdd}}
+vtune0 tune0src 0 {{tune0*vdd}}
+rtune3 tune3src tune3 50
+rtune2 tune2src tune2 50
+rtune1 tune1src tune1 50
+rtune0 tune0src tune0 50
+
+iref 0 iref 100u
+rref iref 0 1meg
+cref iref 0 0.5p
+
+xtx vdda 0 iref key tune3 tune2 tune1 tune0 outp outn bk_tx
+rantenna outp outn 74
+
+.save v(key) i(vdda) i(vkeybuf)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 20p 1030n
+wrdata power_vdda.txt v(key) i(vdda) i(vkeybuf)
+.endc
+
+.end
+"""
+
+# EN rises between e0 (10 ns) and e1, so PAT[0] = 1 is keyed at e3 = 1510 ns and PAT[1] = 0
+# at e4. KEY drives a kit buffer as in the macro; that buffer's own current is counted in the
+# VDDA deck, so it runs here from a source that is not read.
+LOGIC_DECK = """\
+power, VDDD: bk_seq as kit standard cells, keyed 1 then 0
+.include "{header}"
+.include "{stdcell}"
+.include "{sequencer}"
+
+vddd vddd 0 {{vdd}}
+vload loadsupply 0 {{vdd}}
+
+vclk clksrc 0 pulse(0 {{vdd}} 10n 0.5n 0.5n 249.5n 500n)
+rclk clksrc clk 50
+ven ensrc 0 pwl(0 0 20n 0 20.5n {{vdd}})
+ren ensrc en 50
+vpathi pathisrc 0 {{vdd}}
+rpathi pathisrc pat0 50
+vpatlo patlosrc 0 0
+rpatlo patlosrc patlo 50
+
+xseq clk en pat0 {low} key vddd 0 bk_seq_cells
+xkeyload keyout key loadsupply 0 sg13g2_buf_4
+ckeyout keyout 0 50f
+
+.save v(clk) v(key) i(vddd)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 1n 2520n
+wrdata power_vddd.txt v(clk) v(key) i(vddd)
+.endc
+
+.end
+"""
+
+
+def simulate(folder, name, text):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    report = log.read_text(errors="replace")
+    failure = LOG_FAILURES.search(report)
+    if done.returncode != 0 or failure:
+        reason = failure[0].strip() if failure else f"exit status {done.returncode}"
+        raise MeasureError(f"{deck.name} failed ({reason}), see {log}")
+
+
+def mean(t, y, start, stop):
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} lies outside the record {t[0]:g} to {t[-1]:g}")
+    grid = np.unique(np.concatenate([[start, stop], t[(t > start) & (t < stop)]]))
+    return float(np.trapezoid(np.interp(grid, t, y), grid) / (stop - start))
+
+
+def edges(t, y, vdd, direction, count):
+    found, after = [], t[0]
+    for _ in range(count):
+        found.append(measure.crossing(t, y, 0.5 * vdd, after, direction))
+        after = found[-1] + 1e-9
+    return found
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set")
+    return value
+
+
+def measure_power():
+    folder = measure.run_dir()
+    header = Path(environment("SIGNOFF_HEADER"))
+    netlist = Path(environment("SIGNOFF_NETLIST"))
+    vdd = float(environment("SIGNOFF_VDD"))
+    for path in (header, netlist, STDCELL):
+        if not path.is_file():
+            raise MeasureError(f"no such file: {path}")
+    if not SEQUENCER.is_file():
+        raise MeasureError(f"no sequencer netlist {SEQUENCER}: run make cells")
+
+    simulate(folder, "power_vdda", ANALOG_DECK.format(header=header, netlist=netlist, stdcell=STDCELL, root=ROOT))
+    simulate(folder, "power_vddd", LOGIC_DECK.format(header=header, stdcell=STDCELL, sequencer=SEQUENCER,
+                                                     low=" ".join(["patlo"] * 31)))
+
+    # VDDA: bk_tx, and the key buffer counted with VDDD
+    analog = measure.read_columns(folder / "power_vdda.txt")
+    t = analog["time"]
+    key = measure.column(analog, "v(key)")
+    core = -measure.column(analog, "i(vdda)")
+    keybuf = -measure.column(analog, "i(vkeybuf)")
+    rise, = edges(t, key, vdd, "rise", 1)
+    fall = measure.crossing(t, key, 0.5 * vdd, rise, "fall")
+    on = (rise + STEADY_AFTER_RISE, rise + BIT)
+    off = (fall + OFF_AFTER_FALL, rise + 2 * BIT)
+    on_vdda, off_vdda = mean(t, core, *on), mean(t, core, *off)
+    on_keybuf, off_keybuf = mean(t, keybuf, *on), mean(t, keybuf, *off)
+
+    # VDDD: the same windows taken from this deck's own clock and key
+    logic = measure.read_columns(folder / "power_vddd.txt")
+    t = logic["time"]
+    clock = measure.column(logic, "v(clk)")
+    key = measure.column(logic, "v(key)")
+    cells = -measure.column(logic, "i(vddd)")
+    rises = edges(t, clock, vdd, "rise", 6)
+    key_rise = measure.crossing(t, key, 0.5 * vdd, t[0], "rise")
+    key_fall = measure.crossing(t, key, 0.5 * vdd, key_rise, "fall")
+    if not rises[3] < key_rise < rises[3] + 10e-9 or not rises[4] < key_fall < rises[4] + 10e-9:
+        raise MeasureError("the sequencer did not key 1 then 0 at the third and fourth CLK rise after EN")
+    on_cells = mean(t, cells, key_rise + STEADY_AFTER_RISE, rises[4])
+    off_cells = mean(t, cells, key_fall + OFF_AFTER_FALL, rises[5])
+
+    on_vddd, off_vddd = on_cells + on_keybuf, off_cells + off_keybuf
+    measure.emit("p_on_vdda_mw", 1e3 * vdd * on_vdda)
+    measure.emit("p_on_vddd_mw", 1e3 * vdd * on_vddd)
+    measure.emit("i_off_vdda_ua", 1e6 * off_vdda)
+    measure.emit("i_off_vddd_ua", 1e6 * off_vddd)
+    measure.emit("p_on_mw", 1e3 * vdd * (on_vdda + on_vddd))
+    measure.emit("i_off_ua", 1e6 * (off_vdda + off_vddd))
+
+
+if __name__ == "__main__":
+    measure.main_guard(measure_power)
