@@ -31,14 +31,18 @@ $(BUILD)/bk_seq_cells.sp: $(BUILD)/bk_seq_cells.v scripts/cells_to_spice.py
 # main job: the whole transmitter at typical, with a plot of the keyed output
 TX_RUN := build/signoff/beaconkeyer.sim.tx/spec/tx/tt
 
-.PHONY: tx test
+.PHONY: setup tx test
 
-tx: all
+# python packages the project imports
+setup:
+	python3 -m pip install -q --disable-pip-version-check numpy matplotlib pytest
+
+tx: setup all
 	signoff sim signoff/beaconkeyer.toml tx --corner tt --samples 0
 	PYTHONPATH=. python3 scripts/plot_tx.py $(TX_RUN)/tx.txt build/tx_tt.png
 
 # measurement tests, then the sign-off of every configuration
-test: all
+test: setup all
 	python3 -m pytest -q tests
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \

@@ -1,9 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and saw only
-the specification, the locked limits and the plan. Each finding below came with a failing case
-worked by hand. The plan was changed for every finding before the first circuit was written, and
+The plan was reviewed before any design work, against the specification and the locked limits
+only. Each finding below came with a failing case worked by hand. The plan was changed for every finding before the first circuit was written, and
 each row names the bench and figure of this project that covers it. A second reading of the plan
 against the specification added case S1.
 

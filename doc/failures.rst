@@ -3,6 +3,66 @@ Design failures
 
 Each failure met while building the circuit, with its cause and the fix that stands.
 
+Oscillator core
+---------------
+
+Kit resistor instanced as a primitive
+   *Symptom:* ngspice stopped on the NBIAS filter resistor with "unknown parameter (vss)".
+   *Cause:* the kit's rppd is a subcircuit with a bulk pin, so a line starting with ``r`` is
+   read as a plain resistor.
+   *Fix:* the instance starts with ``x``.
+
+Carrier too high at the middle code
+   *Symptom:* the first core ran at 445.7 MHz at code 7 at tt, 2.9% high.
+   *Cause:* the core's own parasitics came out below the 0.4 pF per side allowed for. The
+   followers later added about 215 fF per side.
+   *Fix:* the fixed capacitor was set to 3.33 pF per side with the buffer in place, so tt trims
+   at code 7.
+
+Kick too strong, then too weak
+   *Symptom:* an 8 um kick device pulled TP down by 0.52 V (the plan allows 0.4 V), and a 4 um
+   one slowed the start to 15.8 ns.
+   *Cause:* the kick charge, and with it the head start, scales with the device width.
+   *Fix:* 6 um in two fingers, a 0.15 V to 0.37 V kick over the three corners.
+
+Kick pulse too long at ss_cold
+   *Symptom:* a 1.03 ns pulse at ss_cold, past the 1.0 ns aim.
+   *Cause:* the RC delay adds to slow, cold gate delays.
+   *Fix:* the delay rppd was shortened from 11 um to 9 um, giving 0.46 ns to 0.89 ns.
+
+Noise analysis saved nothing
+   *Symptom:* "no data saved for Noise analysis" in the pnoise deck.
+   *Cause:* a ``.save`` list also limits what ``.noise`` keeps, and after ``noise`` the current
+   plot is the integrated one.
+   *Fix:* saves are set per analysis in the control block, and the spectral plot is selected
+   before it is written.
+
+Sequencer and cosimulation
+--------------------------
+
+Wide cosimulation input port
+   *Symptom:* KEY stayed low with a 34-bit input vector on the d_cosim wrapper.
+   *Cause:* the Icarus shim packs each port into one 32-bit word, so CLK and EN wrapped round.
+   *Fix:* the wrapper has two input ports, ``ctl[1:0]`` (CLK, EN) and ``pat[31:0]``, listed most
+   significant bit first in one d_cosim input list.
+
+Time reversal in the Icarus shim
+   *Symptom:* five "time reversal" errors at a falling KEY voided the tx run.
+   *Cause:* ngspice steps back by more than one Verilog tick after a KEY edge, and a 1 ps
+   precision makes the tick 1 ps.
+   *Fix:* a timescale of 1ns/1ns in the RTL. KEY edges are then placed to within 1 ns, which is
+   small against a 500 ns slot.
+
+tx record too short
+   *Symptom:* the tx post step found 8 CLK rises where 9 are needed.
+   *Cause:* the sixth slot ends at the ninth CLK rise after EN's first, not the eighth.
+   *Fix:* the record runs to 4610 ns.
+
+Slow logic power deck
+   *Symptom:* 3.1 us of the 51-cell sequencer took 8 minutes.
+   *Cause:* a 50 ps maximum step in the transient.
+   *Fix:* a 1 ns step, whose window means agree with a 0.1 ns step within 0.4%.
+
 Buffer
 ------
 

@@ -48,4 +48,13 @@ xcoupn sourcen OUTN cap_cmim w=115.5u l=115.5u
 xbleedp OUTP VSS VSS rppd w=1u l=7.6u
 xbleedn OUTN VSS VSS rppd w=1u l=7.6u
 
+* estimated wire loads
+* the outputs run to the pads and the sources to the coupling capacitors
+xwoutp OUTP VSS cparasitic c=50f
+xwoutn OUTN VSS cparasitic c=50f
+xwsourcep sourcep VSS cparasitic c=20f
+xwsourcen sourcen VSS cparasitic c=20f
+xwkeyb keyb VSS cparasitic c=10f
+xwkeyon keyon VSS cparasitic c=10f
+
 .ends bk_buf

@@ -1,0 +1,56 @@
+import math
+
+import numpy as np
+import pytest
+
+from beaconkeyer import pnoise, power, trim
+from beaconkeyer.measure import MeasureError
+
+# carriers falling 5 MHz a code from 470 MHz: code 7 gives 435 MHz, the nearest to 433 MHz
+FALLING = [470e6 - 5e6 * code for code in range(16)]
+
+
+def test_trim_best_code_and_ends():
+    result = trim.figures(FALLING)
+    assert result["code"] == 7
+    assert result["f_err_pct"] == pytest.approx(100 * 2 / 433, rel=1e-6)
+    assert result["f_code0_mhz"] == pytest.approx(470)
+    assert result["f_code15_mhz"] == pytest.approx(395)
+    assert result["f_step_pct"] == pytest.approx(100 * 5 / 400, rel=1e-6)
+
+
+def test_trim_rising_carriers_in_the_other_order():
+    result = trim.figures(FALLING[::-1])
+    assert result["code"] == 8
+    assert result["f_code0_mhz"] == pytest.approx(395)
+    assert result["f_step_pct"] == pytest.approx(100 * 5 / 395, rel=1e-6)
+
+
+def test_trim_needs_every_code():
+    with pytest.raises(MeasureError):
+        trim.figures(FALLING[:15])
+
+
+def test_leeson_tank_alone():
+    # 4kT/R of 1.63 kohm at 300 K, 0.7 V peak: -135.9 dBc/Hz at 1 MHz, worked by hand
+    tank = 4 * 1.380649e-23 * 300 / 1630
+    result = pnoise.phase_noise_dbc(tank, 1e-40, 433e6, 0.7)
+    assert result == pytest.approx(-135.9, abs=0.2)
+
+
+def test_leeson_tail_and_amplitude():
+    tank = 1e-23
+    alone = pnoise.phase_noise_dbc(tank, 1e-40, 433e6, 0.7)
+    assert pnoise.phase_noise_dbc(tank, tank * math.pi**2, 433e6, 0.7) - alone == pytest.approx(3.01, abs=0.01)
+    assert pnoise.phase_noise_dbc(tank, 1e-40, 433e6, 1.4) - alone == pytest.approx(-6.02, abs=0.01)
+    with pytest.raises(MeasureError):
+        pnoise.phase_noise_dbc(-tank, 1e-40, 433e6, 0.7)
+
+
+def test_power_window_mean():
+    t = np.array([0.0, 1.0, 1.001, 3.0])
+    y = np.array([0.0, 0.0, 2.0, 2.0])
+    assert power.mean(t, y, 0.0, 2.0) == pytest.approx(1.0, rel=1e-3)
+    assert power.mean(t, y, 1.5, 3.0) == pytest.approx(2.0)
+    with pytest.raises(MeasureError):
+        power.mean(t, y, 2.0, 4.0)
