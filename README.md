@@ -28,14 +28,41 @@ bk_tx adds bk_buf and the coil model and runs on VDDA. bk_seq runs on VDDD.
 
 ## Results
 
-All figures are from the schematic (transistors, with estimated wire loads); no block is drawn
-yet, and the envelope model is not built yet. Each comes from the run named beside it. Limits
-are those of the specification.
+All figures are from the schematic (transistors, with estimated wire loads), because no block
+is drawn yet. Each figure names the bench and figure that made it. Limits are those of the
+specification.
 
-RESULTS_TABLE
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Carrier error after trim (trim f_err_pct) | at most 1% | 0.03% (code 7) | 0.52% (code 3) | 0.21% (code 11) |
+| Carrier at codes 0 and 15 (trim) | | 469.1, 399.9 MHz | 451.4, 382.9 MHz | 488.0, 418.1 MHz |
+| Largest trim step (trim f_step_pct) | | 1.21% | 1.25% | 1.17% |
+| Differential output (burst vout_pp_mv) | at least 300 mV pp | 657 | 566 | 731 |
+| Key rise to 90% (burst t_start_ns) | at most 40 ns | 9.6 | 12.1 | 6.9 |
+| Key fall to below 10% (burst t_stop_ns) | at most 40 ns | 1.7 | 1.8 | 2.6 |
+| Carrier at code 7 (burst f_mhz) | | 432.8 MHz | 415.4 MHz | 451.4 MHz |
+| Differential tank amplitude, peak (burst amp_tank_mv) | | 864 mV | 693 mV | 1052 mV |
+| Tail current and its overshoot at the key edge (burst) | | 0.81 mA, 1.4% | 0.71 mA, -0.2% | 0.91 mA, 3.7% |
+| Buffer sink drain margin at the negative peak (burst sink_margin_mv) | | 237 mV | 128 mV | 333 mV |
+| Pushing over 1.08 to 1.32 V at code 7 (push push_pct) | at most 1% | 0.002% | 0.028% | not a row |
+| Second harmonic, 10 mismatch samples (burst h2_dbc) | at most -30 dBc | worst -44.8 dBc | | |
+| Power keyed on (power p_on_mw) | at most 16 mW | 11.94 mW | | |
+| Current keyed off (power i_off_ua) | at most 10 uA | 0.26 uA | | |
+| Six bits keyed wrongly (tx bit_errors) | 0 | 0 | 0 | 0 |
+| Six bits, 4 mismatch samples (tx bit_errors) | 0 | 0 in each | | |
+| Output in the tx run (tx vout_pp_mv, weakest burst) | | 657 mV | 566 mV | 731 mV |
+| Phase noise at 1 MHz, Leeson estimate (pnoise pn_1m_dbc) | at most -120 dBc/Hz, stretch | -129.5 dBc/Hz | | |
 
-Rows that are not met at every corner, and every part not built yet, are listed in
-signoff/pending, which CI prints.
+Every figure above comes from one run of `make test` on a clean clone, that is `signoff run
+signoff/beaconkeyer.toml` at the three corners of the locked limits, with the mismatch samples
+at tt. The phase noise is an estimate from .noise, because ngspice has no periodic noise
+analysis. The envelope model, the sequencer's logic bench and flow, and the layout are not
+built yet, so their rows are open. Both planted circuit faults were caught in the same run.
+
+![Differential antenna voltage keying 1 0 1 1 1 0 at tt](doc/tx_tt.png)
+
+The keyed output above is the tx record at tt from the same run. Rows that are not met at every
+corner, and every part not built yet, are listed in signoff/pending, which CI prints.
 
 ## Running it
 
