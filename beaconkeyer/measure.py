@@ -113,6 +113,21 @@ def crossing(t, y, level, after, direction="rise"):
     return float(max(t[i] + fraction * (t[i + 1] - t[i]), after))
 
 
+def edges(t, y, level, direction="rise", count=None):
+    """Successive crossings of level, 1 ns apart at least: all of them, or exactly count."""
+    found, after = [], t[0]
+    while count is None or len(found) < count:
+        try:
+            edge = crossing(t, y, level, after, direction)
+        except MeasureError:
+            if count is None:
+                break
+            raise
+        found.append(edge)
+        after = edge + 1e-9
+    return found
+
+
 def start_time(t_env, env, key_rise, level):
     """Time from key_rise until the envelope first reaches 90% of level."""
     t_env = np.asarray(t_env, dtype=float)

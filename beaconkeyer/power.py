@@ -129,14 +129,6 @@ def mean(t, y, start, stop):
     return float(np.trapezoid(np.interp(grid, t, y), grid) / (stop - start))
 
 
-def edges(t, y, vdd, direction, count):
-    found, after = [], t[0]
-    for _ in range(count):
-        found.append(measure.crossing(t, y, 0.5 * vdd, after, direction))
-        after = found[-1] + 1e-9
-    return found
-
-
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -165,7 +157,7 @@ def measure_power():
     key = measure.column(analog, "v(key)")
     core = -measure.column(analog, "i(vdda)")
     keybuf = -measure.column(analog, "i(vkeybuf)")
-    rise, = edges(t, key, vdd, "rise", 1)
+    rise, = measure.edges(t, key, 0.5 * vdd, "rise", 1)
     fall = measure.crossing(t, key, 0.5 * vdd, rise, "fall")
     on = (rise + STEADY_AFTER_RISE, rise + BIT)
     off = (fall + OFF_AFTER_FALL, rise + 2 * BIT)
@@ -178,7 +170,7 @@ def measure_power():
     clock = measure.column(logic, "v(clk)")
     key = measure.column(logic, "v(key)")
     cells = -measure.column(logic, "i(vddd)")
-    rises = edges(t, clock, vdd, "rise", 6)
+    rises = measure.edges(t, clock, 0.5 * vdd, "rise", 6)
     key_rise = measure.crossing(t, key, 0.5 * vdd, t[0], "rise")
     key_fall = measure.crossing(t, key, 0.5 * vdd, key_rise, "fall")
     if not rises[3] < key_rise < rises[3] + 10e-9 or not rises[4] < key_fall < rises[4] + 10e-9:

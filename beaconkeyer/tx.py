@@ -22,16 +22,7 @@ STEADY_BEFORE_FALL = 5e-9
 
 def clock_rises(t, clock):
     vdd = float(os.environ.get("SIGNOFF_VDD", np.max(clock)))
-    rises = []
-    after = t[0]
-    while True:
-        try:
-            edge = measure.crossing(t, clock, 0.5 * vdd, after, "rise")
-        except MeasureError:
-            break
-        rises.append(edge)
-        after = edge + 1e-9
-    return rises
+    return measure.edges(t, clock, 0.5 * vdd)
 
 
 def bursts(pattern):

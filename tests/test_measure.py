@@ -144,3 +144,12 @@ def test_stop_inside_one_envelope_window():
     assert measure.stop_time(t_env, env, 101e-9, 0.3) == pytest.approx(0.8e-9, abs=1e-12)
     with pytest.raises(MeasureError):
         measure.stop_time(t_env, env, 103e-9, 0.3)
+
+
+def test_edges_all_or_counted():
+    t = np.linspace(0, 9e-9, 91)
+    square = np.where((t % 4e-9) < 2e-9, 1.0, 0.0)
+    assert measure.edges(t, square, 0.5) == pytest.approx([4e-9, 8e-9], abs=0.11e-9)
+    assert measure.edges(t, square, 0.5, "fall") == pytest.approx([2e-9, 6e-9], abs=0.11e-9)
+    with pytest.raises(MeasureError):
+        measure.edges(t, square, 0.5, "rise", 3)
