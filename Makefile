@@ -50,3 +50,8 @@ test: setup all
 	done
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# the crossings outside CI: burst and trim at the corners of signoff/crossings/crossings.toml
+.PHONY: crossings
+crossings: setup all
+	python3 scripts/crossings.py

@@ -2,21 +2,14 @@
 
 import numpy as np
 
-from beaconkeyer import measure
+from beaconkeyer import measure, netlist
 from beaconkeyer.measure import MeasureError
+from beaconkeyer.netlist import ROOT
 
-KEY_EDGE_WINDOW = 20e-9
+# the tail current is to settle within 10 ns of the key edge
+TAIL_SETTLE = (10e-9, 20e-9)
 STEADY_AFTER_RISE = 150e-9
 STEADY_BEFORE_FALL = 5e-9
-
-
-def smooth(t, y, span):
-    """Moving average over span, on a uniform grid, so the 2f ripple of the tap current drops out."""
-    step = span / 32
-    grid = np.arange(t[0], t[-1], step)
-    values = np.interp(grid, t, y)
-    kernel = np.ones(32) / 32
-    return grid[31:], np.convolve(values, kernel, mode="valid")
 
 
 def measure_burst():
@@ -53,15 +46,20 @@ def measure_burst():
     t_tank, tank_env = measure.envelope(t, tank)
     tank_level = measure.steady(t_tank, tank_env, start, stop)
 
-    # tail current in the mirror device, averaged over two carrier periods
-    # the coil tap is no use here because the tank's own start-up current rides on it
-    mirror = measure.column(columns, "@n.xosc.xtail.xmirror.nsg13_lv_nmos[ids]")
-    t_smooth, tail_smooth = smooth(t, mirror, 2.0 / carrier)
-    tail = measure.steady(t_smooth, tail_smooth, start, stop)
+    # tail current from the core's pin currents
+    # whatever enters the core's ground and leaves neither by its supply nor by IREF is the tail
+    # current, once the kick and the common-mode ring that it starts have died away
+    ground = measure.column(columns, "i(vcoreground)")
+    supply = -measure.column(columns, "i(vcore)")
+    reference = measure.column(columns, "i(virefpin)")
+    tail_current = ground - supply - reference
+    tail = measure.mean(t, tail_current, start, stop)
     if tail <= 0:
-        raise MeasureError("no tail current in the mirror")
-    edge = (t_smooth >= key_rise) & (t_smooth <= key_rise + KEY_EDGE_WINDOW)
-    overshoot = 100 * (np.max(tail_smooth[edge]) - tail) / tail
+        raise MeasureError("no tail current")
+    # whole carrier periods, so the 2f ripple of the pair drops out
+    periods = round((TAIL_SETTLE[1] - TAIL_SETTLE[0]) * carrier)
+    settling = measure.mean(t, tail_current, key_rise + TAIL_SETTLE[0], key_rise + TAIL_SETTLE[0] + periods / carrier)
+    step = 100 * (settling - tail) / tail
 
     # sink headroom: drain against the model's own vdss; its minimum falls at the negative output peak
     window = (t >= start) & (t <= stop)
@@ -72,6 +70,11 @@ def measure_burst():
         margins.append(np.min(drain[window] - vdsat[window]))
     margin = measure.worst(margins, "min")
 
+    # device stress over every thin-oxide device of the core and buffer
+    devices = netlist.lv_devices(ROOT / "benches/burst.sp", ["xosc", "xbuf"])
+    (stress, stressed), (junction, junctioned) = measure.stress(measure.read_columns(measure.run_dir() / "stress.txt"), devices)
+    print(f"most stressed device {stressed}, {stress:.3f} V; deepest junction {junctioned}, {junction:.3f} V")
+
     measure.emit("vout_pp_mv", 1e3 * swing)
     measure.emit("t_start_ns", 1e9 * t_start)
     measure.emit("t_stop_ns", 1e9 * t_stop)
@@ -79,8 +82,10 @@ def measure_burst():
     measure.emit("h2_dbc", h2)
     measure.emit("amp_tank_mv", 1e3 * tank_level)
     measure.emit("tail_ma", 1e3 * tail)
-    measure.emit("tail_overshoot_pct", overshoot)
+    measure.emit("tail_step_pct", step)
     measure.emit("sink_margin_mv", 1e3 * margin)
+    measure.emit("stress_v", stress)
+    measure.emit("junction_v", junction)
 
 
 if __name__ == "__main__":

@@ -214,6 +214,74 @@ def bits(t_env, env, slot_starts, slot_length, threshold):
     return decisions
 
 
+def bursts(pattern):
+    """Runs of ones as (first slot, slot after the last)."""
+    runs, start = [], None
+    for slot, bit in enumerate([*pattern, 0]):
+        if bit and start is None:
+            start = slot
+        elif not bit and start is not None:
+            runs.append((start, slot))
+            start = None
+    return runs
+
+
+def keyed_slots(t_env, env, edges, pattern, threshold, settle=40e-9, steady_after=150e-9, steady_before=5e-9):
+    """Slots keyed wrongly, with each burst's steady level and its start and stop from the slot edges.
+
+    A 1 is keyed right only if its envelope holds 90% of its burst's steady level from settle after
+    the slot's rising edge to the slot's end, a 0 after a 1 only if it stays below 10% of that
+    level from settle after the falling edge, and every slot only if its middle half decides it.
+    """
+    t_env = np.asarray(t_env, dtype=float)
+    env = np.asarray(env, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) != len(pattern) + 1:
+        raise MeasureError(f"{len(edges)} slot edges for {len(pattern)} slots")
+    decided = bits(t_env, env, edges[:-1], float(np.median(np.diff(edges))), threshold)
+    wrong = {slot for slot, (bit, want) in enumerate(zip(decided, pattern)) if bit != want}
+
+    results = []
+    for first, after in bursts(pattern):
+        level = steady(t_env, env, edges[first] + steady_after, edges[after] - steady_before)
+        span_on = edges[after] - edges[first]
+        end = edges[after + 1] if after < len(pattern) else t_env[-1]
+        if level <= threshold:
+            wrong.update(range(first, after))
+            results.append({"slots": (first, after), "level": level, "start": span_on, "stop": end - edges[after]})
+            continue
+        for slot in range(first, after):
+            held = env[_window(t_env, edges[slot] + settle, edges[slot + 1])]
+            if np.min(held) < 0.9 * level:
+                wrong.add(slot)
+        if after < len(pattern):
+            quiet = env[_window(t_env, edges[after] + settle, edges[after + 1])]
+            if np.max(quiet) >= 0.1 * level:
+                wrong.add(after)
+
+        # a burst whose edges can't be found is given the whole span, and its slots are wrong already
+        reached = t_env[(t_env > edges[first]) & (t_env <= edges[after]) & (env >= 0.9 * level)]
+        try:
+            start = start_time(t_env, env, edges[first], level) if len(reached) else span_on
+        except MeasureError:
+            start = span_on
+        try:
+            stop = stop_time(t_env, env, edges[after], level, until=end)
+        except MeasureError:
+            stop = end - edges[after]
+        results.append({"slots": (first, after), "level": level, "start": start, "stop": stop})
+    return decided, sorted(wrong), results
+
+
+def mean(t, y, start, stop):
+    """Time average of y from start to stop, by the trapezoid rule on the record's own steps."""
+    t = np.asarray(t, dtype=float)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} lies outside the record {t[0]:g} to {t[-1]:g}")
+    grid = np.unique(np.concatenate([[start, stop], t[(t > start) & (t < stop)]]))
+    return float(np.trapezoid(np.interp(grid, t, y), grid) / (stop - start))
+
+
 def worst(values, pick):
     values = [float(value) for value in values]
     if not values:
@@ -241,3 +309,31 @@ def main_guard(function):
     except MeasureError as failure:
         print(f"measurement failed: {failure}", file=sys.stderr)
         sys.exit(1)
+
+
+def stress(columns, devices, ground=("0",)):
+    """Worst gate-source, gate-drain and drain-source voltage, and worst junction voltage, per device.
+
+    The junction figure is drain or source to bulk. Both come from node voltages, so they hold
+    for an extracted cell whose devices are renumbered.
+    """
+    from beaconkeyer.netlist import saved_name
+
+    def voltage(node):
+        if node in ground:
+            return 0.0
+        key = saved_name(node, columns)
+        if key is None:
+            raise MeasureError(f"record has no node {node}")
+        return np.asarray(columns[key], dtype=float)
+
+    if not devices:
+        raise MeasureError("no devices to check")
+    worst_oxide, worst_junction = [], []
+    for path, (drain, gate, source, bulk) in devices:
+        d, g, s, b = (voltage(node) for node in (drain, gate, source, bulk))
+        oxide = max(np.max(np.abs(np.broadcast_to(pair, np.shape(columns["time"])))) for pair in (g - s, g - d, d - s))
+        junction = max(np.max(np.abs(np.broadcast_to(pair, np.shape(columns["time"])))) for pair in (d - b, s - b))
+        worst_oxide.append((float(oxide), path))
+        worst_junction.append((float(junction), path))
+    return max(worst_oxide), max(worst_junction)

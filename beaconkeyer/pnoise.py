@@ -8,7 +8,6 @@ from beaconkeyer import measure
 
 TANK_HENRY = 60e-9
 OFFSET_HZ = 1e6
-SENSE_OHM = 1e3
 WINDOW = (50e-9, 75e-9)
 
 
@@ -49,7 +48,7 @@ def main():
     amplitude = measure.steady(t_env, env, *WINDOW)
 
     tank = density(folder / "tank.txt", "inoise_spectrum", carrier)
-    tail = density(folder / "tail.txt", "onoise_spectrum", 2 * carrier, SENSE_OHM)
+    tail = density(folder / "tail.txt", "inoise_spectrum", 2 * carrier)
 
     print("pn_1m_dbc is an estimate from .noise at the operating point, not a periodic noise analysis")
     print(f"carrier {carrier / 1e6:.2f} MHz, amplitude {amplitude * 1e3:.0f} mV peak differential")

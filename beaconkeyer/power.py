@@ -122,13 +122,6 @@ def simulate(folder, name, text):
         raise MeasureError(f"{deck.name} failed ({reason}), see {log}")
 
 
-def mean(t, y, start, stop):
-    if not t[0] <= start < stop <= t[-1]:
-        raise MeasureError(f"window {start:g} to {stop:g} lies outside the record {t[0]:g} to {t[-1]:g}")
-    grid = np.unique(np.concatenate([[start, stop], t[(t > start) & (t < stop)]]))
-    return float(np.trapezoid(np.interp(grid, t, y), grid) / (stop - start))
-
-
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -161,8 +154,8 @@ def measure_power():
     fall = measure.crossing(t, key, 0.5 * vdd, rise, "fall")
     on = (rise + STEADY_AFTER_RISE, rise + BIT)
     off = (fall + OFF_AFTER_FALL, rise + 2 * BIT)
-    on_vdda, off_vdda = mean(t, core, *on), mean(t, core, *off)
-    on_keybuf, off_keybuf = mean(t, keybuf, *on), mean(t, keybuf, *off)
+    on_vdda, off_vdda = measure.mean(t, core, *on), measure.mean(t, core, *off)
+    on_keybuf, off_keybuf = measure.mean(t, keybuf, *on), measure.mean(t, keybuf, *off)
 
     # VDDD: the same windows taken from this deck's own clock and key
     logic = measure.read_columns(folder / "power_vddd.txt")
@@ -175,8 +168,8 @@ def measure_power():
     key_fall = measure.crossing(t, key, 0.5 * vdd, key_rise, "fall")
     if not rises[3] < key_rise < rises[3] + 10e-9 or not rises[4] < key_fall < rises[4] + 10e-9:
         raise MeasureError("the sequencer did not key 1 then 0 at the third and fourth CLK rise after EN")
-    on_cells = mean(t, cells, key_rise + STEADY_AFTER_RISE, rises[4])
-    off_cells = mean(t, cells, key_fall + OFF_AFTER_FALL, rises[5])
+    on_cells = measure.mean(t, cells, key_rise + STEADY_AFTER_RISE, rises[4])
+    off_cells = measure.mean(t, cells, key_fall + OFF_AFTER_FALL, rises[5])
 
     on_vddd, off_vddd = on_cells + on_keybuf, off_cells + off_keybuf
     measure.emit("p_on_vdda_mw", 1e3 * vdd * on_vdda)

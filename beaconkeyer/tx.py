@@ -25,18 +25,6 @@ def clock_rises(t, clock):
     return measure.edges(t, clock, 0.5 * vdd)
 
 
-def bursts(pattern):
-    """Runs of ones as (first slot, slot after the last)."""
-    runs, start = [], None
-    for slot, bit in enumerate([*pattern, 0]):
-        if bit and start is None:
-            start = slot
-        elif not bit and start is not None:
-            runs.append((start, slot))
-            start = None
-    return runs
-
-
 def measure_tx():
     columns = measure.read_columns(measure.run_dir() / "tx.txt")
     t = columns["time"]
@@ -53,24 +41,30 @@ def measure_tx():
     if not 450e-9 < slot_length < 550e-9:
         raise MeasureError(f"slot of {slot_length * 1e9:.1f} ns, not 500 ns")
 
-    # bit decisions
+    # slot decisions
     t_env, env = measure.envelope(t, differential)
-    decided = measure.bits(t_env, env, edges[:-1], slot_length, THRESHOLD)
-    errors = sum(bit != want for bit, want in zip(decided, PATTERN))
+    decided, wrong, results = measure.keyed_slots(t_env, env, edges, PATTERN, THRESHOLD, steady_after=STEADY_AFTER_RISE,
+                                                   steady_before=STEADY_BEFORE_FALL)
     print("keyed: " + " ".join(map(str, decided)))
+    if wrong:
+        print("slots keyed wrongly: " + " ".join(map(str, wrong)))
 
     # steady peak to peak of each burst
     t_upper, upper = measure.envelope(t, np.maximum(differential, 0))
     t_lower, lower = measure.envelope(t, np.maximum(-differential, 0))
     levels = []
-    for first, last in bursts(PATTERN):
-        start, stop = edges[first] + STEADY_AFTER_RISE, edges[last] - STEADY_BEFORE_FALL
+    for result in results:
+        first, after = result["slots"]
+        start, stop = edges[first] + STEADY_AFTER_RISE, edges[after] - STEADY_BEFORE_FALL
         swing = measure.steady(t_upper, upper, start, stop) + measure.steady(t_lower, lower, start, stop)
-        print(f"burst in slots {first} to {last - 1}: {swing * 1e3:.1f} mV pp")
+        print(f"burst in slots {first} to {after - 1}: {swing * 1e3:.1f} mV pp, "
+              f"start {result['start'] * 1e9:.1f} ns, stop {result['stop'] * 1e9:.1f} ns from the slot edges")
         levels.append(swing)
 
-    measure.emit("bit_errors", errors)
+    measure.emit("bit_errors", len(wrong))
     measure.emit("vout_pp_mv", 1e3 * measure.worst(levels, "min"))
+    measure.emit("t_start_ns", 1e9 * measure.worst([result["start"] for result in results], "max"))
+    measure.emit("t_stop_ns", 1e9 * measure.worst([result["stop"] for result in results], "max"))
 
 
 if __name__ == "__main__":

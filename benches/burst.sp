@@ -14,9 +14,18 @@ vbuffer buffer 0 {vdd}
 vlogic logic 0 {vdd}
 
 * the three leaf cells wired as in bk_tx
-xosc core 0 iref key tune3 tune2 tune1 tune0 tp tn nbias keyd bk_osc
+* the core's ground and reference pin carry 0 V sources, so the tail current comes from pin currents
+xosc core coreground irefpin key tune3 tune2 tune1 tune0 tp tn nbias keyd bk_osc
+vcoreground coreground 0 0
+virefpin iref irefpin 0
 xbuf buffer 0 tp tn nbias keyd outp outn bk_buf
 xcoil tp tn tap bk_coil
+
+* wire loads outside the drawn core, as in bk_tx
+xwp tp 0 cparasitic c=60f
+xwn tn 0 cparasitic c=60f
+xwkey keyd 0 cparasitic c=20f
+xwbias nbias 0 cparasitic c=20f
 
 * key high from 20 to 420 ns
 vkeysrc keysrc 0 pulse(0 {vdd} 20n 0.5n 0.5n 400n 2u)
@@ -41,15 +50,36 @@ cref iref 0 0.5p
 * antenna
 rantenna outp outn 74
 
-.save v(key) v(outp) v(outn) v(tp) v(tn) v(xbuf.sinkp) v(xbuf.sinkn)
-.save @n.xbuf.xsinkp.nsg13_lv_nmos[vdss] @n.xbuf.xsinkn.nsg13_lv_nmos[vdss] @n.xosc.xtail.xmirror.nsg13_lv_nmos[ids]
+.save v(key) v(outp) v(outn) i(vcoreground) i(vcore) i(virefpin)
+.save @n.xbuf.xsinkp.nsg13_lv_nmos[vdss] @n.xbuf.xsinkn.nsg13_lv_nmos[vdss]
+* every node of a thin-oxide device in the core and buffer, for the stress figure
+.save v(buffer) v(core) v(coreground) v(irefpin) v(key) v(keyd) v(nbias) v(tn) v(tp) v(tune0) v(tune1) v(tune2)
++ v(tune3) v(xbuf.drainn) v(xbuf.drainp) v(xbuf.key1) v(xbuf.key2) v(xbuf.keyb) v(xbuf.keyon)
++ v(xbuf.sinkn) v(xbuf.sinkp) v(xbuf.sourcen) v(xbuf.sourcep) v(xosc.tail) v(xosc.xbank.a0)
++ v(xosc.xbank.a1) v(xosc.xbank.a2) v(xosc.xbank.a3) v(xosc.xbank.b0) v(xosc.xbank.b1)
++ v(xosc.xbank.b2) v(xosc.xbank.b3) v(xosc.xbank.feed0) v(xosc.xbank.feed1) v(xosc.xbank.feed2)
++ v(xosc.xbank.feed3) v(xosc.xbank.g0) v(xosc.xbank.g1) v(xosc.xbank.g2) v(xosc.xbank.g3)
++ v(xosc.xbank.mid) v(xosc.xbank.off0) v(xosc.xbank.off1) v(xosc.xbank.off2) v(xosc.xbank.off3)
++ v(xosc.xkick.dummymid) v(xosc.xkick.keyb) v(xosc.xkick.kickmid) v(xosc.xkick.late)
++ v(xosc.xkick.pulse) v(xosc.xkick.slow) v(xosc.xkick.stack) v(xosc.xtail.keyb) v(xosc.xtail.mid)
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 tran 10p 720n 0 20p
-wrdata burst.txt v(key) v(outp) v(outn) v(tp) v(tn) v(xbuf.sinkp) v(xbuf.sinkn) @n.xbuf.xsinkp.nsg13_lv_nmos[vdss] @n.xbuf.xsinkn.nsg13_lv_nmos[vdss] @n.xosc.xtail.xmirror.nsg13_lv_nmos[ids]
+wrdata burst.txt v(key) v(outp) v(outn) v(tp) v(tn) v(xbuf.sinkp) v(xbuf.sinkn) i(vcoreground) i(vcore) i(virefpin)
++ @n.xbuf.xsinkp.nsg13_lv_nmos[vdss] @n.xbuf.xsinkn.nsg13_lv_nmos[vdss]
+wrdata stress.txt v(buffer) v(core) v(coreground) v(irefpin) v(key) v(keyd) v(nbias) v(tn) v(tp) v(tune0) v(tune1)
++ v(tune2) v(tune3) v(xbuf.drainn) v(xbuf.drainp) v(xbuf.key1) v(xbuf.key2) v(xbuf.keyb)
++ v(xbuf.keyon) v(xbuf.sinkn) v(xbuf.sinkp) v(xbuf.sourcen) v(xbuf.sourcep) v(xosc.tail)
++ v(xosc.xbank.a0) v(xosc.xbank.a1) v(xosc.xbank.a2) v(xosc.xbank.a3) v(xosc.xbank.b0)
++ v(xosc.xbank.b1) v(xosc.xbank.b2) v(xosc.xbank.b3) v(xosc.xbank.feed0) v(xosc.xbank.feed1)
++ v(xosc.xbank.feed2) v(xosc.xbank.feed3) v(xosc.xbank.g0) v(xosc.xbank.g1) v(xosc.xbank.g2)
++ v(xosc.xbank.g3) v(xosc.xbank.mid) v(xosc.xbank.off0) v(xosc.xbank.off1) v(xosc.xbank.off2)
++ v(xosc.xbank.off3) v(xosc.xkick.dummymid) v(xosc.xkick.keyb) v(xosc.xkick.kickmid)
++ v(xosc.xkick.late) v(xosc.xkick.pulse) v(xosc.xkick.slow) v(xosc.xkick.stack) v(xosc.xtail.keyb)
++ v(xosc.xtail.mid)
 .endc
 
 .end

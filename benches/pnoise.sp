@@ -7,9 +7,6 @@ vsupply vdda 0 {vdd}
 iref 0 iref 100u
 rref iref 0 1meg
 cref iref 0 0.5p
-irefcopy 0 irefcopy 100u
-rrefcopy irefcopy 0 1meg
-crefcopy irefcopy 0 0.5p
 
 * key held high through a kit buffer
 vkey keysrc 0 {vdd}
@@ -29,6 +26,12 @@ rtune0 tunesrc0 tune0 50
 * core and coil; nbias and keyd carry the buffer gates they feed in the transmitter
 xosc vdda 0 iref key tune3 tune2 tune1 tune0 tp tn nbias keyd bk_osc
 xcoil tp tn vdda bk_coil
+
+* wire loads outside the drawn core, as in bk_tx
+xwp tp 0 cparasitic c=60f
+xwn tn 0 cparasitic c=60f
+xwkey keyd 0 cparasitic c=20f
+xwbias nbias 0 cparasitic c=20f
 cnbias nbias 0 0.7p
 ckeyd keyd 0 0.1p
 
@@ -38,36 +41,24 @@ itest tp tn dc 0 ac 1
 * kick for the transient only: zero at the operating point, so .noise sees the balanced pair
 istart tp 0 pulse(0 1m 1n 0.1n 0.1n 0.5n 1)
 
-* a second tail with its output held at the core's tail voltage; the sensed current is its noise
-xtailcopy vdda 0 irefcopy key tailcopy nbiascopy keydcopy bk_tail
-cnbiascopy nbiascopy 0 0.7p
-ckeydcopy keydcopy 0 0.1p
-vsense tailcopy held dc 0 ac 1
-vhold held 0 0.7
-hsense sensed 0 vsense 1k
-rsensed sensed 0 1meg
+* test current at the core's own tail net, zero at dc; the noise there referred to it is the tail's
+itailtest 0 xosc.tail dc 0 ac 1
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* noise runs only with nothing on the save list, so saves are set per analysis
-save v(xosc.tail)
-op
-let tailvolts = v(xosc.tail)
-alter vhold dc = tailvolts
-delete all
-
+* noise runs only with nothing on the save list
 * tank and pair, referred to the test current
 noise v(tp,tn) itest dec 50 100meg 2g
 setplot noise1
 wrdata tank.txt inoise_spectrum
 
-* tail, as 1 kohm times its current noise
-noise v(sensed) vsense dec 50 100meg 2g
+* tail, as a current at its own net
+noise v(xosc.tail) itailtest dec 50 100meg 2g
 setplot noise3
-wrdata tail.txt onoise_spectrum
+wrdata tail.txt inoise_spectrum
 
 * amplitude and carrier
 save v(tp) v(tn)

@@ -76,7 +76,7 @@ rantenna outp outn 74
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 20p 4610n 20n
+tran 50p 4610n 20n
 wrdata tx.txt v(clk) v(outp) v(outn)
 .endc
 

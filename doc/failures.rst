@@ -30,6 +30,27 @@ Kick pulse too long at ss_cold
    *Cause:* the RC delay adds to slow, cold gate delays.
    *Fix:* the delay rppd was shortened from 11 um to 9 um, giving 0.46 ns to 0.89 ns.
 
+Kick device and off bank switches over their rating
+   *Symptom:* at ff_hot the kick device and its dummy carried 1.85 V from drain to gate and
+   source, and the off bank switches 1.8 V from their nodes to their gates.
+   *Cause:* the coil tap at VDDA lifts TP and TN to about VDDA + 0.53 V. The kick drain sat on TP
+   with its gate at VSS, and an off switch node, held at VDDA through its feed, rode up on the
+   tank through the bit capacitor.
+   *Fix:* the kick and its dummy each sit under a cascode with its gate on VDDA (10 um each, a
+   0.16 V kick at ss_cold and 0.38 V at ff_hot). Off switch nodes are held at mid-supply from a
+   2 x 400 kohm rhigh divider, passed to the feed by an NMOS, so they swing between about 0.2 V and
+   1.1 V. The worst terminal-pair voltage is now that of an on switch while the kick pulls its
+   node below ground, 1.46 V at ff_hot.
+
+Stress of plain logic above the supply
+   *Symptom:* the first stress figure at ff_hot found 1.40 V on the series PMOS of the kick's NOR
+   and 1.35 V on the key inverters, more than the 1.32 V top of the supply.
+   *Cause:* an off device of a static gate carries the whole supply, and every switching edge
+   overshoots it by 30 to 80 mV through the gate-drain capacitance.
+   *Fix:* none in the circuit. The stress row holds every thin-oxide device to the kit's own
+   rating of 1.65 V gate to source (SG13G2 Process Specification, sections 2.1 and 2.2), at
+   which the kit also characterises its standard cells.
+
 Noise analysis saved nothing
    *Symptom:* "no data saved for Noise analysis" in the pnoise deck.
    *Cause:* a ``.save`` list also limits what ``.noise`` keeps, and after ``noise`` the current
@@ -88,6 +109,14 @@ NBIAS step at key-on
 Measurements
 ------------
 
+Late and ringing bursts passed the tx decision
+   *Symptom:* a synthetic record whose second burst reaches 90% only 150 ns after its slot edge,
+   or whose burst rings 100 ns into the next 0, gave no bit error.
+   *Cause:* each slot was decided from the median envelope of its middle half alone.
+   *Fix:* a 1 must hold 90% of its burst's steady level from 40 ns after its slot edge to the end
+   of the slot, and a 0 after a 1 must stay below 10% from 40 ns after the falling edge. tx also
+   prints the worst start and stop over the pattern's bursts.
+
 Stop time of a keyed buffer
    *Symptom:* the stop time could not be measured in 2 of 10 mismatch samples ("already below
    10% at the key edge").
@@ -95,6 +124,21 @@ Stop time of a keyed buffer
    period), and the search began at the first envelope sample after the edge.
    *Fix:* the search starts at the last envelope sample before the edge and interpolates to the
    first one below 10%.
+
+Figures read inside the core
+   *Symptom:* burst read the tail current at the mirror device's own probe, and pnoise took the
+   tail noise from a second bk_tail of its own. Both void once the core is extracted, because
+   extraction flattens bk_osc and renumbers its devices.
+   *Fix:* burst takes the tail current from the core's ground, supply and IREF pin currents, and
+   pnoise refers the noise at the core's own tail net to a test current injected there.
+
+Tail current read through the core's pins
+   *Symptom:* with the tail current taken from the core's ground, supply and IREF pins, the
+   largest two-period average after the key edge read 29% above the steady current at ff_hot.
+   *Cause:* the kick's charge and the common-mode ring that it starts in the tank return through
+   the same ground pin for about 10 ns.
+   *Fix:* burst prints the tail step as the mean over whole carrier periods from 10 to 20 ns after
+   the key edge, against the steady current, which is the settling that the plan asks for.
 
 Tail overshoot read at the coil tap
    *Symptom:* the tail overshoot read 33% to 40% at the key edge, while the mirror device itself

@@ -19,9 +19,12 @@ xnorb pulse late VSS VSS sg13_lv_nmos w=2u l=0.13u
 xnorc stack keyb VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=2
 xnord pulse late stack VDDA sg13_lv_pmos w=8u l=0.13u ng=2
 
-* kick device and its dummy
-* 6u pulls TP down about 0.3 V in the pulse, a third of the steady swing
-xkick TP pulse VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
-xdummy TN VSS VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
+* kick device and its dummy, each under a cascode
+* TP peaks near VDDA + 0.55 V, so the cascode gate on VDDA keeps every terminal pair of both
+* devices under the supply. 10u each pulls TP down 0.17 V at ss_cold and about 0.38 V at ff_hot.
+xcascode TP VDDA kickmid VSS sg13_lv_nmos w=10u l=0.13u ng=4
+xkick kickmid pulse VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4
+xdummycascode TN VDDA dummymid VSS sg13_lv_nmos w=10u l=0.13u ng=4
+xdummy dummymid VSS VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4
 
 .ends bk_kick

@@ -28,9 +28,4 @@ xinv1p keyb KEY VDDA VDDA sg13_lv_pmos w=4u l=0.13u
 xinv2n KEYD keyb VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
 xinv2p KEYD keyb VDDA VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 
-* estimated wire loads
-* KEYD and NBIAS run to the kick and across to the buffer
-xwkey KEYD VSS cparasitic c=30f
-xwbias NBIAS VSS cparasitic c=30f
-
 .ends bk_tail

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from beaconkeyer import pnoise, power, trim
+from beaconkeyer import measure, pnoise, power, trim
 from beaconkeyer.measure import MeasureError
 
 # carriers falling 5 MHz a code from 470 MHz: code 7 gives 435 MHz, the nearest to 433 MHz
@@ -50,7 +50,7 @@ def test_leeson_tail_and_amplitude():
 def test_power_window_mean():
     t = np.array([0.0, 1.0, 1.001, 3.0])
     y = np.array([0.0, 0.0, 2.0, 2.0])
-    assert power.mean(t, y, 0.0, 2.0) == pytest.approx(1.0, rel=1e-3)
-    assert power.mean(t, y, 1.5, 3.0) == pytest.approx(2.0)
+    assert measure.mean(t, y, 0.0, 2.0) == pytest.approx(1.0, rel=1e-3)
+    assert measure.mean(t, y, 1.5, 3.0) == pytest.approx(2.0)
     with pytest.raises(MeasureError):
-        power.mean(t, y, 2.0, 4.0)
+        measure.mean(t, y, 2.0, 4.0)

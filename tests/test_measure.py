@@ -153,3 +153,21 @@ def test_edges_all_or_counted():
     assert measure.edges(t, square, 0.5, "fall") == pytest.approx([2e-9, 6e-9], abs=0.11e-9)
     with pytest.raises(MeasureError):
         measure.edges(t, square, 0.5, "rise", 3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stress_worst_device_in_either_order(order):
+    t = np.linspace(0, 1e-9, 11)
+    columns = {"time": t, "v(a)": np.full_like(t, 1.5), "v(b)": np.full_like(t, 0.2), "v(x.y.c)": 0.7 + 0.5 * np.sin(t * 6e9)}
+    devices = [("first", ["a", "b", "0", "0"]), ("second", ["x.y.c", "a", "b", "a"])][::order]
+    (oxide, where), (junction, at) = measure.stress(columns, devices)
+    # first: gate b at 0.2 against drain a at 1.5 and source 0; second: gate a, drain c, source b
+    assert oxide == pytest.approx(1.5)
+    assert where == "first"
+    assert junction == pytest.approx(1.5)
+
+
+def test_stress_missing_node_fails():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError, match="nowhere"):
+        measure.stress({"time": t, "v(a)": t}, [("only", ["a", "nowhere", "0", "0"])])

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from beaconkeyer import burst, push
+from beaconkeyer import burst, core, netlist, push
+from beaconkeyer.netlist import ROOT
 
 CARRIER = 433e6
 STEP = 20e-12
@@ -18,7 +19,7 @@ def write(path, columns):
             record.write(" ".join(f"{value:.7e}" for value in row) + "\n")
 
 
-def burst_record(folder, decay=7e-9, sink_low=(0.25, 0.22)):
+def burst_record(folder, decay=7e-9, sink_low=(0.25, 0.22), stress_nodes=None):
     t = np.arange(0, END + STEP / 2, STEP)
     phase = 2 * np.pi * CARRIER * t
     key = 1.2 / (1 + np.exp(np.clip(-(t - KEY_RISE) / 0.1e-9, -50, 50))) - 1.2 / (1 + np.exp(np.clip(-(t - KEY_FALL) / 0.1e-9, -50, 50)))
@@ -31,18 +32,29 @@ def burst_record(folder, decay=7e-9, sink_low=(0.25, 0.22)):
     shape = np.where(t < KEY_RISE, 0.0, np.where(t < KEY_FALL, grow, fade))
     output = 0.3 * shape * np.sin(phase)
     tank = 0.8 * shape * np.sin(phase)
-    # 0.8 mA tail with a 20% bump at the key edge and a 2f ripple
-    tail = np.where(t < KEY_RISE, 0.0, 0.8e-3 * (1 + 0.2 * np.exp(-np.clip(t - KEY_RISE, 0, None) / 8e-9)))
-    mirror = tail * (1 + 0.3 * np.sin(2 * phase))
+    # 0.8 mA tail with a 20% bump at the key edge, a 2f ripple and a 1 mA kick in the first ns
+    after = np.clip(t - KEY_RISE, 0, None)
+    keyed = (t >= KEY_RISE) & (t < KEY_FALL)
+    tail = np.where(keyed, 0.8e-3 * (1 + 0.2 * np.exp(-after / 8e-9)) * (1 + 0.3 * np.sin(2 * phase)), 0.0)
+    kick = np.where(keyed & (after < 1e-9), 1e-3, 0.0)
+    supply = 50e-6 + 20e-6 * np.sin(7 * phase)
+    reference = np.full_like(t, 99.5e-6)
     drains = [0.45 - (0.45 - low) * shape * np.sin(phase) for low in sink_low]
     write(folder / "burst.txt", {
         "time": t, "v(key)": key, "v(outp)": output / 2, "v(outn)": -output / 2,
         "v(tp)": 1.2 + tank / 2, "v(tn)": 1.2 - tank / 2,
         "v(xbuf.sinkp)": drains[0], "v(xbuf.sinkn)": drains[1],
+        "i(vcoreground)": tail + kick + supply + reference, "i(vcore)": -supply, "i(virefpin)": reference,
         "@n.xbuf.xsinkp.nsg13_lv_nmos[vdss]": np.full_like(t, 0.18),
         "@n.xbuf.xsinkn.nsg13_lv_nmos[vdss]": np.full_like(t, 0.18),
-        "@n.xosc.xtail.xmirror.nsg13_lv_nmos[ids]": mirror,
     })
+
+    # every node of the core and buffer at VSS but the supplies, unless given
+    nodes = {node: 0.0 for _, nets in netlist.lv_devices(ROOT / "benches/burst.sp", ["xosc", "xbuf"]) for node in nets}
+    nodes.update({"core": 1.2, "buffer": 1.2})
+    nodes.update(stress_nodes or {})
+    nodes.pop("0", None)
+    write(folder / "stress.txt", {"time": t[::50], **{f"v({node})": np.full(len(t[::50]), value) for node, value in nodes.items()}})
 
 
 def figures(text):
@@ -64,10 +76,12 @@ def test_burst_figures(tmp_path, monkeypatch, capsys):
     assert result["f_mhz"] == pytest.approx(433, rel=1e-3)
     assert result["amp_tank_mv"] == pytest.approx(800, rel=0.01)
     assert result["tail_ma"] == pytest.approx(0.8, rel=0.01)
-    # the bump averaged over the first two carrier periods after the edge
-    span = 2 / CARRIER
-    bump = 20 * 8e-9 / span * (1 - np.exp(-span / 8e-9))
-    assert result["tail_overshoot_pct"] == pytest.approx(bump, abs=0.5)
+    # the bump averaged from 10 to 20 ns after the edge, with the kick left out
+    span = round(10e-9 * CARRIER) / CARRIER
+    bump = 20 * 8e-9 / span * (np.exp(-10 / 8) - np.exp(-(10e-9 + span) / 8e-9))
+    assert result["tail_step_pct"] == pytest.approx(bump, abs=0.3)
+    assert result["stress_v"] == pytest.approx(1.2)
+    assert result["junction_v"] == pytest.approx(1.2)
     assert result["sink_margin_mv"] == pytest.approx(40, abs=2)
     assert result["h2_dbc"] < -60
 
@@ -81,6 +95,35 @@ def test_output_silenced_within_one_period(tmp_path, monkeypatch, capsys):
     burst_record(tmp_path, decay=0)
     result = run_burst(tmp_path, monkeypatch, capsys)
     assert 0 < result["t_stop_ns"] <= 1e9 / CARRIER + 0.1
+
+
+@pytest.mark.parametrize("nodes", [{"tp": 1.85, "xosc.xkick.xcascode_unused": 0.0}, {"xosc.xkick.kickmid": 0.0, "tp": 1.85}])
+def test_stress_of_the_kick_cascode(tmp_path, monkeypatch, capsys, nodes):
+    # TP at 1.85 V with the cascode gate on VDDA (1.2 V) and its source at VSS: 1.85 V drain to source
+    nodes = {key: value for key, value in nodes.items() if "unused" not in key}
+    burst_record(tmp_path, stress_nodes=nodes)
+    result = run_burst(tmp_path, monkeypatch, capsys)
+    assert result["stress_v"] == pytest.approx(1.85)
+    assert result["junction_v"] == pytest.approx(1.85)
+
+
+def test_stress_node_missing_fails(tmp_path, monkeypatch):
+    burst_record(tmp_path)
+    stress = tmp_path / "stress.txt"
+    lines = stress.read_text().splitlines()
+    names = lines[0].split()
+    drop = names.index("v(xosc.xkick.kickmid)")
+    stress.write_text("\n".join(" ".join(word for index, word in enumerate(line.split()) if index != drop) for line in lines))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(burst.MeasureError, match="kickmid"):
+        burst.measure_burst()
+
+
+def test_stress_reads_extracted_node_names(tmp_path, monkeypatch, capsys):
+    burst_record(tmp_path, stress_nodes={"xosc.xbank.a3": 1.5})
+    stress = tmp_path / "stress.txt"
+    stress.write_text(stress.read_text().replace("v(xosc.xbank.a3)", "v(xosc.xbank_a3)", 1))
+    assert run_burst(tmp_path, monkeypatch, capsys)["stress_v"] == pytest.approx(1.5)
 
 
 def test_missing_burst_record_fails(tmp_path, monkeypatch):
@@ -113,4 +156,32 @@ def test_push_with_a_missing_supply_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit) as stop:
         push.measure.main_guard(push.measure_push)
+    assert stop.value.code == 1
+
+
+def core_record(folder, tau=5e-9):
+    t = np.arange(0, 200e-9, STEP)
+    key = 1.2 / (1 + np.exp(np.clip(-(t - KEY_RISE) / 0.1e-9, -50, 50)))
+    tank = 0.8 * (1 - np.exp(-np.clip(t - KEY_RISE, 0, None) / tau)) * np.sin(2 * np.pi * CARRIER * t)
+    write(folder / "core.txt", {"time": t, "v(key)": key, "v(tp)": 1.2 + tank / 2, "v(tn)": 1.2 - tank / 2})
+
+
+@pytest.mark.parametrize("tau", [5e-9, 10e-9])
+def test_core_start_is_tau_ln10(tmp_path, monkeypatch, capsys, tau):
+    core_record(tmp_path, tau)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    core.measure_core()
+    result = figures(capsys.readouterr().out)
+    assert result["t_start_ns"] == pytest.approx(tau * np.log(10) * 1e9, abs=0.6)
+    assert result["amp_tank_mv"] == pytest.approx(800, rel=0.01)
+    assert result["f_mhz"] == pytest.approx(433, rel=1e-3)
+
+
+def test_core_without_a_key_edge_fails(tmp_path, monkeypatch):
+    core_record(tmp_path)
+    record = tmp_path / "core.txt"
+    record.write_text(record.read_text().replace("v(key)", "v(keyd)", 1))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        core.measure.main_guard(core.measure_core)
     assert stop.value.code == 1

@@ -16,21 +16,37 @@ def write(path, columns):
             record.write(" ".join(f"{value:.7e}" for value in row) + "\n")
 
 
-def tx_record(folder, keyed, amplitudes=(0.33, 0.33)):
-    """CLK rises at 10 ns + k 500 ns; the record starts after e0, as the bench's does."""
+def tx_record(folder, keyed, amplitudes=(0.33, 0.33), late=(0.0, 0.0), ring=(0.0, 0.0)):
+    """CLK rises at 10 ns + k 500 ns; the record starts after e0, as the bench's does.
+
+    Burst b grows linearly to its level over late[b] after its first slot edge, and holds its
+    level for ring[b] after its last slot ends.
+    """
     t = np.arange(20e-9, 4610e-9, STEP)
     clock = np.where(((t - FIRST_RISE) % SLOT) < SLOT / 2, 1.2, 0.0)
     envelope = np.zeros_like(t)
-    burst = -1
-    for slot, bit in enumerate(keyed):
-        if bit and (slot == 0 or not keyed[slot - 1]):
-            burst += 1
-        if bit:
-            start = FIRST_RISE + (3 + slot) * SLOT
-            inside = (t >= start) & (t < start + SLOT)
-            envelope[inside] = amplitudes[min(burst, len(amplitudes) - 1)] / 2
+    runs = [(first, after) for first, after in _runs(keyed)]
+    for burst, (first, after) in enumerate(runs):
+        level = amplitudes[min(burst, len(amplitudes) - 1)] / 2
+        start = FIRST_RISE + (3 + first) * SLOT
+        end = FIRST_RISE + (3 + after) * SLOT + ring[min(burst, len(ring) - 1)]
+        ramp = late[min(burst, len(late) - 1)]
+        inside = (t >= start) & (t < end)
+        growth = np.clip((t - start) / ramp, 0, 1) if ramp > 0 else np.ones_like(t)
+        envelope[inside] = level * growth[inside]
     wave = envelope * np.sin(2 * np.pi * CARRIER * t)
     write(folder / "tx.txt", {"time": t, "v(clk)": clock, "v(outp)": 0.6 + wave / 2, "v(outn)": 0.6 - wave / 2})
+
+
+def _runs(keyed):
+    runs, start = [], None
+    for slot, bit in enumerate([*keyed, 0]):
+        if bit and start is None:
+            start = slot
+        elif not bit and start is not None:
+            runs.append((start, slot))
+            start = None
+    return runs
 
 
 def figures(text):
@@ -76,3 +92,34 @@ def test_short_record_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(measure.MeasureError):
         tx.measure_tx()
+
+
+def test_late_second_burst_is_counted(tmp_path, monkeypatch, capsys):
+    # 90% is reached 0.9 x 167 ns = 150 ns after the slot edge, which the middle-half decision passes
+    tx_record(tmp_path, [1, 0, 1, 1, 1, 0], late=(0.0, 167e-9))
+    result = run(tmp_path, monkeypatch, capsys)
+    assert result["bit_errors"] >= 1
+    assert result["t_start_ns"] == pytest.approx(150, abs=3)
+
+
+def test_burst_ringing_into_the_next_zero_is_counted(tmp_path, monkeypatch, capsys):
+    tx_record(tmp_path, [1, 0, 1, 1, 1, 0], ring=(100e-9, 0.0))
+    result = run(tmp_path, monkeypatch, capsys)
+    assert result["bit_errors"] >= 1
+    assert result["t_stop_ns"] == pytest.approx(100, abs=3)
+
+
+@pytest.mark.parametrize("late", [(40e-9, 20e-9), (20e-9, 40e-9)])
+def test_worst_start_in_either_order(tmp_path, monkeypatch, capsys, late):
+    tx_record(tmp_path, [1, 0, 1, 1, 1, 0], late=late)
+    result = run(tmp_path, monkeypatch, capsys)
+    assert result["bit_errors"] == 0
+    assert result["t_start_ns"] == pytest.approx(36, abs=3)
+
+
+@pytest.mark.parametrize("ring", [(30e-9, 10e-9), (10e-9, 30e-9)])
+def test_worst_stop_in_either_order(tmp_path, monkeypatch, capsys, ring):
+    tx_record(tmp_path, [1, 0, 1, 1, 1, 0], ring=ring)
+    result = run(tmp_path, monkeypatch, capsys)
+    assert result["bit_errors"] == 0
+    assert result["t_stop_ns"] == pytest.approx(30, abs=3)
