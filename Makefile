@@ -35,7 +35,7 @@ TX_RUN := build/signoff/beaconkeyer.sim.tx/spec/tx/tt
 
 # python packages the project imports
 setup:
-	python3 -m pip install -q --disable-pip-version-check numpy matplotlib pytest
+	python3 -m pip install -q --disable-pip-version-check numpy matplotlib pytest gdstk
 
 tx: setup all
 	signoff sim signoff/beaconkeyer.toml tx --corner tt --samples 0
