@@ -76,7 +76,7 @@ Severity is one of: breaks a row (a limit of the specification would be missed),
        without locked limits of its own name judges unlocked rows.
      - breaks a rule
      - The locked limits supply bk_osc.limits.toml before layout starts.
-     - not built yet (listed as pending ``R9``)
+     - signoff/bk_osc.toml includes the locked bk_osc.limits.toml; both configurations run in CI
    * - R10
      - Keying the mirror drains moves NBIAS at each edge, so the tail and sink currents overshoot
        and recover with a second time constant.
@@ -87,7 +87,7 @@ Severity is one of: breaks a row (a limit of the specification would be missed),
      - bk_kick had no TN port, so its symmetry dummy could not be connected.
      - small
      - bk_kick ports VDDA VSS KEYD TP TN, dummy on TN with its gate held off.
-     - built in bk_kick; its LVS comes with the layout of bk_osc
+     - LVS of the drawn bk_osc in signoff/bk_osc.toml
    * - R12
      - The phase-noise estimate left out tail-device noise.
      - risk to the stretch row only
@@ -101,3 +101,74 @@ Severity is one of: breaks a row (a limit of the specification would be missed),
      - The model must restore the kick level at each rising key edge without events, and its
        start-up is compared on every burst of the pattern, not only the first.
      - not built yet (listed as pending ``model``)
+
+
+Review of the first circuit
+---------------------------
+
+The first landed circuit, with every block first-cut on the schematic and every transistor row
+met at three corners, was reviewed by reading every netlist, bench and post step and by re-running
+burst, push and power with extra probes. The findings and what covers each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - With the coil tap at VDDA, TP and TN reach 1.85 V at ff_hot. The kick device and its dummy
+       (gate at VSS) and the off bank switches (nodes at VDDA, gate at VSS) then carry 1.83 to
+       1.85 V on thin-oxide devices.
+     - breaks the part's life
+     - The kick and its dummy sit under cascodes with their gates on VDDA, and off switch nodes are
+       held at mid-supply. Every thin-oxide device of the core and buffer is held to the kit's
+       1.65 V rating.
+     - burst: ``stress_v`` at every corner, held by the row ``device_stress``
+   * - R14
+     - burst read the tail current at a device probe inside bk_tail, and pnoise instantiated its
+       own bk_tail, so both void once the core is extracted.
+     - breaks vout_pp, t_start, t_stop and h2 at extraction
+     - The tail current comes from the core's pin currents, and the tail noise from a test current
+       at the core's own tail net.
+     - burst ``tail_ma`` and ``tail_step_pct``, pnoise ``pn_1m_dbc``, both on the extracted core
+   * - R15
+     - tx decided each slot from the median of its middle half, so a burst 150 ns late or one that
+       rings 100 ns into a 0 counted no error.
+     - breaks tx_typical, tx_corners, tx_mismatch
+     - A 1 must hold 90% of its burst's steady level from 40 ns after its slot edge to the slot's
+       end, a 0 after a 1 must stay below 10% from 40 ns after the falling edge.
+     - tx ``bit_errors``, ``t_start_ns`` and ``t_stop_ns``; the tests
+       ``test_late_second_burst_is_counted`` and ``test_burst_ringing_into_the_next_zero_is_counted``
+   * - R16
+     - burst and tx run at code 7 at every corner, so ss_cold is judged at 415 MHz and ff_hot at
+       451 MHz.
+     - misstates margins
+     - burst and tx are to run at each corner's own trimmed code.
+     - not built yet (listed as pending ``R16``)
+   * - R17
+     - i_off averages VDDD over a window that holds no clock edge.
+     - misstates i_off
+     - Average over whole clock periods of the keyed-off bit.
+     - not built yet (listed as pending ``R17``)
+   * - R18
+     - pnoise runs the core without the buffer's load and starts it with an ideal current pulse.
+     - breaks the loading rule
+     - Load the core with bk_buf and start it with the real key edge and kick.
+     - not built yet (listed as pending ``R18``)
+   * - R19
+     - The stop figure is set by the keyed buffer alone, while the tank itself takes 15.6 ns to
+       fall to 10% at ff_hot.
+     - thin margin on t_stop
+     - Print the tank's own ring-down beside t_stop.
+     - not built yet (listed as pending ``R19``)
+   * - R20
+     - Code 0 at ss_cold is 451.4 MHz, so extraction may add only about 0.45 pF a side before
+       ss_cold misses 1%.
+     - risks carrier_trimmed after extraction
+     - The fixed capacitor is re-centred on the extracted core so that every corner keeps at
+       least two codes at each end.
+     - trim on the extracted core, printing ``code``, ``f_code0_mhz`` and ``f_code15_mhz``
