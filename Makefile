@@ -6,9 +6,9 @@ CELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 RTL := rtl/bk_seq.sv
 BUILD := build/rtl
 
-.PHONY: all cosim cells
+.PHONY: all cosim cells layout
 
-all: cosim cells
+all: cosim cells layout
 
 cosim: $(BUILD)/bk_seq_cosim.vvp
 
@@ -27,6 +27,12 @@ $(BUILD)/bk_seq_cells.v: $(RTL)
 
 $(BUILD)/bk_seq_cells.sp: $(BUILD)/bk_seq_cells.v scripts/cells_to_spice.py
 	python3 scripts/cells_to_spice.py $< $(CELL_SPICE) $@
+
+# the drawn oscillator core; its plot in doc/ is redrawn with it
+layout: build/layout/bk_osc.gds
+
+build/layout/bk_osc.gds: layout/bk_osc.py layout/bank.py layout/pcells.py layout/rules.py
+	python3 layout/bk_osc.py
 
 # main job: the whole transmitter at typical, with a plot of the keyed output
 TX_RUN := build/signoff/beaconkeyer.sim.tx/spec/tx/tt

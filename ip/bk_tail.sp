@@ -11,8 +11,11 @@ xrbias IREF NBIAS VSS rppd w=1u l=4u
 
 * nbias decoupling
 * 20 pF is about 27x the gate load of the tail and two 45-unit buffer sinks (7.4 fF a unit)
-xcbias1 NBIAS VSS cap_cmim w=81.6u l=81.6u
-xcbias2 NBIAS VSS cap_cmim w=81.6u l=81.6u
+* four 57.7u squares, because one mim device may hold at most 5625 um2 (rule MIM.g)
+xcbias1 NBIAS VSS cap_cmim w=57.7u l=57.7u
+xcbias2 NBIAS VSS cap_cmim w=57.7u l=57.7u
+xcbias3 NBIAS VSS cap_cmim w=57.7u l=57.7u
+xcbias4 NBIAS VSS cap_cmim w=57.7u l=57.7u
 
 * tail mirror and key switch
 * eight diode units for 0.8 mA
