@@ -3,9 +3,9 @@
 * junction areas from the model's own calculation (as=ad=0)
 
 * fixed capacitance
-* 3.33 pF a side centres 433 MHz on code 7 at tt with the buffer load
-xfixp TP VSS cap_cmim w=47.07u l=47.07u
-xfixn TN VSS cap_cmim w=47.07u l=47.07u
+* 3.23 pF a side centres 433 MHz on code 7 at tt on the extracted core with the buffer load
+xfixp TP VSS cap_cmim w=46.36u l=46.36u
+xfixn TN VSS cap_cmim w=46.36u l=46.36u
 
 * mid-supply for off switch nodes
 * an off node swings about 0.45 V either way with the tank, so at VDDA it would put 1.8 V across

@@ -10,7 +10,7 @@ import pcells
 
 # sizes, as in the bk_bank schematic
 L = "0.13u"
-FIXED_CAP = 47.07
+FIXED_CAP = 46.36
 # capacitor side, switch width, switch fingers, and the width of the Metal3 wire from capacitor to switch,
 # which scales with the bit so that it adds about the same share to every switch's resistance
 BITS = {

@@ -49,13 +49,17 @@ def main():
     with ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(lambda pair: simulate(*pair), cases))
 
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    source = f"commit {commit or 'unknown'}" + (" with uncommitted changes" if changed else "")
     misses = [result for result in results if result["failure"] or any(not status.startswith("met") for _, status, _ in result["rows"])]
     lines = ["Crossings", "=========", "",
              "The shortest bench of each block (burst for the oscillator and buffer, trim for the capacitor",
              "bank) at the crossings of the specification's supply, temperature and passive ranges that the",
              "sign-off corners leave out. These runs are made by ``make crossings`` outside CI, with the",
              "corners of signoff/crossings/crossings.toml, and each figure below is signoff's own.",
-             "burst runs at the fixed code of its deck and trim at every code.", ""]
+             "burst runs at the fixed code of its deck and trim at every code.",
+             f"The figures below are from one run of ``make crossings`` on {source}.", ""]
     for case, words in CASES.items():
         lines += [case, "-" * len(case), "", words[0].upper() + words[1:] + ".", ""]
         lines += table([result for result in results if result["case"] == case]) + [""]
