@@ -25,8 +25,7 @@ def tx_record(folder, keyed, amplitudes=(0.33, 0.33), late=(0.0, 0.0), ring=(0.0
     t = np.arange(20e-9, 4610e-9, STEP)
     clock = np.where(((t - FIRST_RISE) % SLOT) < SLOT / 2, 1.2, 0.0)
     envelope = np.zeros_like(t)
-    runs = [(first, after) for first, after in _runs(keyed)]
-    for burst, (first, after) in enumerate(runs):
+    for burst, (first, after) in enumerate(measure.bursts(keyed)):
         level = amplitudes[min(burst, len(amplitudes) - 1)] / 2
         start = FIRST_RISE + (3 + first) * SLOT
         end = FIRST_RISE + (3 + after) * SLOT + ring[min(burst, len(ring) - 1)]
@@ -36,17 +35,6 @@ def tx_record(folder, keyed, amplitudes=(0.33, 0.33), late=(0.0, 0.0), ring=(0.0
         envelope[inside] = level * growth[inside]
     wave = envelope * np.sin(2 * np.pi * CARRIER * t)
     write(folder / "tx.txt", {"time": t, "v(clk)": clock, "v(outp)": 0.6 + wave / 2, "v(outn)": 0.6 - wave / 2})
-
-
-def _runs(keyed):
-    runs, start = [], None
-    for slot, bit in enumerate([*keyed, 0]):
-        if bit and start is None:
-            start = slot
-        elif not bit and start is not None:
-            runs.append((start, slot))
-            start = None
-    return runs
 
 
 def figures(text):
