@@ -57,7 +57,9 @@ def main():
              "The shortest bench of each block (burst for the oscillator and buffer, trim for the capacitor",
              "bank) at the crossings of the specification's supply, temperature and passive ranges that the",
              "sign-off corners leave out. These runs are made by ``make crossings`` outside CI, with the",
-             "corners of signoff/crossings/crossings.toml, and each figure below is signoff's own.",
+             "corners of signoff/crossings/crossings.toml, and each figure below is signoff's own. bk_osc is",
+             "simulated as extracted from its layout and the buffer and coil as schematic, which is why signoff",
+             "calls each row \"met on the schematic\".",
              "burst runs at the fixed code of its deck and trim at every code.",
              f"The figures below are from one run of ``make crossings`` on {source}.", ""]
     for case, words in CASES.items():
