@@ -51,6 +51,19 @@ Stress of plain logic above the supply
    rating of 1.65 V gate to source (SG13G2 Process Specification, sections 2.1 and 2.2), at
    which the kit also characterises its standard cells.
 
+NBIAS capacitors too large for one MIM device
+   *Symptom:* the first drawing of the core failed DRC twice on rule MIM.g.
+   *Cause:* each of the two 81.6 um square NBIAS capacitors held 6659 um2, and one MIM device may
+   hold at most 5625 um2.
+   *Fix:* four cap_cmim of 57.7 um square, the same 20 pF.
+
+Carrier low on the extracted core
+   *Symptom:* the extracted core ran at 427.8 MHz at code 7 at tt, 1.1% below the schematic, and
+   ss_cold trimmed at code 2, with only two codes left below it.
+   *Cause:* the drawn wiring adds about 70 fF to each tank side.
+   *Fix:* the fixed capacitor was cut from 47.07 um to 46.36 um square (3.33 pF to 3.23 pF a
+   side), so the extracted core trims at codes 7, 3 and 11 at tt, ss_cold and ff_hot.
+
 Noise analysis saved nothing
    *Symptom:* "no data saved for Noise analysis" in the pnoise deck.
    *Cause:* a ``.save`` list also limits what ``.noise`` keeps, and after ``noise`` the current

@@ -23,46 +23,76 @@ carrier.
                                  OUTP/OUTN, 74 ohm antenna
 ```
 
-The oscillator core bk_osc contains bk_tail, bk_pair, bk_kick and bk_bank. The analog macro
+The oscillator core bk_osc contains bk_tail, bk_pair, bk_kick and bk_bank, and is the drawn block. The analog macro
 bk_tx adds bk_buf and the coil model and runs on VDDA. bk_seq runs on VDDD.
 
 ## Results
 
-All figures are from the schematic (transistors, with estimated wire loads), because no block
-is drawn yet. Each figure names the bench and figure that made it. Limits are those of the
-specification.
+The oscillator core bk_osc is drawn (layout/bk_osc.py), checked by DRC and LVS, and every
+transistor row below simulates it as extracted from that layout (capacitance only). The buffer,
+the coil model, the key buffer and the sequencer stay schematic (transistors, with estimated wire
+loads on the nets that leave the core), so signoff names these rows "met on the schematic".
+Limits are those of the specification. Every figure is from one run of `make test` on a clean
+clone at commit ee1b84d, in 1157 s on 8 cores.
 
-| Figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Carrier error after trim (trim f_err_pct) | at most 1% | 0.03% (code 7) | 0.52% (code 3) | 0.21% (code 11) |
-| Carrier at codes 0 and 15 (trim) | | 469.1, 399.9 MHz | 451.4, 382.9 MHz | 488.0, 418.1 MHz |
-| Largest trim step (trim f_step_pct) | | 1.21% | 1.25% | 1.17% |
-| Differential output (burst vout_pp_mv) | at least 300 mV pp | 657 | 566 | 731 |
-| Key rise to 90% (burst t_start_ns) | at most 40 ns | 9.6 | 12.1 | 6.9 |
-| Key fall to below 10% (burst t_stop_ns) | at most 40 ns | 1.7 | 1.8 | 2.6 |
-| Carrier at code 7 (burst f_mhz) | | 432.8 MHz | 415.4 MHz | 451.4 MHz |
-| Differential tank amplitude, peak (burst amp_tank_mv) | | 864 mV | 693 mV | 1052 mV |
-| Tail current and its overshoot at the key edge (burst) | | 0.81 mA, 1.4% | 0.71 mA, -0.2% | 0.91 mA, 3.7% |
-| Buffer sink drain margin at the negative peak (burst sink_margin_mv) | | 237 mV | 128 mV | 333 mV |
-| Pushing over 1.08 to 1.32 V at code 7 (push push_pct) | at most 1% | 0.002% | 0.028% | not a row |
-| Second harmonic, 10 mismatch samples (burst h2_dbc) | at most -30 dBc | worst -44.8 dBc | | |
-| Power keyed on (power p_on_mw) | at most 16 mW | 11.94 mW | | |
-| Current keyed off (power i_off_ua) | at most 10 uA | 0.26 uA | | |
-| Six bits keyed wrongly (tx bit_errors) | 0 | 0 | 0 | 0 |
-| Six bits, 4 mismatch samples (tx bit_errors) | 0 | 0 in each | | |
-| Output in the tx run (tx vout_pp_mv, weakest burst) | | 657 mV | 566 mV | 731 mV |
-| Phase noise at 1 MHz, Leeson estimate (pnoise pn_1m_dbc) | at most -120 dBc/Hz, stretch | -129.5 dBc/Hz | | |
+| Figure | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Carrier error after trim (trim f_err_pct) | at most 1% | 0.03% (code 7) | 0.41% (code 3) | 0.19% (code 11) | extracted core |
+| Carrier at codes 0 and 15 (trim) | | 467.8, 400.5 MHz | 450.5, 383.7 MHz | 486.0, 418.6 MHz | extracted core |
+| Largest trim step (trim f_step_pct) | | 1.19% | 1.23% | 1.14% | extracted core |
+| Differential output (burst vout_pp_mv) | at least 300 mV pp | 656 | 566 | 730 | extracted core |
+| Key rise to 90% (burst t_start_ns) | at most 40 ns | 9.2 | 13.0 | 7.2 | extracted core |
+| Key fall to below 10% (burst t_stop_ns) | at most 40 ns | 1.8 | 1.9 | 2.1 | extracted core |
+| Tank start, key rise to 90% (core t_start_ns, signoff/bk_osc.toml) | at most 40 ns | 14.2 | 16.3 | 13.0 | extracted core |
+| Carrier at code 7 (burst f_mhz) | | 432.6 MHz | 415.4 MHz | 450.8 MHz | extracted core |
+| Differential tank amplitude, peak (burst amp_tank_mv) | | 861 mV | 692 mV | 1046 mV | extracted core |
+| Tail current (burst tail_ma) and its step 10 to 20 ns after the key edge (tail_step_pct) | | 0.81 mA, -3.6% | 0.71 mA, 2.2% | 0.91 mA, 3.2% | extracted core |
+| Buffer sink drain margin at the negative peak (burst sink_margin_mv) | | 237 mV | 128 mV | 333 mV | extracted core |
+| Worst terminal-pair voltage of a thin-oxide device (burst stress_v) | at most 1.65 V (own row) | 1.39 V | 1.42 V | 1.47 V | extracted core |
+| Worst drain or source junction to bulk (burst junction_v) | | 1.63 V | 1.42 V | 1.85 V | extracted core |
+| Pushing over 1.08 to 1.32 V at code 7 (push push_pct) | at most 1% | 0.002% | 0.028% | not a row | extracted core |
+| Second harmonic, 10 mismatch samples (burst h2_dbc) | at most -30 dBc | worst -46.8 dBc | | | extracted core |
+| Power keyed on (power p_on_mw) | at most 16 mW | 11.94 mW | | | extracted core |
+| Current keyed off (power i_off_ua) | at most 10 uA | 1.61 uA | | | extracted core |
+| Six bits keyed wrongly, tx slot rule (tx bit_errors) | 0 | 0 | 0 | 0 | extracted core |
+| Six bits, 4 mismatch samples (tx bit_errors) | 0 | 0 in each | | | extracted core |
+| Worst start and stop from the slot edges in the tx run (tx t_start_ns, t_stop_ns) | | 10.7, 3.3 ns | 14.3, 3.5 ns | 9.0, 3.6 ns | extracted core |
+| Output in the tx run (tx vout_pp_mv, weakest burst) | | 656 mV | 566 mV | 729 mV | extracted core |
+| Phase noise at 1 MHz, Leeson estimate (pnoise pn_1m_dbc) | at most -120 dBc/Hz, stretch | -128.7 dBc/Hz | | | extracted core, an estimate |
 
-Every figure above comes from one run of `make test` on a clean clone, that is `signoff run
-signoff/beaconkeyer.toml` at the three corners of the locked limits, with the mismatch samples
-at tt. The phase noise is an estimate from .noise, because ngspice has no periodic noise
-analysis. The envelope model, the sequencer's logic bench and flow, and the layout are not
-built yet, so their rows are open. Both planted circuit faults were caught in the same run.
+The phase noise is an estimate from .noise, because ngspice has no periodic noise analysis.
+burst, push and tx still run at code 7 at every corner, not at each corner's trimmed code. The
+stress row holds every thin-oxide device of the core and buffer to 1.65 V, the kit's gate-source
+rating (SG13G2 Process Specification, sections 2.1 and 2.2), because at ff_hot an off device of
+any static gate already carries the whole 1.32 V supply and its edges overshoot it. The junction
+figure is reverse bias of the drains on the tank, which the same document rates at 12 V. The
+planted circuit faults and the planted layout fault were caught in the same run, and
+signoff/bk_osc.toml ended in SIGNOFF PASS. The envelope model, the sequencer's logic bench and
+flow, and the remaining review items are listed in signoff/pending, which CI prints.
+
+The runs outside CI at the crossings of the supply, temperature and passive ranges are in
+doc/crossings.rst. No row was missed there, and the trimmed code stays between 3 and 12.
 
 ![Differential antenna voltage keying 1 0 1 1 1 0 at tt](doc/tx_tt.png)
 
-The keyed output above is the tx record at tt from the same run. Rows that are not met at every
-corner, and every part not built yet, are listed in signoff/pending, which CI prints.
+The keyed output above is the tx record at tt from the same run, with the extracted core.
+
+## Layout
+
+![bk_osc layout](doc/bk_osc_layout.png)
+
+layout/bk_osc.py draws the core with gdstk from the kit's PCells (made one at a time by KLayout
+in layout/pcells.py); the capacitor bank is drawn in layout/bank.py. The core is 186.7 um by
+241.9 um (45,149 um2). The tank axis is vertical: TP is on the left and TN on the right, both on
+TopMetal1. The cross-coupled pair is an ABBA quad with end dummies, the tail mirror's eight units
+are interdigitated with the reference diode, the kick and its dummy mirror each other under the
+tank straps, and the bank is drawn as two mirrored columns with the switches on the axis. The
+four 5 pF NBIAS capacitors sit on either side, since a single MIM device may hold at most
+5625 um2 (rule MIM.g).
+
+The script also measures two rules on the GDS it writes, with layout/rules.py: the farthest N+
+point from a substrate tie is 7.8 um (LU.b allows 20 um), and the least space beside a wide line
+is 0.30 um on Metal2, 0.06 um above its 0.24 um rule.
 
 ## Running it
 
@@ -75,12 +105,18 @@ in build/tx_tt.png:
 
     make tx
 
-Tests, the measurement tests and `signoff run` on every configuration in signoff/:
+Tests, the measurement tests and `signoff run` on every configuration in signoff/
+(signoff/beaconkeyer.toml for every transistor row, signoff/bk_osc.toml for the drawn core's DRC,
+LVS and start-up):
 
     make test
 
-Both commands install the Python packages the project imports and build the sequencer's
-cosimulation image and standard-cell netlist from source. `.ci/run` adds the system packages
+The crossings, outside CI (about 15 minutes on 8 cores), write doc/crossings.rst:
+
+    make crossings
+
+Both commands install the Python packages the project imports (gdstk among them) and build the
+sequencer's cosimulation image, its standard-cell netlist and the core's GDS from source. `.ci/run` adds the system packages
 and runs `make test`.
 
 ## Blocks
@@ -97,8 +133,8 @@ and runs `make test`.
 | bk_tx | ip/bk_tx.sp | VDDA VSS IREF KEY TUNE3 TUNE2 TUNE1 TUNE0 OUTP OUTN |
 | bk_seq | rtl/bk_seq.sv | CLK EN PAT[31:0] KEY |
 
-The MOS devices leave as, ad, ps and pd at zero, so the kit model computes the junction areas
-from the width and finger count. First-cut sizes come from the gm/ID tables that
+The schematic MOS devices leave as, ad, ps and pd at zero, so the kit model computes the junction
+areas from the width and finger count; the extracted core carries the drawn areas. First-cut sizes come from the gm/ID tables that
 gmid/sweep.py generates from kit sweeps at the three corners.
 
 With EN rising between CLK rises e0 and e1, the synchroniser is through at e2 and PAT[0] is keyed
@@ -109,16 +145,22 @@ sequencer at once.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| burst | bk_osc, bk_buf and bk_coil on separate supplies, keyed once for 400 ns | vout_pp_mv, t_start_ns, t_stop_ns, f_mhz, h2_dbc, amp_tank_mv, tail_ma, tail_overshoot_pct, sink_margin_mv |
+| burst | bk_osc, bk_buf and bk_coil on separate supplies, keyed once for 400 ns | vout_pp_mv, t_start_ns, t_stop_ns, f_mhz, h2_dbc, amp_tank_mv, tail_ma, tail_step_pct, sink_margin_mv, stress_v, junction_v |
 | trim | bk_tx at each of the 16 codes | f_err_pct, code, f_code0_mhz, f_code15_mhz, f_step_pct |
 | push | bk_tx at code 7 at 1.08, 1.2 and 1.32 V | push_pct |
 | power | bk_tx keyed 1 then 0 on VDDA, bk_seq as kit cells on VDDD, summed | p_on_mw, i_off_ua and their parts |
-| tx | bk_seq through d_cosim keying bk_tx with 1 0 1 1 1 0 at 2 Mb/s | bit_errors, vout_pp_mv |
-| pnoise | .noise of the core at its operating point, Leeson estimate with tail noise | pn_1m_dbc (an estimate) |
+| tx | bk_seq through d_cosim keying bk_tx with 1 0 1 1 1 0 at 2 Mb/s | bit_errors (by the slot rule), vout_pp_mv, t_start_ns, t_stop_ns |
+| pnoise | .noise of the core at its operating point, Leeson estimate with tail noise taken at the core's tail net | pn_1m_dbc (an estimate) |
+| core (signoff/bk_osc.toml) | the extracted bk_osc on bk_coil, loaded by bk_buf, keyed once | t_start_ns, amp_tank_mv, f_mhz |
 
 The post steps share one measurement module, beaconkeyer/measure.py, tested in tests/ on
-synthetic records that tests/cases/make_cases.py writes. Two planted circuit faults in
-tests/faults/ are patches that the sign-off applies to a copy of the project.
+synthetic records that tests/cases/make_cases.py writes. burst takes the tail current from the
+core's pin currents and the stress from the voltage of every node of a thin-oxide device, so both
+hold on the extracted core. tx keys a slot right only if a 1 holds 90% of its burst's steady
+level from 40 ns after its slot edge to the slot's end, and a 0 after a 1 stays below 10% from
+40 ns after its edge, besides the decision from the middle of the slot. Two planted circuit
+faults and one layout fault (pair_cross_coupling, the pair's gates both drawn to the TP drain,
+caught by LVS) are patches in tests/faults/ that the sign-off applies to a copy of the project.
 
 The design review of the plan is kept in doc/design_review.rst and the failures met while
 building in doc/failures.rst.
