@@ -321,7 +321,7 @@ def stress(columns, devices, ground=("0",)):
 
     def voltage(node):
         if node in ground:
-            return 0.0
+            return np.zeros_like(columns["time"], dtype=float)
         key = saved_name(node, columns)
         if key is None:
             raise MeasureError(f"record has no node {node}")
@@ -332,8 +332,8 @@ def stress(columns, devices, ground=("0",)):
     worst_oxide, worst_junction = [], []
     for path, (drain, gate, source, bulk) in devices:
         d, g, s, b = (voltage(node) for node in (drain, gate, source, bulk))
-        oxide = max(np.max(np.abs(np.broadcast_to(pair, np.shape(columns["time"])))) for pair in (g - s, g - d, d - s))
-        junction = max(np.max(np.abs(np.broadcast_to(pair, np.shape(columns["time"])))) for pair in (d - b, s - b))
+        oxide = max(np.max(np.abs(pair)) for pair in (g - s, g - d, d - s))
+        junction = max(np.max(np.abs(pair)) for pair in (d - b, s - b))
         worst_oxide.append((float(oxide), path))
         worst_junction.append((float(junction), path))
     return max(worst_oxide), max(worst_junction)
