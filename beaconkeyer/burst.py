@@ -1,8 +1,8 @@
-"""Post step of the burst bench."""
+"""Burst bench: bk_tx keyed once at the corner's trimmed code, 400 ns on and 300 ns off."""
 
 import numpy as np
 
-from beaconkeyer import measure, netlist
+from beaconkeyer import measure, netlist, trimsearch
 from beaconkeyer.measure import MeasureError
 from beaconkeyer.netlist import ROOT
 
@@ -46,6 +46,9 @@ def measure_burst():
     t_tank, tank_env = measure.envelope(t, tank)
     tank_level = measure.steady(t_tank, tank_env, start, stop)
 
+    # the tank's own ring-down, which the keyed buffer hides from t_stop
+    t_ring = measure.stop_time(t_tank, tank_env, key_fall, tank_level)
+
     # tail current from the core's pin currents
     # whatever enters the core's ground and leaves neither by its supply nor by IREF is the tail
     # current, once the kick and the common-mode ring that it starts have died away
@@ -78,6 +81,7 @@ def measure_burst():
     measure.emit("vout_pp_mv", 1e3 * swing)
     measure.emit("t_start_ns", 1e9 * t_start)
     measure.emit("t_stop_ns", 1e9 * t_stop)
+    measure.emit("t_ring_ns", 1e9 * t_ring)
     measure.emit("f_mhz", 1e-6 * carrier)
     measure.emit("h2_dbc", h2)
     measure.emit("amp_tank_mv", 1e3 * tank_level)
@@ -88,5 +92,9 @@ def measure_burst():
     measure.emit("junction_v", junction)
 
 
+def main():
+    trimsearch.run_bench("burst")
+    measure_burst()
+
 if __name__ == "__main__":
-    measure.main_guard(measure_burst)
+    measure.main_guard(main)

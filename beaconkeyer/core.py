@@ -1,8 +1,8 @@
-"""Post step of the core bench: start-up of the tank envelope."""
+"""Core bench: start-up of the drawn core's tank envelope at the corner's trimmed code."""
 
 import numpy as np
 
-from beaconkeyer import measure
+from beaconkeyer import measure, trimsearch
 
 STEADY_AFTER_RISE = 100e-9
 STEADY_BEFORE_END = 5e-9
@@ -28,5 +28,9 @@ def measure_core():
     measure.emit("f_mhz", 1e-6 * measure.frequency(t, tank, start, stop))
 
 
+def main():
+    trimsearch.run_bench("core")
+    measure_core()
+
 if __name__ == "__main__":
-    measure.main_guard(measure_core)
+    measure.main_guard(main)

@@ -1,26 +1,17 @@
 """Power bench: bk_tx on VDDA and the sequencer as kit cells on VDDD, keyed 1 then 0, summed."""
 
-import os
-import re
-import subprocess
-from pathlib import Path
-
 import numpy as np
 
 from beaconkeyer import measure
 from beaconkeyer.measure import MeasureError
+from beaconkeyer.spice import ROOT, STDCELL, signoff_files, simulate
 
-ROOT = Path(__file__).resolve().parents[1]
-STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SEQUENCER = ROOT / "build/rtl/bk_seq_cells.sp"
 
 BIT = 500e-9
 STEADY_AFTER_RISE = 150e-9
 OFF_AFTER_FALL = 100e-9
-
-# fails the run on what ngspice reports only in its log
-LOG_FAILURES = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                          r"unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
+EDGE_LEAD = 1e-9
 
 # The key source stands in for the sequencer, so the bit clock of this deck is the key's own
 # timing: the 1 bit runs from 20 to 520 ns and the 0 bit to 1020 ns. The key buffer runs from
@@ -109,34 +100,9 @@ wrdata power_vddd.txt v(clk) v(key) i(vddd)
 """
 
 
-def simulate(folder, name, text):
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    report = log.read_text(errors="replace")
-    failure = LOG_FAILURES.search(report)
-    if done.returncode != 0 or failure:
-        reason = failure[0].strip() if failure else f"exit status {done.returncode}"
-        raise MeasureError(f"{deck.name} failed ({reason}), see {log}")
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set")
-    return value
-
-
 def measure_power():
     folder = measure.run_dir()
-    header = Path(environment("SIGNOFF_HEADER"))
-    netlist = Path(environment("SIGNOFF_NETLIST"))
-    vdd = float(environment("SIGNOFF_VDD"))
-    for path in (header, netlist, STDCELL):
-        if not path.is_file():
-            raise MeasureError(f"no such file: {path}")
+    header, netlist, vdd = signoff_files()
     if not SEQUENCER.is_file():
         raise MeasureError(f"no sequencer netlist {SEQUENCER}: run make cells")
 
@@ -152,10 +118,13 @@ def measure_power():
     keybuf = -measure.column(analog, "i(vkeybuf)")
     rise, = measure.edges(t, key, 0.5 * vdd, "rise", 1)
     fall = measure.crossing(t, key, 0.5 * vdd, rise, "fall")
+    # VDDA off from 100 ns after the falling key, so the burst's own stop is left out; the key
+    # buffer belongs to VDDD and is read, like the cells, over the whole 0 bit with its edge
     on = (rise + STEADY_AFTER_RISE, rise + BIT)
     off = (fall + OFF_AFTER_FALL, rise + 2 * BIT)
+    zero_bit = (fall - EDGE_LEAD, fall - EDGE_LEAD + BIT)
     on_vdda, off_vdda = measure.mean(t, core, *on), measure.mean(t, core, *off)
-    on_keybuf, off_keybuf = measure.mean(t, keybuf, *on), measure.mean(t, keybuf, *off)
+    on_keybuf, off_keybuf = measure.mean(t, keybuf, *on), measure.mean(t, keybuf, *zero_bit)
 
     # VDDD: the same windows taken from this deck's own clock and key
     logic = measure.read_columns(folder / "power_vddd.txt")
@@ -169,7 +138,8 @@ def measure_power():
     if not rises[3] < key_rise < rises[3] + 10e-9 or not rises[4] < key_fall < rises[4] + 10e-9:
         raise MeasureError("the sequencer did not key 1 then 0 at the third and fourth CLK rise after EN")
     on_cells = measure.mean(t, cells, key_rise + STEADY_AFTER_RISE, rises[4])
-    off_cells = measure.mean(t, cells, key_fall + OFF_AFTER_FALL, rises[5])
+    # one whole clock period of the 0 bit, so both clock edges and the key's fall are counted
+    off_cells = measure.mean(t, cells, rises[4], rises[5])
 
     on_vddd, off_vddd = on_cells + on_keybuf, off_cells + off_keybuf
     measure.emit("p_on_vdda_mw", 1e3 * vdd * on_vdda)

@@ -1,10 +1,10 @@
-"""Post step of the tx bench: six bits keyed by the sequencer, decided from the antenna envelope."""
+"""tx bench: six bits keyed by the sequencer at the corner's trimmed code, decided from the antenna envelope."""
 
 import os
 
 import numpy as np
 
-from beaconkeyer import measure
+from beaconkeyer import measure, trimsearch
 from beaconkeyer.measure import MeasureError
 
 PATTERN = [1, 0, 1, 1, 1, 0]
@@ -67,5 +67,9 @@ def measure_tx():
     measure.emit("t_stop_ns", 1e9 * measure.worst([result["stop"] for result in results], "max"))
 
 
+def main():
+    trimsearch.run_bench("tx")
+    measure_tx()
+
 if __name__ == "__main__":
-    measure.main_guard(measure_tx)
+    measure.main_guard(main)

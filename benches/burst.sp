@@ -4,7 +4,7 @@
 .include ../ip/bk_coil.sp
 .include ../ip/bk_buf.sp
 
-* trim code 7 (0111), the tt code
+* trim code, replaced by the corner's own code from the search
 .param tune3=0 tune2=1 tune1=1 tune0=1
 
 * separate supplies so that each block's current can be read

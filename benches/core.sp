@@ -3,7 +3,7 @@
 .include ../ip/bk_coil.sp
 .include ../ip/bk_buf.sp
 
-* trim code 7 (0111), as in burst
+* trim code, replaced by the corner's own code from the search
 .param tune3=0 tune2=1 tune1=1 tune0=1
 
 vcore core 0 {vdd}

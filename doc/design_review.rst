@@ -147,24 +147,29 @@ burst, push and power with extra probes. The findings and what covers each are b
      - burst and tx run at code 7 at every corner, so ss_cold is judged at 415 MHz and ff_hot at
        451 MHz.
      - misstates margins
-     - burst and tx are to run at each corner's own trimmed code.
-     - not built yet (listed as pending ``R16``)
+     - burst, tx, core and model first find the corner's own code by a four-bit
+       successive-approximation search on the carrier, in their own circuit and mismatch sample.
+     - burst, tx and core print ``code`` and ``f_code_mhz`` beside their figures at every corner
    * - R17
      - i_off averages VDDD over a window that holds no clock edge.
      - misstates i_off
-     - Average over whole clock periods of the keyed-off bit.
-     - not built yet (listed as pending ``R17``)
+     - VDDD (the sequencer's cells and the key buffer) is averaged over the whole clock period of
+       the 0 bit, with both clock edges and the key's fall. VDDA keeps the window from 100 ns after
+       the falling key, which leaves out the burst's own stop.
+     - power: ``i_off_vddd_ua`` and ``i_off_ua``
    * - R18
      - pnoise runs the core without the buffer's load and starts it with an ideal current pulse.
      - breaks the loading rule
-     - Load the core with bk_buf and start it with the real key edge and kick.
-     - not built yet (listed as pending ``R18``)
+     - The core is loaded by bk_buf and the antenna. The key source is high at the operating
+       point of .noise and rises at 2 ns in the transient, so the key edge and kick start the tank.
+     - pnoise: ``pn_1m_dbc``, ``f0_mhz`` and ``amp_tank_mv``
    * - R19
      - The stop figure is set by the keyed buffer alone, while the tank itself takes 15.6 ns to
        fall to 10% at ff_hot.
      - thin margin on t_stop
-     - Print the tank's own ring-down beside t_stop.
-     - not built yet (listed as pending ``R19``)
+     - burst prints the tank's own ring-down beside t_stop, and the model's decay constant is
+       fitted to the tank's ring-down.
+     - burst: ``t_ring_ns`` beside ``t_stop_ns`` at every corner
    * - R20
      - Code 0 at ss_cold is 451.4 MHz, so extraction may add only about 0.45 pF a side before
        ss_cold misses 1%.

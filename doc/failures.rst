@@ -97,6 +97,12 @@ Slow logic power deck
    *Cause:* a 50 ps maximum step in the transient.
    *Fix:* a 1 ns step, whose window means agree with a 0.1 ns step within 0.4%.
 
+Sparse random patterns in the sequencer testbench
+   *Symptom:* the random patterns for seeds 1, 7 and 42 held only 5 to 7 ones in 32 bits
+   (80010e00, 80076200 and 802c4400).
+   *Cause:* the first draw of Icarus's ``$random`` from a small seed has few bits set.
+   *Fix:* the testbench discards two draws for each seed and keys the third.
+
 Buffer
 ------
 

@@ -1,0 +1,95 @@
+"""Running ngspice decks from the command benches, through signoff's header and netlist."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from beaconkeyer.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# fails the run on what ngspice reports only in its log
+LOG_FAILURES = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                          r"unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
+
+
+def simulate(folder, name, text):
+    """Write NAME.sp in folder and run it in batch; a failed run raises with its log's path."""
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    report = log.read_text(errors="replace")
+    failure = LOG_FAILURES.search(report)
+    if done.returncode != 0 or failure:
+        reason = failure[0].strip() if failure else f"exit status {done.returncode}"
+        raise MeasureError(f"{deck.name} failed ({reason}), see {log}")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set")
+    return value
+
+
+def signoff_files():
+    """The header and netlist that signoff wrote for this corner and sample, and the supply."""
+    header = Path(environment("SIGNOFF_HEADER"))
+    netlist = Path(environment("SIGNOFF_NETLIST"))
+    for path in (header, netlist, STDCELL):
+        if not path.is_file():
+            raise MeasureError(f"no such file: {path}")
+    return header, netlist, float(environment("SIGNOFF_VDD"))
+
+
+def defined_cells(netlist):
+    return {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.I | re.M)}
+
+
+def leaf_includes(netlist, cells=("bk_osc", "bk_buf", "bk_coil")):
+    """Include lines for the leaf cells that signoff's netlist does not hold (the buffer and coil
+    where only the core is a cell)."""
+    held = defined_cells(netlist)
+    return "\n".join(f'.include "{ROOT}/ip/{cell}.sp"' for cell in cells if cell not in held)
+
+
+def tune_params(code):
+    return " ".join(f"tune{bit}={(code >> bit) & 1}" for bit in (3, 2, 1, 0))
+
+
+def with_code(text, code, source="the deck"):
+    text, count = re.subn(r"^\.param tune3=\S+ tune2=\S+ tune1=\S+ tune0=\S+\s*$", f".param {tune_params(code)}",
+                          text, flags=re.M)
+    if count != 1:
+        raise MeasureError(f"{source} needs exactly one .param line for the four tune bits")
+    return text
+
+
+def bench_deck(name, header, netlist, code, core="xosc"):
+    """benches/NAME.sp made runnable through signoff's header and netlist, at a trim code.
+
+    The deck's own includes of cells that the netlist holds are dropped, others are made absolute,
+    its one `.param tune3=...` line takes the code, and nets inside an extracted core get the flat
+    names that extraction gives them (xosc.xbank.a0 becomes xosc.xbank_a0).
+    """
+    lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    held = defined_cells(netlist)
+    body = [lines[0], f'.include "{header}"', f'.include "{netlist}"', f'.include "{STDCELL}"']
+    for line in lines[1:]:
+        included = re.match(r'\.include\s+"?\.\./([^"\s]+)"?\s*$', line, re.I)
+        if included:
+            if Path(included[1]).stem.lower() not in held:
+                body.append(f'.include "{ROOT / included[1]}"')
+            continue
+        body.append(line)
+    text = "\n".join(body) + "\n"
+
+    text = with_code(text, code, f"benches/{name}.sp")
+    text = text.replace("$ROOT", str(ROOT))
+    if "bk_tail" not in held:
+        text = re.sub(rf"\b{core}\.((?:\w+\.)+\w+)", lambda match: f"{core}." + match[1].replace(".", "_"), text)
+    return text
