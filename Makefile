@@ -6,9 +6,9 @@ CELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 RTL := rtl/bk_seq.sv
 BUILD := build/rtl
 
-.PHONY: all cosim cells layout
+.PHONY: all cosim cells layout va
 
-all: cosim cells layout
+all: cosim cells layout va
 
 cosim: $(BUILD)/bk_seq_cosim.vvp
 
@@ -33,6 +33,13 @@ layout: build/layout/bk_osc.gds
 
 build/layout/bk_osc.gds: layout/bk_osc.py layout/bank.py layout/pcells.py layout/rules.py
 	python3 layout/bk_osc.py
+
+# the envelope model, for a generic CPU (openvaf's default target is the build host's own)
+va: build/va/bk_tx.osdi
+
+build/va/bk_tx.osdi: model/bk_tx.va
+	mkdir -p build/va
+	openvaf --target_cpu generic $< -o $@
 
 # main job: the whole transmitter at typical, with a plot of the keyed output
 TX_RUN := build/signoff/beaconkeyer.sim.tx/spec/tx/tt
@@ -61,3 +68,12 @@ test: setup all
 .PHONY: crossings
 crossings: setup all
 	python3 scripts/crossings.py
+
+# the datasheet's curves, redrawn from the last `make test` run
+SIGNOFF_RUN := build/signoff/beaconkeyer
+
+.PHONY: plots
+plots: setup
+	PYTHONPATH=. python3 scripts/plot_tx.py $(SIGNOFF_RUN)/spec/tx/tt/tx.txt doc/tx_tt.png
+	PYTHONPATH=. python3 scripts/plot_model.py $(SIGNOFF_RUN)/spec/model/tt doc/model_start.png
+	PYTHONPATH=. python3 scripts/plot_datasheet.py $(SIGNOFF_RUN) doc

@@ -4,7 +4,7 @@ import numpy as np
 
 from beaconkeyer import measure
 from beaconkeyer.measure import MeasureError
-from beaconkeyer.spice import ROOT, STDCELL, signoff_files, simulate
+from beaconkeyer.spice import CLOCK_AND_ENABLE, ROOT, STDCELL, TUNE_AND_REFERENCE, signoff_files, simulate
 
 SEQUENCER = ROOT / "build/rtl/bk_seq_cells.sp"
 
@@ -32,19 +32,7 @@ vkeysrc keysrc 0 pulse(0 {{vdd}} 20n 0.5n 0.5n 499.5n 2u)
 rkeysrc keysrc keyin 50
 xkeybuf key keyin keysupply 0 sg13g2_buf_4
 
-vtune3 tune3src 0 {{tune3*vdd}}
-vtune2 tune2src 0 {{tune2*vdd}}
-vtune1 tune1src 0 {{tune1*vdd}}
-vtune0 tune0src 0 {{tune0*vdd}}
-rtune3 tune3src tune3 50
-rtune2 tune2src tune2 50
-rtune1 tune1src tune1 50
-rtune0 tune0src tune0 50
-
-iref 0 iref 100u
-rref iref 0 1meg
-cref iref 0 0.5p
-
+{tune_and_reference}
 xtx vdda 0 iref key tune3 tune2 tune1 tune0 outp outn bk_tx
 rantenna outp outn 74
 
@@ -73,10 +61,7 @@ power, VDDD: bk_seq as kit standard cells, keyed 1 then 0
 vddd vddd 0 {{vdd}}
 vload loadsupply 0 {{vdd}}
 
-vclk clksrc 0 pulse(0 {{vdd}} 10n 0.5n 0.5n 249.5n 500n)
-rclk clksrc clk 50
-ven ensrc 0 pwl(0 0 20n 0 20.5n {{vdd}})
-ren ensrc en 50
+{clock_and_enable}
 vpathi pathisrc 0 {{vdd}}
 rpathi pathisrc pat0 50
 vpatlo patlosrc 0 0
@@ -106,8 +91,9 @@ def measure_power():
     if not SEQUENCER.is_file():
         raise MeasureError(f"no sequencer netlist {SEQUENCER}: run make cells")
 
-    simulate(folder, "power_vdda", ANALOG_DECK.format(header=header, netlist=netlist, stdcell=STDCELL, root=ROOT))
-    simulate(folder, "power_vddd", LOGIC_DECK.format(header=header, stdcell=STDCELL, sequencer=SEQUENCER,
+    simulate(folder, "power_vdda", ANALOG_DECK.format(header=header, netlist=netlist, stdcell=STDCELL, root=ROOT,
+                                                        tune_and_reference=TUNE_AND_REFERENCE))
+    simulate(folder, "power_vddd", LOGIC_DECK.format(header=header, stdcell=STDCELL, sequencer=SEQUENCER, clock_and_enable=CLOCK_AND_ENABLE,
                                                      low=" ".join(["patlo"] * 31)))
 
     # VDDA: bk_tx, and the key buffer counted with VDDD

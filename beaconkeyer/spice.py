@@ -10,6 +10,30 @@ from beaconkeyer.measure import MeasureError
 ROOT = Path(__file__).resolve().parents[1]
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
+# static trim pins and the reference current, as every bench feeds them
+TUNE_AND_REFERENCE = """\
+vtune3 tune3src 0 {tune3*vdd}
+vtune2 tune2src 0 {tune2*vdd}
+vtune1 tune1src 0 {tune1*vdd}
+vtune0 tune0src 0 {tune0*vdd}
+rtune3 tune3src tune3 50
+rtune2 tune2src tune2 50
+rtune1 tune1src tune1 50
+rtune0 tune0src tune0 50
+
+iref 0 iref 100u
+rref iref 0 1meg
+cref iref 0 0.5p
+"""
+
+# the bit clock from 10 ns and EN at 20 ns, so PAT[0] is keyed at the CLK rise at 1510 ns
+CLOCK_AND_ENABLE = """\
+vclk clksrc 0 pulse(0 {vdd} 10n 0.5n 0.5n 249.5n 500n)
+rclk clksrc clk 50
+ven ensrc 0 pwl(0 0 20n 0 20.5n {vdd})
+ren ensrc en 50
+"""
+
 # fails the run on what ngspice reports only in its log
 LOG_FAILURES = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                           r"unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)

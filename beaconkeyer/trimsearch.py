@@ -2,7 +2,7 @@
 
 
 from beaconkeyer import measure, trim
-from beaconkeyer.spice import STDCELL, ROOT, bench_deck, leaf_includes, signoff_files, simulate, with_code
+from beaconkeyer.spice import STDCELL, ROOT, TUNE_AND_REFERENCE, bench_deck, leaf_includes, signoff_files, simulate, with_code
 
 # bk_tx alone, for a bench that has no deck of its own
 TRANSMITTER = """\
@@ -16,23 +16,12 @@ trim search: bk_tx keyed on
 .param tune3=0 tune2=0 tune1=0 tune0=0
 
 vsupply vdda 0 {{vdd}}
-iref 0 iref 100u
-rref iref 0 1meg
-cref iref 0 0.5p
 
 vkeysrc keysrc 0 0
 rkeysrc keysrc keyin 50
 xkeybuf key keyin vdda 0 sg13g2_buf_4
 
-vtune3 tune3src 0 {{tune3*vdd}}
-vtune2 tune2src 0 {{tune2*vdd}}
-vtune1 tune1src 0 {{tune1*vdd}}
-vtune0 tune0src 0 {{tune0*vdd}}
-rtune3 tune3src tune3 50
-rtune2 tune2src tune2 50
-rtune1 tune1src tune1 50
-rtune0 tune0src tune0 50
-
+{tune_and_reference}
 xtx vdda 0 iref key tune3 tune2 tune1 tune0 outp outn bk_tx
 rantenna outp outn 74
 
@@ -82,7 +71,7 @@ def search(folder, header, netlist, deck=None):
     """
     if deck is None:
         deck = TRANSMITTER.format(header=header, netlist=netlist, stdcell=STDCELL, root=ROOT,
-                                  leaves=leaf_includes(netlist))
+                                  leaves=leaf_includes(netlist), tune_and_reference=TUNE_AND_REFERENCE)
     carriers = {}
 
     def carrier(code):

@@ -70,7 +70,10 @@ Severity is one of: breaks a row (a limit of the specification would be missed),
        construction, while one fitted from small-signal constants misses the kicked start.
      - breaks the model row's meaning
      - Logistic envelope started at the kick level, fitted from block benches only.
-     - not built yet (listed as pending ``R8``)
+     - model: the tank's kick level, ``tau_g_ns`` and ``tau_d_ns`` come from a core bench and the
+       buffer's transfer from a buffer bench; ``start_err_pct`` compares the model with a
+       separate bk_tx run keyed 1 0 1 at every corner. The planted fault ``sink_width_slip``
+       fails ``model_pattern``.
    * - R9
      - A configuration of kind analog for bk_osc cannot include the models limits file, and one
        without locked limits of its own name judges unlocked rows.
@@ -100,7 +103,9 @@ Severity is one of: breaks a row (a limit of the specification would be missed),
      - breaks model_start and model_pattern
      - The model must restore the kick level at each rising key edge without events, and its
        start-up is compared on every burst of the pattern, not only the first.
-     - not built yet (listed as pending ``model``)
+     - model/bk_tx.va pulls the envelope up to the kick level for about 0.2 ns after every
+       rising key edge, and adds nothing once it is above. model: ``start_err_pct`` is the worst
+       over both bursts of 1 0 1, and ``pattern_errors`` keys all 32 bits through the sequencer.
 
 
 Review of the first circuit

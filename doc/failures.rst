@@ -165,3 +165,31 @@ Tail overshoot read at the coil tap
    *Cause:* the coil tap current carries the tank's own start-up and the kick's charge as well as
    the tail current.
    *Fix:* the burst bench reads the tail current in the mirror device.
+
+Envelope model
+--------------
+
+Kick restored unevenly from the key's derivative
+   *Symptom:* with the kick term driven by the positive part of the smoothed key's derivative, a
+   test deck at ngspice's default tolerances left the envelope at 0.41 V after the first rising
+   edge and 0.31 V after the second, for a kick level of 0.30 V.
+   *Cause:* the derivative inside the term is taken over the few coarse steps that span the
+   edge, so how much of the gap closes depends on where the steps fall.
+   *Fix:* the kick window is the difference between the smoothed key and a copy of it lagged by
+   0.2 ns, a state of its own. The envelope reaches the kick level on every edge, at
+   reltol 1e-4 and at the defaults alike.
+
+Model late with a growth fit up to 90%
+   *Symptom:* a logistic fitted over 30% to 90% of the tank's level, taken through the buffer's
+   transfer, put the output's start at 10.0 ns at tt, where the core bench's own output reached
+   90% in 8.85 ns, 13% late.
+   *Cause:* the tank's growth is not exactly logistic, and the buffer saturates, so the output
+   reaches 90% while the tank is only at 60% to 75% of its level.
+   *Fix:* the fit spans 20% to 80% of the level, on the envelope of each half period.
+
+Too few small-signal pairs from a linear sweep
+   *Symptom:* the transfer fit refused a synthetic buffer that saturates at 35 mV, for want of
+   pairs below its knee.
+   *Cause:* a linear sweep of the drive spends one sample in a hundred below such a knee.
+   *Fix:* the drive sweeps geometrically from 1% to 125% of the tank level, and the gain is taken
+   from the pairs whose output is below 30% of the largest.

@@ -1,0 +1,278 @@
+Envelope model
+==============
+
+model/bk_tx.va is a Verilog-A model of the bk_tx macro for records too long for transistors, such
+as the whole 32-bit pattern. It turns the key into the differential output envelope and the VDDA
+current. It holds no event, timer, transition or initial step, so OpenVAF compiles it
+(``make va`` writes build/va/bk_tx.osdi for a generic CPU) and ngspice integrates it like any
+other device. Its constants are fitted at each corner by the model bench
+(``python3 -m beaconkeyer.model``) from block benches of the oscillator core and of the buffer,
+and the same bench holds the model against the transistors.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - KEY
+     - input
+     - key at the macro's KEY pin, high above VDDA/2; draws no current
+   * - VDDA
+     - supply
+     - draws the macro's supply current
+   * - VSS
+     - ground
+     - reference of every port
+   * - ENV
+     - output
+     - envelope of OUTP - OUTN across 74 ohm, differential peak (V), half the peak-to-peak swing
+   * - OUT
+     - output
+     - ENV times a sine at the carrier; it is resolved only where the time step is held below a
+       tenth of the carrier period
+
+In an ngspice deck the model is an N device whose model type is the module name::
+
+   .model envmod bk_tx amp=0.864 kick=0.262 ...
+   nenv key vdda 0 env out envmod
+
+signoff loads the compiled model through ``osdi`` under ``[spice]`` in signoff/beaconkeyer.toml.
+A plain deck loads it with ``pre_osdi build/va/bk_tx.osdi`` in its control block.
+
+Equations
+---------
+
+The key at the pin is first made continuous. With :math:`v_k` the key and :math:`V_{DD}` the
+voltage across VDDA and VSS,
+
+.. math::
+
+   k_{in} = \tfrac12 \left(1 + \tanh \frac{v_k - V_{DD}/2}{w_k}\right), \qquad
+   \tau_k \frac{dk}{dt} = k_{in} - k, \qquad
+   \tau_{kick} \frac{dl}{dt} = k - l .
+
+The difference :math:`r = \max(k - l, 0)` is positive for about :math:`\tau_{kick}` after each
+rising key edge and zero otherwise. The tank envelope :math:`A` (differential peak across TP and
+TN) grows as a logistic while the key is high, rings down while it is low, and is pulled up to the
+kick level on every rising edge:
+
+.. math::
+
+   \frac{dA}{dt} = k \, \frac{A (1 - A/A_{ss})}{\tau_g}
+                 - (1 - k) \frac{A}{\tau_d}
+                 + \frac{g_{kick}}{\tau_{kick}} \, r \, \max(A_{kick} - A, 0) .
+
+Each rising edge leaves :math:`e^{-g_{kick}}` of the gap to the kick level, however long the key
+was low before it. The kick term is zero while the envelope is above the kick level, so it never
+sets a floor under a falling envelope. The buffer's keying :math:`b` follows the smoothed key,
+and the output is the keyed buffer's saturating transfer plus the leak through the off followers:
+
+.. math::
+
+   \tau_b \frac{db}{dt} = k - b, \qquad
+   E = b \, \frac{G A}{\left(1 + (G A / E_{sat})^n\right)^{1/n}} + (1 - b) \, g_{leak} A, \qquad
+   I_{VDDA} = I_{off} + (I_{on} - I_{off}) \, b .
+
+With the key low the operating point is :math:`A = 0`, :math:`b = 0` and the off current.
+A run must start with the key low, because with the key high at the operating point the
+envelope rests at :math:`A = 0`, where the logistic never grows. .ic and .nodeset can't reach the
+model's internal states.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Fitted from
+   * - freq
+     - carrier frequency, used by OUT only
+     - core bench, zero crossings of TP - TN in the steady window
+   * - amp
+     - steady tank envelope :math:`A_{ss}`, differential peak
+     - core bench, median of the tank envelope in the steady window
+   * - kick
+     - tank envelope :math:`A_{kick}` that the kick leaves at a rising key
+     - core bench, logistic fit of the growth, its value at the key edge
+   * - tau_g
+     - logistic growth constant
+     - core bench, logistic fit of the growth
+   * - tau_d
+     - ring-down constant of the tank with the key low
+     - core bench, exponential fit after the falling key
+   * - gain, sat, knee
+     - small-signal gain :math:`G`, saturation level :math:`E_{sat}` and knee :math:`n` of the keyed
+       buffer
+     - buffer bench, amplitude sweep
+   * - leak
+     - gain :math:`g_{leak}` through the off buffer
+     - buffer bench, output over tank envelope with the key low
+   * - tau_b
+     - buffer switching constant
+     - buffer bench, supply current at the key edges
+   * - i_on, i_off
+     - VDDA current keyed on and keyed off
+     - core bench plus buffer bench
+   * - key_width, key_tau
+     - key smoothing, 20 mV and 50 ps
+     - fixed
+   * - kick_tau, kick_gain
+     - kick window, 0.2 ns, and its strength, 10
+     - fixed
+
+Block benches
+-------------
+
+The core bench is bk_osc (extracted) on bk_coil, loaded by bk_buf and the 74 ohm antenna with the
+same wire loads as bk_tx. A kit sg13g2_buf_4 keys it high from 10 ns to 130 ns through 50 ohm.
+The tank envelope is the peak of TP - TN in each half carrier period. The logistic is fitted as a
+straight line through the logit :math:`\ln(A/(A_{ss} - A))` over 20% to 80% of the steady
+level, the range in which the output reaches 90%. The ring-down is fitted through
+:math:`\ln A` from 80% down to 5%. The core's supply current is the sum of its VDDA and coil tap
+currents, on in the steady window and off before the key edge.
+
+The buffer bench is bk_buf alone with the antenna. NBIAS comes from a kit sg13_lv_nmos of the
+tail's 6u/0.25u unit, diode-connected at 100 uA, through the core's own 1 kohm and 20 pF filter,
+because the buffer's charge compensation works into that capacitance. TP and TN are driven
+differentially about VDDA through 50 ohm at the fitted carrier, and KEYD comes from a kit buffer.
+The drive holds the steady tank level while the key is high from 40 ns to 100 ns, which gives the
+on current and the switching constant, and stays on with the key low, which gives the leak and
+the off current. It then sweeps geometrically from 1% to 125% of the tank level under the key.
+The gain is taken from the pairs whose output is below 30% of the largest, and the saturation
+level and knee from a least-squares grid over all pairs. The switching constant is the mean of
+the times from each key edge to 90% (rising) and 10% (falling) of the on current, each divided by
+ln 10.
+
+None of these benches is the burst that the model is compared with.
+
+Comparison
+----------
+
+Every run starts with the search for the corner's trimmed code (beaconkeyer/trimsearch.py), and
+every deck runs at that code. The compare deck keys bk_tx 1 0 1 at 2 Mb/s from a kit buffer, with
+the model on its own supply on the same KEY node, and is cut 120 ns before the end of the second
+burst. For each burst the start is the time from the key edge to 90% of the burst's steady level
+(from 150 ns after the edge to 5 ns before its end), read from the per-period envelope of the
+transistors' output and from ENV. start_err_pct is the worst relative difference over both
+bursts, so the second burst, whose tank has rung down for 500 ns, is compared as well as the
+first. The supply currents of both are averaged over the first burst's steady window and from
+100 ns after its falling edge to the next rising edge.
+
+The pattern deck keys the model alone from bk_seq in Icarus through d_cosim, as the tx bench does,
+with the fixed pattern (PAT[0] first)::
+
+   1 0 1 1 1 0 0 0  1 0 1 0 0 1 1 1  1 1 0 0 0 0 0 1  1 0 1 0 1 1 0 0
+
+pattern_errors counts the slots of one whole pattern period keyed wrongly under the slot rule of
+the tx bench (measure.keyed_slots, with the same 75 mV threshold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - model_start
+     - model.start_err_pct
+     - at most 20%
+   * - model_pattern
+     - model.pattern_errors
+     - 0
+
+The planted fault sink_width_slip (tests/faults/sink_width_slip.patch) narrows the buffer sinks
+tenfold. The buffer bench then fits a buffer that saturates below the threshold, and the model
+keys none of the ones in the pattern.
+
+Results
+-------
+
+The figures below are from ``signoff sim signoff/beaconkeyer.toml model --corner CORNER
+--samples 0`` at each corner, one core a run, each in 3.3 to 3.6 minutes including the code
+search. The core is extracted and the buffer and coil are schematic. Envelopes are differential
+peaks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Trimmed code, carrier at the search (code, f_code_mhz)
+     - 7, 432.86 MHz
+     - 3, 434.79 MHz
+     - 11, 433.84 MHz
+   * - Carrier in the core bench (f_mhz)
+     - 432.55 MHz
+     - 434.47 MHz
+     - 433.55 MHz
+   * - Steady tank envelope (amp_mv)
+     - 864 mV
+     - 766 mV
+     - 966 mV
+   * - Kick level (kick_mv)
+     - 262 mV
+     - 233 mV
+     - 307 mV
+   * - Growth constant (tau_g_ns)
+     - 3.95 ns
+     - 4.71 ns
+     - 3.93 ns
+   * - Ring-down constant (tau_d_ns)
+     - 6.71 ns
+     - 6.90 ns
+     - 6.81 ns
+   * - Buffer gain, saturation, knee (gain, sat_mv, knee)
+     - 0.478, 389 mV, 3.55
+     - 0.492, 345 mV, 3.65
+     - 0.453, 403 mV, 4.05
+   * - Leak gain, switching constant (leak, tau_b_ns)
+     - 0.0416, 0.23 ns
+     - 0.0383, 0.34 ns
+     - 0.0424, 0.16 ns
+   * - Output start, transistors, bursts 1 and 2
+     - 9.27, 9.39 ns
+     - 11.76, 11.54 ns
+     - 8.85, 9.15 ns
+   * - Output start, model
+     - 9.49 ns
+     - 11.04 ns
+     - 9.06 ns
+   * - Worst start error (start_err_pct), at most 20%
+     - 2.34%
+     - 6.11%
+     - 2.33%
+   * - Slots keyed wrongly by the model (pattern_errors), 0
+     - 0
+     - 0
+     - 0
+   * - VDDA current keyed on, model and transistors (i_on_model_ma, i_on_tx_ma)
+     - 10.14, 9.95 mA
+     - 8.72, 8.75 mA
+     - 11.38, 11.11 mA
+   * - VDDA current keyed off, model and transistors (i_off_model_ua, i_off_tx_ua)
+     - 1.36, 1.38 uA
+     - 0.82, 0.84 uA
+     - 6.04, 5.94 uA
+
+The model's on current is the sum of the core's and the buffer's from their own benches, which
+is why it differs from that of bk_tx by up to 2.4%.
+
+On a copy of the project with tests/faults/sink_width_slip.patch applied, the same command at tt
+gave pattern_errors = 16 (all sixteen ones of the pattern missed) and start_err_pct = 546%. The buffer
+bench fitted a gain of 0.190 and a saturation level of 86 mV, and bk_tx's output stood at 58 mV
+against 327 mV.
+
+scripts/plot_model.py draws the output envelope of the transistors and of the model about each
+rising key edge from the start.txt that the bench writes in its run folder. The plot below is from
+the tt run above, drawn by ``PYTHONPATH=. python3 scripts/plot_model.py RUN/spec/model/tt
+doc/model_start.png``, where RUN is that run's output folder. The transistors' envelope is the
+peak of each carrier period, joined by straight lines.
+
+.. image:: model_start.png
