@@ -192,9 +192,9 @@ keys none of the ones in the pattern.
 Results
 -------
 
-The figures below are from ``signoff sim signoff/beaconkeyer.toml model --corner CORNER
---samples 0`` at each corner, one core a run, each in 3.3 to 3.6 minutes including the code
-search. The core is extracted and the buffer and coil are schematic. Envelopes are differential
+The figures below are from the model bench in one run of ``.ci/run`` on a clean clone at commit
+9418b51. Each corner's run takes 3.3 to 3.6 minutes on one core, including the code search.
+The core is extracted and the buffer and coil are schematic. Envelopes are differential
 peaks.
 
 .. list-table::

@@ -60,7 +60,7 @@ def main():
              "corners of signoff/crossings/crossings.toml, and each figure below is signoff's own. bk_osc is",
              "simulated as extracted from its layout and the buffer and coil as schematic, which is why signoff",
              "calls each row \"met on the schematic\".",
-             "burst runs at the fixed code of its deck and trim at every code.",
+             "burst runs at the code that its own search finds, and trim at every code.",
              f"The figures below are from one run of ``make crossings`` on {source}.", ""]
     for case, words in CASES.items():
         lines += [case, "-" * len(case), "", words[0].upper() + words[1:] + ".", ""]
