@@ -293,6 +293,11 @@ schematic. burst, tx, core and model run at the code that their own search finds
      -
      - extracted core, Leeson estimate
 
+The crossings that the sign-off corners leave out (ss hot and ff hot at 1.08 V, ss devices with
+bcs passives, ff devices with wcs passives, tt at -40 C and 105 C) are run by ``make crossings``
+outside CI and kept in doc/crossings.rst. At commit 6875231 they met every row, with trimmed codes
+from 3 to 12 and a worst stress figure of 1.48 V.
+
 The rtl and flow rows simulate no process corner and are printed under tt. The flow's slow and
 fast figures are its own corners, each timed with only its Liberty loaded.
 

@@ -82,8 +82,9 @@ simulate no corner and are printed under tt. signoff/pending, which CI prints, i
 row of the specification is met.
 
 The runs outside CI at the crossings of the supply, temperature and passive ranges are in
-doc/crossings.rst. They were made with the benches at code 7 before the code search was added.
-No row was missed there, and the trimmed code stays between 3 and 12.
+doc/crossings.rst, from one run of `make crossings` at commit 6875231, with burst at the code its
+own search finds. No row was missed there, the trimmed code stays between 3 and 12, and the
+worst stress figure is 1.48 V.
 
 ![Differential antenna voltage keying 1 0 1 1 1 0 at tt](doc/tx_tt.png)
 
