@@ -56,6 +56,14 @@ CELLS = """\
 .include "{stdcell}"
 """
 
+# wire loads outside the drawn core, as in bk_tx
+WIRE_LOADS = """\
+xwp tp 0 cparasitic c=60f
+xwn tn 0 cparasitic c=60f
+xwkey keyd 0 cparasitic c=20f
+xwbias nbias 0 cparasitic c=20f
+"""
+
 CORE_DECK = """\
 model, core: bk_osc on bk_coil, loaded by bk_buf and the antenna, keyed on once
 {cells}
@@ -71,11 +79,7 @@ xbuf buffer 0 tp tn nbias keyd outp outn bk_buf
 xcoil tp tn tap bk_coil
 rantenna outp outn 74
 
-xwp tp 0 cparasitic c=60f
-xwn tn 0 cparasitic c=60f
-xwkey keyd 0 cparasitic c=20f
-xwbias nbias 0 cparasitic c=20f
-
+{wire_loads}
 vkeysrc keysrc 0 pulse(0 {{vdd}} {rise} 0.5n 0.5n {width} 1u)
 rkeysrc keysrc keyin 50
 xkeybuf key keyin logic 0 sg13g2_buf_4
@@ -106,11 +110,7 @@ vlogic logic 0 {{vdd}}
 xbuf buffer 0 tp tn nbias keyd outp outn bk_buf
 rantenna outp outn 74
 
-xwp tp 0 cparasitic c=60f
-xwn tn 0 cparasitic c=60f
-xwkey keyd 0 cparasitic c=20f
-xwbias nbias 0 cparasitic c=20f
-
+{wire_loads}
 ibias 0 bias 100u
 xdiode bias bias 0 0 sg13_lv_nmos w=6u l=0.25u ng=2
 xrbias bias nbias 0 rppd w=1u l=4u
@@ -308,7 +308,8 @@ def key_edges(t, key, vdd, count=None):
 
 
 def fit_core(folder, cells, code, vdd):
-    simulate(folder, "core", CORE_DECK.format(cells=cells, tune=tune_params(code), tune_sources=TUNE_AND_REFERENCE,
+    simulate(folder, "core", CORE_DECK.format(cells=cells, wire_loads=WIRE_LOADS, tune=tune_params(code),
+                                              tune_sources=TUNE_AND_REFERENCE,
                                               rise=CORE_RISE, width=CORE_FALL - CORE_RISE - 0.5e-9, stop=CORE_STOP))
     columns = measure.read_columns(folder / "core.txt")
     t = columns["time"]
@@ -334,7 +335,7 @@ def fit_buffer(folder, cells, core, vdd):
     levels = amp * np.geomspace(*BUFFER_RANGE, 15)
     sweep = " ".join(f"{time:.4g} {level:.4g}" for time, level in zip([BUFFER_DROP + 1e-9, *times], [levels[0], *levels]))
     simulate(folder, "buffer", BUFFER_DECK.format(
-        cells=cells, carrier=core["freq"], level=amp, drop=BUFFER_DROP, sweep=sweep,
+        cells=cells, wire_loads=WIRE_LOADS, carrier=core["freq"], level=amp, drop=BUFFER_DROP, sweep=sweep,
         rise=BUFFER_RISE, rise_end=BUFFER_RISE + edge, fall=BUFFER_FALL, fall_end=BUFFER_FALL + edge,
         again=BUFFER_AGAIN, again_end=BUFFER_AGAIN + edge, stop=BUFFER_SWEEP[1]))
     columns = measure.read_columns(folder / "buffer.txt")
