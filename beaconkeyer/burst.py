@@ -96,5 +96,6 @@ def main():
     trimsearch.run_bench("burst")
     measure_burst()
 
+
 if __name__ == "__main__":
     measure.main_guard(main)

@@ -32,5 +32,6 @@ def main():
     trimsearch.run_bench("core")
     measure_core()
 
+
 if __name__ == "__main__":
     measure.main_guard(main)

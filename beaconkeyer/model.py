@@ -283,8 +283,7 @@ def transfer_fit(drive, out, small=SMALL_SIGNAL):
 
     sats = np.linspace(0.5 * top, 3 * top, 501)[:, None, None]
     knees = np.arange(1, 10.001, 0.05)[None, :, None]
-    linear = gain * drive[None, None, :]
-    errors = np.sum((linear / (1 + (linear / sats) ** knees) ** (1 / knees) - out) ** 2, axis=2)
+    errors = np.sum((saturation(drive[None, None, :], gain, sats, knees) - out) ** 2, axis=2)
     i, j = np.unravel_index(np.argmin(errors), errors.shape)
     if i in (0, len(sats) - 1):
         raise MeasureError("the buffer's saturation lies outside the fitting grid")

@@ -93,8 +93,8 @@ def measure_power():
 
     simulate(folder, "power_vdda", ANALOG_DECK.format(header=header, netlist=netlist, stdcell=STDCELL, root=ROOT,
                                                         tune_and_reference=TUNE_AND_REFERENCE))
-    simulate(folder, "power_vddd", LOGIC_DECK.format(header=header, stdcell=STDCELL, sequencer=SEQUENCER, clock_and_enable=CLOCK_AND_ENABLE,
-                                                     low=" ".join(["patlo"] * 31)))
+    simulate(folder, "power_vddd", LOGIC_DECK.format(header=header, stdcell=STDCELL, sequencer=SEQUENCER,
+                                                     clock_and_enable=CLOCK_AND_ENABLE, low=" ".join(["patlo"] * 31)))
 
     # VDDA: bk_tx, and the key buffer counted with VDDD
     analog = measure.read_columns(folder / "power_vdda.txt")

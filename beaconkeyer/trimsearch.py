@@ -1,8 +1,8 @@
 """Successive-approximation search for the corner's trimmed code, as the trim bench judges it."""
 
-
 from beaconkeyer import measure, trim
-from beaconkeyer.spice import STDCELL, ROOT, TUNE_AND_REFERENCE, bench_deck, leaf_includes, signoff_files, simulate, with_code
+from beaconkeyer.spice import (ROOT, STDCELL, TUNE_AND_REFERENCE, bench_deck, leaf_includes, signoff_files, simulate,
+                               with_code)
 
 # bk_tx alone, for a bench that has no deck of its own
 TRANSMITTER = """\
@@ -101,6 +101,7 @@ def run_bench(name):
     """Run benches/NAME.sp at the code that the search finds for it, and print both."""
     folder = measure.run_dir()
     header, netlist, _ = signoff_files()
-    code, carrier = search(folder, header, netlist, bench_deck(name, header, netlist, 0))
+    deck = bench_deck(name, header, netlist, 0)
+    code, carrier = search(folder, header, netlist, deck)
     report(code, carrier)
-    simulate(folder, name, bench_deck(name, header, netlist, code))
+    simulate(folder, name, with_code(deck, code))

@@ -71,5 +71,6 @@ def main():
     trimsearch.run_bench("tx")
     measure_tx()
 
+
 if __name__ == "__main__":
     measure.main_guard(main)
