@@ -26,6 +26,8 @@ xwp tp 0 cparasitic c=60f
 xwn tn 0 cparasitic c=60f
 xwkey keyd 0 cparasitic c=20f
 xwbias nbias 0 cparasitic c=20f
+xwoutp outp 0 cparasitic c=50f
+xwoutn outn 0 cparasitic c=50f
 
 * key high from 20 to 420 ns
 vkeysrc keysrc 0 pulse(0 {vdd} 20n 0.5n 0.5n 400n 2u)

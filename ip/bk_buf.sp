@@ -2,59 +2,98 @@
 
 * junction areas from the model's own calculation (as=ad=0)
 
-* local key buffer
-* keyb drives the two drain switches (1.2 pF), keyon the two sink switches (2.4 pF)
-xinv1n key1 KEYD VSS VSS sg13_lv_nmos w=1u l=0.13u
-xinv1p key1 KEYD VDDA VDDA sg13_lv_pmos w=2u l=0.13u
-xinv2n key2 key1 VSS VSS sg13_lv_nmos w=4u l=0.13u
-xinv2p key2 key1 VDDA VDDA sg13_lv_pmos w=8u l=0.13u
-xinv3n keyb key2 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
-xinv3p keyb key2 VDDA VDDA sg13_lv_pmos w=32u l=0.13u ng=8
-xinv4n keyon keyb VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6
-xinv4p keyon keyb VDDA VDDA sg13_lv_pmos w=48u l=0.13u ng=12
+* key input
+xin1n keyn KEYD VSS VSS sg13_lv_nmos w=1u l=0.13u
+xin1p keyn KEYD VDDA VDDA sg13_lv_pmos w=2u l=0.13u
+xin2n key keyn VSS VSS sg13_lv_nmos w=2u l=0.13u
+xin2p key keyn VDDA VDDA sg13_lv_pmos w=4u l=0.13u
+
+* key delayed for the drains
+* about 0.2 ns through the two 0.4u stages, so the ties open before the drains close
+xdelay1n delayn key VSS VSS sg13_lv_nmos w=0.5u l=0.4u
+xdelay1p delayn key VDDA VDDA sg13_lv_pmos w=1u l=0.4u
+xdelay2n late delayn VSS VSS sg13_lv_nmos w=0.5u l=0.4u
+xdelay2p late delayn VDDA VDDA sg13_lv_pmos w=1u l=0.4u
+
+* sink switch gates: keyon = key and drains closed
+* keyon falls with the key and rises only once keyb is low, so the sinks are the last on and the first off
+xsnand1n sinknand key sinkstack VSS sg13_lv_nmos w=4u l=0.13u
+xsnand2n sinkstack drainon VSS VSS sg13_lv_nmos w=4u l=0.13u
+xsnand1p sinknand key VDDA VDDA sg13_lv_pmos w=4u l=0.13u
+xsnand2p sinknand drainon VDDA VDDA sg13_lv_pmos w=4u l=0.13u
+xsdrvn keyon sinknand VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6
+xsdrvp keyon sinknand VDDA VDDA sg13_lv_pmos w=48u l=0.13u ng=12
+
+* drain switch gates: keyb = not late key
+* keyb rises 0.2 ns and one stage after keyon falls, so no sink pulls a source below ground at key-off
+xdinv1n drainpre late VSS VSS sg13_lv_nmos w=1u l=0.13u
+xdinv1p drainpre late VDDA VDDA sg13_lv_pmos w=2u l=0.13u
+xdinv2n drainor drainpre VSS VSS sg13_lv_nmos w=4u l=0.13u
+xdinv2p drainor drainpre VDDA VDDA sg13_lv_pmos w=8u l=0.13u
+xddrvn keyb drainor VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
+xddrvp keyb drainor VDDA VDDA sg13_lv_pmos w=32u l=0.13u ng=8
+xdsensen drainon keyb VSS VSS sg13_lv_nmos w=1u l=0.13u
+xdsensep drainon keyb VDDA VDDA sg13_lv_pmos w=2u l=0.13u
+
+* tie gates: holdon = not key and drains open
+xhnor1n holdon key VSS VSS sg13_lv_nmos w=1u l=0.13u
+xhnor2n holdon drainon VSS VSS sg13_lv_nmos w=1u l=0.13u
+xhnor1p holdstack key VDDA VDDA sg13_lv_pmos w=4u l=0.13u
+xhnor2p holdon drainon holdstack VDDA sg13_lv_pmos w=4u l=0.13u
+xhinvn holdoff holdon VSS VSS sg13_lv_nmos w=1u l=0.13u
+xhinvp holdoff holdon VDDA VDDA sg13_lv_pmos w=2u l=0.13u
 
 * drain switches
-* 320u keeps the drop near 60 mV at the 9 mA positive peak, well inside the follower's headroom
+* 320u keeps the drop near 30 mV at the follower's 6 mA positive peak
 xdrainp drainp keyb VDDA VDDA sg13_lv_pmos w=320u l=0.13u ng=64
 xdrainn drainn keyb VDDA VDDA sg13_lv_pmos w=320u l=0.13u ng=64
 
 * followers
-* 4.5 mA at gm/ID 8 (28 uA/um, fT 27 GHz); L 0.25u for its lower threshold than 0.13u, which keeps the
-* source high enough for the sink at ss_cold, at about 215 fF of load on each tank side
-xfollowp drainp TP sourcep VSS sg13_lv_nmos w=160u l=0.25u ng=32
-xfollown drainn TN sourcen VSS sg13_lv_nmos w=160u l=0.25u ng=32
+* class AB: each carries 1.8 mA at rest and the load's positive half wave; 120u keeps the source
+* high enough at ss_cold's positive crest, where the body effect takes most of the headroom
+xfollowp drainp TP sourcep VSS sg13_lv_nmos w=120u l=0.25u ng=24
+xfollown drainn TN sourcen VSS sg13_lv_nmos w=120u l=0.25u ng=24
 
 * sink switches
-* the switch sits in the sink drain so the sink gates stay on NBIAS and need no recharge at a key edge
-* 640u drops under 15 mV at the negative output peak, where the headroom is spent
+* keyed here, never at the sink gate, because the gate stays coupled to the ringing tank
+* 640u drops under 20 mV at the 7 mA negative peak, where the headroom is spent
 xswitchp sourcep keyon sinkp VSS sg13_lv_nmos w=640u l=0.13u ng=128
 xswitchn sourcen keyon sinkn VSS sg13_lv_nmos w=640u l=0.13u ng=128
 
 * sinks
-* 45 units of the 6u/0.25u reference diode for 4.5 mA, gm/ID 10 like the diode
-xsinkp sinkp NBIAS VSS VSS sg13_lv_nmos w=270u l=0.25u ng=90
-xsinkn sinkn NBIAS VSS VSS sg13_lv_nmos w=270u l=0.25u ng=90
+* 18 units of the 6u/0.25u reference diode for 1.8 mA at rest
+* each gate takes the opposite tank side through 0.25 pF, so the sink pulls the load's negative
+* half wave and the follower never cuts off; 20 kohm of rhigh holds the gate's mean at NBIAS
+xsinkp sinkp gatep VSS VSS sg13_lv_nmos w=108u l=0.25u ng=36
+xsinkn sinkn gaten VSS VSS sg13_lv_nmos w=108u l=0.25u ng=36
+xcrossp TN gatep cap_cmim w=13u l=13u
+xcrossn TP gaten cap_cmim w=13u l=13u
+xbiasp NBIAS gatep VSS rhigh w=0.5u l=13.6u
+xbiasn NBIAS gaten VSS rhigh w=0.5u l=13.6u
 
-* nbias charge compensation
-* the sink drains jump from VSS to about 0.6 V at key-on and push 0.15 pC into NBIAS, a 7% tail
-* current step. 120 fF from keyb pulls the same charge back out on the same edge.
-xcompensate keyb NBIAS cap_cmim w=8.94u l=8.94u
+* source ties while keyed off
+* the two sources are tied to hold, a unit follower with its gate at the tank's rest level, so
+* every burst starts from equal sources at their operating level
+xreplica VDDA VDDA hold VSS sg13_lv_nmos w=0.3u l=0.25u
+xreplicasink hold NBIAS VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+xtiepn sourcep holdon hold VSS sg13_lv_nmos w=10u l=0.13u ng=2
+xtiepp sourcep holdoff hold VDDA sg13_lv_pmos w=20u l=0.13u ng=4
+xtienn sourcen holdon hold VSS sg13_lv_nmos w=10u l=0.13u ng=2
+xtienp sourcen holdoff hold VDDA sg13_lv_pmos w=20u l=0.13u ng=4
 
 * coupling, 20 pF a side
-xcoupp sourcep OUTP cap_cmim w=115.5u l=115.5u
-xcoupn sourcen OUTN cap_cmim w=115.5u l=115.5u
+* four 57.7u devices, because one mim device may hold at most 5625 um2 (rule MIM.g)
+xcoupp1 sourcep OUTP cap_cmim w=57.7u l=57.7u
+xcoupp2 sourcep OUTP cap_cmim w=57.7u l=57.7u
+xcoupp3 sourcep OUTP cap_cmim w=57.7u l=57.7u
+xcoupp4 sourcep OUTP cap_cmim w=57.7u l=57.7u
+xcoupn1 sourcen OUTN cap_cmim w=57.7u l=57.7u
+xcoupn2 sourcen OUTN cap_cmim w=57.7u l=57.7u
+xcoupn3 sourcen OUTN cap_cmim w=57.7u l=57.7u
+xcoupn4 sourcen OUTN cap_cmim w=57.7u l=57.7u
 
 * bleeds, about 2 kohm
 xbleedp OUTP VSS VSS rppd w=1u l=7.6u
 xbleedn OUTN VSS VSS rppd w=1u l=7.6u
-
-* estimated wire loads
-* the outputs run to the pads and the sources to the coupling capacitors
-xwoutp OUTP VSS cparasitic c=50f
-xwoutn OUTN VSS cparasitic c=50f
-xwsourcep sourcep VSS cparasitic c=20f
-xwsourcen sourcen VSS cparasitic c=20f
-xwkeyb keyb VSS cparasitic c=10f
-xwkeyon keyon VSS cparasitic c=10f
 
 .ends bk_buf

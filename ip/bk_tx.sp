@@ -10,5 +10,8 @@ xwp tp VSS cparasitic c=60f
 xwn tn VSS cparasitic c=60f
 xwkey keyd VSS cparasitic c=20f
 xwbias nbias VSS cparasitic c=20f
+* the outputs run to the pads
+xwoutp OUTP VSS cparasitic c=50f
+xwoutn OUTN VSS cparasitic c=50f
 
 .ends bk_tx
