@@ -1,4 +1,4 @@
-"""Burst bench: bk_tx keyed once at the corner's trimmed code, 400 ns on and 300 ns off."""
+"""Burst bench: bk_tx keyed at the corner's trimmed code, 400 ns on and 300 ns off, then on again."""
 
 import numpy as np
 
@@ -10,6 +10,8 @@ from beaconkeyer.netlist import ROOT
 TAIL_SETTLE = (10e-9, 20e-9)
 STEADY_AFTER_RISE = 150e-9
 STEADY_BEFORE_FALL = 5e-9
+# the follower sources are compared over the last 50 ns before the second burst
+SOURCES_BEFORE_RISE = 50e-9
 
 
 def measure_burst():
@@ -25,6 +27,7 @@ def measure_burst():
     half = 0.5 * (np.max(key) + np.min(key))
     key_rise = measure.crossing(t, key, half, t[0], "rise")
     key_fall = measure.crossing(t, key, half, key_rise, "fall")
+    key_again = measure.crossing(t, key, half, key_fall, "rise")
     start, stop = key_rise + STEADY_AFTER_RISE, key_fall - STEADY_BEFORE_FALL
     if stop <= start:
         raise MeasureError("the key is high too briefly for a steady window")
@@ -38,16 +41,17 @@ def measure_burst():
     t_lower, lower = measure.envelope(t, np.maximum(-differential, 0))
     swing = measure.steady(t_upper, upper, start, stop) + measure.steady(t_lower, lower, start, stop)
     t_start = measure.start_time(t_env, env, key_rise, level)
-    t_stop = measure.stop_time(t_env, env, key_fall, level)
+    t_stop = measure.stop_time(t_env, env, key_fall, level, until=key_again)
 
-    # carrier and second harmonic
+    # carrier and harmonics
     carrier = measure.frequency(t, differential, start, stop)
     h2 = measure.harmonic_dbc(t, differential, carrier, 2, start, stop)
+    h3 = measure.harmonic_dbc(t, differential, carrier, 3, start, stop)
     t_tank, tank_env = measure.envelope(t, tank)
     tank_level = measure.steady(t_tank, tank_env, start, stop)
 
     # the tank's own ring-down, which the keyed buffer hides from t_stop
-    t_ring = measure.stop_time(t_tank, tank_env, key_fall, tank_level)
+    t_ring = measure.stop_time(t_tank, tank_env, key_fall, tank_level, until=key_again)
 
     # tail current from the core's pin currents
     # whatever enters the core's ground and leaves neither by its supply nor by IREF is the tail
@@ -64,19 +68,30 @@ def measure_burst():
     settling = measure.mean(t, tail_current, key_rise + TAIL_SETTLE[0], key_rise + TAIL_SETTLE[0] + periods / carrier)
     step = 100 * (settling - tail) / tail
 
-    # sink headroom: drain against the model's own vdss; its minimum falls at the negative output peak
+    # sink headroom at the sink's own peak current: drain against the vdss of a replica at the
+    # same gate and drain voltage; its minimum falls at the negative output peak
     window = (t >= start) & (t <= stop)
     margins = []
     for side in ("p", "n"):
         drain = measure.column(columns, f"v(xbuf.sink{side})")
-        vdsat = measure.column(columns, f"@n.xbuf.xsink{side}.nsg13_lv_nmos[vdss]")
+        vdsat = measure.column(columns, f"@n.xreplica{side}.nsg13_lv_nmos[vdss]")
         margins.append(np.min(drain[window] - vdsat[window]))
     margin = measure.worst(margins, "min")
 
+    # follower sources before the second burst, which the ties must have made equal
+    before = (t >= key_again - SOURCES_BEFORE_RISE) & (t <= key_again)
+    if np.count_nonzero(before) < 2:
+        raise MeasureError("no record before the second key edge")
+    offset = np.max(np.abs(measure.column(columns, "v(xbuf.sourcep)")[before]
+                           - measure.column(columns, "v(xbuf.sourcen)")[before]))
+
     # device stress over every thin-oxide device of the core and buffer
     devices = netlist.lv_devices(ROOT / "benches/burst.sp", ["xosc", "xbuf"])
-    (stress, stressed), (junction, junctioned) = measure.stress(measure.read_columns(measure.run_dir() / "stress.txt"), devices)
-    print(f"most stressed device {stressed}, {stress:.3f} V; deepest junction {junctioned}, {junction:.3f} V")
+    nodes = measure.read_columns(measure.run_dir() / "stress.txt")
+    (stress, stressed), (junction, junctioned), (gate_bulk, gated) = measure.stress(nodes, devices)
+    forward, forwarded = measure.forward_bias(nodes, devices)
+    print(f"most stressed device {stressed}, {stress:.3f} V; deepest junction {junctioned}, {junction:.3f} V; "
+          f"highest gate over bulk {gated}, {gate_bulk:.3f} V; most forward junction {forwarded}, {forward:.3f} V")
 
     measure.emit("vout_pp_mv", 1e3 * swing)
     measure.emit("t_start_ns", 1e9 * t_start)
@@ -84,12 +99,16 @@ def measure_burst():
     measure.emit("t_ring_ns", 1e9 * t_ring)
     measure.emit("f_mhz", 1e-6 * carrier)
     measure.emit("h2_dbc", h2)
+    measure.emit("h3_dbc", h3)
     measure.emit("amp_tank_mv", 1e3 * tank_level)
     measure.emit("tail_ma", 1e3 * tail)
     measure.emit("tail_step_pct", step)
     measure.emit("sink_margin_mv", 1e3 * margin)
     measure.emit("stress_v", stress)
     measure.emit("junction_v", junction)
+    measure.emit("gate_bulk_v", gate_bulk)
+    measure.emit("forward_v", forward)
+    measure.emit("source_offset_mv", 1e3 * offset)
 
 
 def main():

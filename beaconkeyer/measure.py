@@ -311,29 +311,46 @@ def main_guard(function):
         sys.exit(1)
 
 
-def stress(columns, devices, ground=("0",)):
-    """Worst gate-source, gate-drain and drain-source voltage, and worst junction voltage, per device.
-
-    The junction figure is drain or source to bulk. Both come from node voltages, so they hold
-    for an extracted cell whose devices are renumbered.
-    """
+def node_voltage(columns, node, ground=("0",)):
+    """A node's waveform from a record, by its schematic or extracted name; ground is zero."""
     from beaconkeyer.netlist import saved_name
 
-    def voltage(node):
-        if node in ground:
-            return np.zeros_like(columns["time"], dtype=float)
-        key = saved_name(node, columns)
-        if key is None:
-            raise MeasureError(f"record has no node {node}")
-        return np.asarray(columns[key], dtype=float)
+    if node in ground:
+        return np.zeros_like(columns["time"], dtype=float)
+    key = saved_name(node, columns)
+    if key is None:
+        raise MeasureError(f"record has no node {node}")
+    return np.asarray(columns[key], dtype=float)
 
+
+def stress(columns, devices, ground=("0",)):
+    """Worst gate-source, gate-drain or drain-source voltage, worst junction voltage and worst
+    gate-bulk voltage, each as (volts, device).
+
+    The junction figure is drain or source to bulk. All three come from node voltages, so they
+    hold for an extracted cell whose devices are renumbered.
+    """
     if not devices:
         raise MeasureError("no devices to check")
-    worst_oxide, worst_junction = [], []
-    for path, (drain, gate, source, bulk) in devices:
-        d, g, s, b = (voltage(node) for node in (drain, gate, source, bulk))
+    worst_oxide, worst_junction, worst_bulk = [], [], []
+    for path, nodes, *_ in devices:
+        d, g, s, b = (node_voltage(columns, node, ground) for node in nodes)
         oxide = max(np.max(np.abs(pair)) for pair in (g - s, g - d, d - s))
         junction = max(np.max(np.abs(pair)) for pair in (d - b, s - b))
         worst_oxide.append((float(oxide), path))
         worst_junction.append((float(junction), path))
-    return max(worst_oxide), max(worst_junction)
+        worst_bulk.append((float(np.max(np.abs(g - b))), path))
+    return max(worst_oxide), max(worst_junction), max(worst_bulk)
+
+
+def forward_bias(columns, devices, ground=("0",)):
+    """Worst forward bias of a drain or source junction, as (volts, device); a p device's junctions
+    conduct when drain or source rises above its bulk, an n device's when they fall below it."""
+    if not devices:
+        raise MeasureError("no devices to check")
+    worst = []
+    for path, nodes, model in devices:
+        d, _, s, b = (node_voltage(columns, node, ground) for node in nodes)
+        sign = 1.0 if "pmos" in model else -1.0
+        worst.append((float(max(np.max(sign * (d - b)), np.max(sign * (s - b)))), path))
+    return max(worst)

@@ -72,7 +72,7 @@ def flatten(name, connections, library, prefix):
 
 
 def lv_devices(deck, instances, files=None):
-    """Thin-oxide MOS devices under the named top instances of a deck, as (path, [d, g, s, b])."""
+    """Thin-oxide MOS devices under the named top instances of a deck, as (path, [d, g, s, b], model)."""
     files = files or sorted((ROOT / "ip").glob("*.sp"))
     library = subcircuits(files)
     tops = {}
@@ -85,7 +85,7 @@ def lv_devices(deck, instances, files=None):
         raise MeasureError(f"{deck} has no instance {', '.join(missing)}")
     devices = []
     for instance, (model, nodes) in tops.items():
-        devices += [(path, nets) for path, kind, nets in flatten(model, nodes, library, instance) if kind in LV_MOS]
+        devices += [(path, nets, kind) for path, kind, nets in flatten(model, nodes, library, instance) if kind in LV_MOS]
     return devices
 
 

@@ -29,8 +29,8 @@ xwbias nbias 0 cparasitic c=20f
 xwoutp outp 0 cparasitic c=50f
 xwoutn outn 0 cparasitic c=50f
 
-* key high from 20 to 420 ns
-vkeysrc keysrc 0 pulse(0 {vdd} 20n 0.5n 0.5n 400n 2u)
+* key high from 20 to 420 ns, and again from 720 ns after 300 ns off
+vkeysrc keysrc 0 pulse(0 {vdd} 20n 0.5n 0.5n 400n 700n)
 rkeysrc keysrc keyin 50
 xkeybuf key keyin logic 0 sg13g2_buf_4
 
@@ -52,36 +52,49 @@ cref iref 0 0.5p
 * antenna
 rantenna outp outn 74
 
-.save v(key) v(outp) v(outn) i(vcoreground) i(vcore) i(virefpin)
-.save @n.xbuf.xsinkp.nsg13_lv_nmos[vdss] @n.xbuf.xsinkn.nsg13_lv_nmos[vdss]
-* every node of a thin-oxide device in the core and buffer, for the stress figure
-.save v(buffer) v(core) v(coreground) v(irefpin) v(key) v(keyd) v(nbias) v(tn) v(tp) v(tune0) v(tune1) v(tune2)
-+ v(tune3) v(xbuf.drainn) v(xbuf.drainp) v(xbuf.key1) v(xbuf.key2) v(xbuf.keyb) v(xbuf.keyon)
-+ v(xbuf.sinkn) v(xbuf.sinkp) v(xbuf.sourcen) v(xbuf.sourcep) v(xosc.tail) v(xosc.xbank.a0)
-+ v(xosc.xbank.a1) v(xosc.xbank.a2) v(xosc.xbank.a3) v(xosc.xbank.b0) v(xosc.xbank.b1)
-+ v(xosc.xbank.b2) v(xosc.xbank.b3) v(xosc.xbank.feed0) v(xosc.xbank.feed1) v(xosc.xbank.feed2)
-+ v(xosc.xbank.feed3) v(xosc.xbank.g0) v(xosc.xbank.g1) v(xosc.xbank.g2) v(xosc.xbank.g3)
-+ v(xosc.xbank.mid) v(xosc.xbank.off0) v(xosc.xbank.off1) v(xosc.xbank.off2) v(xosc.xbank.off3)
-+ v(xosc.xkick.dummymid) v(xosc.xkick.keyb) v(xosc.xkick.kickmid) v(xosc.xkick.late)
-+ v(xosc.xkick.pulse) v(xosc.xkick.slow) v(xosc.xkick.stack) v(xosc.xtail.keyb) v(xosc.xtail.mid)
+* sink replicas for the margin figure, each at its sink's own gate and drain voltage
+* (the sinks inside an extracted buffer have no device names to probe)
+egatep replicagatep 0 xbuf.gatep 0 1
+edrainp replicadrainp 0 xbuf.sinkp 0 1
+xreplicap replicadrainp replicagatep 0 0 sg13_lv_nmos w=108u l=0.25u ng=36
+egaten replicagaten 0 xbuf.gaten 0 1
+edrainn replicadrainn 0 xbuf.sinkn 0 1
+xreplican replicadrainn replicagaten 0 0 sg13_lv_nmos w=108u l=0.25u ng=36
+
+.save v(key) v(outp) v(outn) v(tp) v(tn) v(xbuf.sourcep) v(xbuf.sourcen) v(xbuf.sinkp) v(xbuf.sinkn)
++ i(vcoreground) i(vcore) i(virefpin) @n.xreplicap.nsg13_lv_nmos[vdss] @n.xreplican.nsg13_lv_nmos[vdss]
+* every node of a thin-oxide device in the core and buffer, for the stress figures
+.save v(buffer) v(core) v(coreground) v(irefpin) v(key) v(keyd) v(nbias) v(tn) v(tp) v(tune0) v(tune1)
++ v(tune2) v(tune3) v(xbuf.delayn) v(xbuf.drainn) v(xbuf.drainon) v(xbuf.drainor) v(xbuf.drainp)
++ v(xbuf.drainpre) v(xbuf.gaten) v(xbuf.gatep) v(xbuf.hold) v(xbuf.holdoff) v(xbuf.holdon) v(xbuf.holdstack)
++ v(xbuf.key) v(xbuf.keyb) v(xbuf.keyn) v(xbuf.keyon) v(xbuf.late) v(xbuf.sinkn) v(xbuf.sinknand)
++ v(xbuf.sinkp) v(xbuf.sinkstack) v(xbuf.sourcen) v(xbuf.sourcep) v(xosc.tail) v(xosc.xbank.a0)
++ v(xosc.xbank.a1) v(xosc.xbank.a2) v(xosc.xbank.a3) v(xosc.xbank.b0) v(xosc.xbank.b1) v(xosc.xbank.b2)
++ v(xosc.xbank.b3) v(xosc.xbank.feed0) v(xosc.xbank.feed1) v(xosc.xbank.feed2) v(xosc.xbank.feed3)
++ v(xosc.xbank.g0) v(xosc.xbank.g1) v(xosc.xbank.g2) v(xosc.xbank.g3) v(xosc.xbank.mid) v(xosc.xbank.off0)
++ v(xosc.xbank.off1) v(xosc.xbank.off2) v(xosc.xbank.off3) v(xosc.xkick.dummymid) v(xosc.xkick.keyb)
++ v(xosc.xkick.kickmid) v(xosc.xkick.late) v(xosc.xkick.pulse) v(xosc.xkick.slow) v(xosc.xkick.stack)
++ v(xosc.xtail.keyb) v(xosc.xtail.mid)
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 10p 720n 0 20p
-wrdata burst.txt v(key) v(outp) v(outn) v(tp) v(tn) v(xbuf.sinkp) v(xbuf.sinkn) i(vcoreground) i(vcore) i(virefpin)
-+ @n.xbuf.xsinkp.nsg13_lv_nmos[vdss] @n.xbuf.xsinkn.nsg13_lv_nmos[vdss]
-wrdata stress.txt v(buffer) v(core) v(coreground) v(irefpin) v(key) v(keyd) v(nbias) v(tn) v(tp) v(tune0) v(tune1)
-+ v(tune2) v(tune3) v(xbuf.drainn) v(xbuf.drainp) v(xbuf.key1) v(xbuf.key2) v(xbuf.keyb)
-+ v(xbuf.keyon) v(xbuf.sinkn) v(xbuf.sinkp) v(xbuf.sourcen) v(xbuf.sourcep) v(xosc.tail)
-+ v(xosc.xbank.a0) v(xosc.xbank.a1) v(xosc.xbank.a2) v(xosc.xbank.a3) v(xosc.xbank.b0)
-+ v(xosc.xbank.b1) v(xosc.xbank.b2) v(xosc.xbank.b3) v(xosc.xbank.feed0) v(xosc.xbank.feed1)
-+ v(xosc.xbank.feed2) v(xosc.xbank.feed3) v(xosc.xbank.g0) v(xosc.xbank.g1) v(xosc.xbank.g2)
-+ v(xosc.xbank.g3) v(xosc.xbank.mid) v(xosc.xbank.off0) v(xosc.xbank.off1) v(xosc.xbank.off2)
-+ v(xosc.xbank.off3) v(xosc.xkick.dummymid) v(xosc.xkick.keyb) v(xosc.xkick.kickmid)
-+ v(xosc.xkick.late) v(xosc.xkick.pulse) v(xosc.xkick.slow) v(xosc.xkick.stack) v(xosc.xtail.keyb)
-+ v(xosc.xtail.mid)
+tran 10p 740n 0 20p
+wrdata burst.txt v(key) v(outp) v(outn) v(tp) v(tn) v(xbuf.sourcep) v(xbuf.sourcen) v(xbuf.sinkp)
++ v(xbuf.sinkn) i(vcoreground) i(vcore) i(virefpin) @n.xreplicap.nsg13_lv_nmos[vdss]
++ @n.xreplican.nsg13_lv_nmos[vdss]
+wrdata stress.txt v(buffer) v(core) v(coreground) v(irefpin) v(key) v(keyd) v(nbias) v(tn) v(tp) v(tune0)
++ v(tune1) v(tune2) v(tune3) v(xbuf.delayn) v(xbuf.drainn) v(xbuf.drainon) v(xbuf.drainor) v(xbuf.drainp)
++ v(xbuf.drainpre) v(xbuf.gaten) v(xbuf.gatep) v(xbuf.hold) v(xbuf.holdoff) v(xbuf.holdon) v(xbuf.holdstack)
++ v(xbuf.key) v(xbuf.keyb) v(xbuf.keyn) v(xbuf.keyon) v(xbuf.late) v(xbuf.sinkn) v(xbuf.sinknand)
++ v(xbuf.sinkp) v(xbuf.sinkstack) v(xbuf.sourcen) v(xbuf.sourcep) v(xosc.tail) v(xosc.xbank.a0)
++ v(xosc.xbank.a1) v(xosc.xbank.a2) v(xosc.xbank.a3) v(xosc.xbank.b0) v(xosc.xbank.b1) v(xosc.xbank.b2)
++ v(xosc.xbank.b3) v(xosc.xbank.feed0) v(xosc.xbank.feed1) v(xosc.xbank.feed2) v(xosc.xbank.feed3)
++ v(xosc.xbank.g0) v(xosc.xbank.g1) v(xosc.xbank.g2) v(xosc.xbank.g3) v(xosc.xbank.mid) v(xosc.xbank.off0)
++ v(xosc.xbank.off1) v(xosc.xbank.off2) v(xosc.xbank.off3) v(xosc.xkick.dummymid) v(xosc.xkick.keyb)
++ v(xosc.xkick.kickmid) v(xosc.xkick.late) v(xosc.xkick.pulse) v(xosc.xkick.slow) v(xosc.xkick.stack)
++ v(xosc.xtail.keyb) v(xosc.xtail.mid)
 .endc
 
 .end

@@ -160,11 +160,38 @@ def test_stress_worst_device_in_either_order(order):
     t = np.linspace(0, 1e-9, 11)
     columns = {"time": t, "v(a)": np.full_like(t, 1.5), "v(b)": np.full_like(t, 0.2), "v(x.y.c)": 0.7 + 0.5 * np.sin(t * 6e9)}
     devices = [("first", ["a", "b", "0", "0"]), ("second", ["x.y.c", "a", "b", "a"])][::order]
-    (oxide, where), (junction, at) = measure.stress(columns, devices)
+    (oxide, where), (junction, at), (gate_bulk, gated) = measure.stress(columns, devices)
     # first: gate b at 0.2 against drain a at 1.5 and source 0; second: gate a, drain c, source b
     assert oxide == pytest.approx(1.5)
     assert where == "first"
     assert junction == pytest.approx(1.5)
+    assert (gate_bulk, gated) == (pytest.approx(0.2), "first")
+
+
+def test_stress_keeps_gate_to_bulk_apart():
+    # an on device with its gate 1.8 V over the substrate but only 0.8 V over its source
+    t = np.linspace(0, 1e-9, 11)
+    columns = {"time": t, "v(g)": np.full_like(t, 1.8), "v(d)": np.full_like(t, 1.2), "v(s)": np.full_like(t, 1.0)}
+    (oxide, _), (junction, _), (gate_bulk, where) = measure.stress(columns, [("only", ["d", "g", "s", "0"])])
+    assert oxide == pytest.approx(0.8)
+    assert junction == pytest.approx(1.2)
+    assert (gate_bulk, where) == (pytest.approx(1.8), "only")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_forward_bias_by_polarity_in_either_order(order):
+    t = np.linspace(0, 1e-9, 11)
+    columns = {"time": t, "v(low)": np.full_like(t, -0.1), "v(high)": np.full_like(t, 1.35), "v(vdd)": np.full_like(t, 1.2)}
+    devices = [("n", ["low", "vdd", "0", "0"], "sg13_lv_nmos"), ("p", ["high", "0", "vdd", "vdd"], "sg13_lv_pmos")][::order]
+    # the n drain 0.1 V below its bulk, the p drain 0.15 V above its own
+    assert measure.forward_bias(columns, devices) == (pytest.approx(0.15), "p")
+    assert measure.forward_bias(columns, [devices[0]] if order == 1 else [devices[1]]) == (pytest.approx(0.1), "n")
+
+
+def test_forward_bias_missing_node_fails():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError, match="nowhere"):
+        measure.forward_bias({"time": t, "v(a)": t}, [("only", ["nowhere", "a", "0", "0"], "sg13_lv_nmos")])
 
 
 def test_stress_missing_node_fails():

@@ -8,7 +8,8 @@ CARRIER = 433e6
 STEP = 20e-12
 KEY_RISE = 20e-9
 KEY_FALL = 420e-9
-END = 720e-9
+KEY_AGAIN = 720e-9
+END = 740e-9
 
 
 def write(path, columns):
@@ -19,10 +20,14 @@ def write(path, columns):
             record.write(" ".join(f"{value:.7e}" for value in row) + "\n")
 
 
-def burst_record(folder, decay=7e-9, sink_low=(0.25, 0.22), stress_nodes=None):
+def burst_record(folder, decay=7e-9, sink_low=(0.25, 0.22), stress_nodes=None, third=0.0, sources=(0.6, 0.6)):
     t = np.arange(0, END + STEP / 2, STEP)
     phase = 2 * np.pi * CARRIER * t
-    key = 1.2 / (1 + np.exp(np.clip(-(t - KEY_RISE) / 0.1e-9, -50, 50))) - 1.2 / (1 + np.exp(np.clip(-(t - KEY_FALL) / 0.1e-9, -50, 50)))
+
+    def step(edge):
+        return 1.2 / (1 + np.exp(np.clip(-(t - edge) / 0.1e-9, -50, 50)))
+
+    key = step(KEY_RISE) - step(KEY_FALL) + step(KEY_AGAIN)
     grow = 1 - np.exp(-np.clip(t - KEY_RISE, 0, None) / 5e-9)
     at_fall = 1 - np.exp(-(KEY_FALL - KEY_RISE) / 5e-9)
     if decay > 0:
@@ -30,7 +35,7 @@ def burst_record(folder, decay=7e-9, sink_low=(0.25, 0.22), stress_nodes=None):
     else:
         fade = np.zeros_like(t)
     shape = np.where(t < KEY_RISE, 0.0, np.where(t < KEY_FALL, grow, fade))
-    output = 0.3 * shape * np.sin(phase)
+    output = 0.3 * shape * (np.sin(phase) + third * np.sin(3 * phase))
     tank = 0.8 * shape * np.sin(phase)
     # 0.8 mA tail with a 20% bump at the key edge, a 2f ripple and a 1 mA kick in the first ns
     after = np.clip(t - KEY_RISE, 0, None)
@@ -40,17 +45,20 @@ def burst_record(folder, decay=7e-9, sink_low=(0.25, 0.22), stress_nodes=None):
     supply = 50e-6 + 20e-6 * np.sin(7 * phase)
     reference = np.full_like(t, 99.5e-6)
     drains = [0.45 - (0.45 - low) * shape * np.sin(phase) for low in sink_low]
+    # the sources follow the output while keyed and sit at their own levels after it
+    source_levels = [np.where(t < KEY_FALL + 50e-9, 0.6, level) for level in sources]
     write(folder / "burst.txt", {
         "time": t, "v(key)": key, "v(outp)": output / 2, "v(outn)": -output / 2,
         "v(tp)": 1.2 + tank / 2, "v(tn)": 1.2 - tank / 2,
+        "v(xbuf.sourcep)": source_levels[0] + output / 2, "v(xbuf.sourcen)": source_levels[1] - output / 2,
         "v(xbuf.sinkp)": drains[0], "v(xbuf.sinkn)": drains[1],
         "i(vcoreground)": tail + kick + supply + reference, "i(vcore)": -supply, "i(virefpin)": reference,
-        "@n.xbuf.xsinkp.nsg13_lv_nmos[vdss]": np.full_like(t, 0.18),
-        "@n.xbuf.xsinkn.nsg13_lv_nmos[vdss]": np.full_like(t, 0.18),
+        "@n.xreplicap.nsg13_lv_nmos[vdss]": np.full_like(t, 0.18),
+        "@n.xreplican.nsg13_lv_nmos[vdss]": np.full_like(t, 0.18),
     })
 
     # every node of the core and buffer at VSS but the supplies, unless given
-    nodes = {node: 0.0 for _, nets in netlist.lv_devices(ROOT / "benches/burst.sp", ["xosc", "xbuf"]) for node in nets}
+    nodes = {node: 0.0 for _, nets, _ in netlist.lv_devices(ROOT / "benches/burst.sp", ["xosc", "xbuf"]) for node in nets}
     nodes.update({"core": 1.2, "buffer": 1.2})
     nodes.update(stress_nodes or {})
     nodes.pop("0", None)
@@ -84,6 +92,38 @@ def test_burst_figures(tmp_path, monkeypatch, capsys):
     assert result["junction_v"] == pytest.approx(1.2)
     assert result["sink_margin_mv"] == pytest.approx(40, abs=2)
     assert result["h2_dbc"] < -60
+    assert result["h3_dbc"] < -60
+    assert result["source_offset_mv"] == pytest.approx(0, abs=0.01)
+    # the supplies on the p devices' drains and sources are their own bulk
+    assert result["forward_v"] == pytest.approx(0, abs=1e-9)
+
+
+def test_third_harmonic(tmp_path, monkeypatch, capsys):
+    # a third at 1/20 of the carrier is -26.0 dBc
+    burst_record(tmp_path, third=0.05)
+    assert run_burst(tmp_path, monkeypatch, capsys)["h3_dbc"] == pytest.approx(-26.02, abs=0.2)
+
+
+@pytest.mark.parametrize("sources", [(0.62, 0.59), (0.59, 0.62)])
+def test_source_offset_in_either_order(tmp_path, monkeypatch, capsys, sources):
+    burst_record(tmp_path, sources=sources)
+    assert run_burst(tmp_path, monkeypatch, capsys)["source_offset_mv"] == pytest.approx(30, abs=0.1)
+
+
+def test_no_second_burst_fails(tmp_path, monkeypatch):
+    burst_record(tmp_path)
+    record = tmp_path / "burst.txt"
+    lines = record.read_text().splitlines()
+    kept = [line for line in lines[1:] if float(line.split()[0]) < KEY_AGAIN - 10e-9]
+    record.write_text("\n".join([lines[0]] + kept) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(burst.MeasureError):
+        burst.measure_burst()
+
+
+def test_forward_junction_of_a_source_below_ground(tmp_path, monkeypatch, capsys):
+    burst_record(tmp_path, stress_nodes={"xbuf.sourcep": -0.11})
+    assert run_burst(tmp_path, monkeypatch, capsys)["forward_v"] == pytest.approx(0.11)
 
 
 def test_sink_margin_worst_side_in_either_order(tmp_path, monkeypatch, capsys):
@@ -105,6 +145,7 @@ def test_stress_of_the_kick_cascode(tmp_path, monkeypatch, capsys, nodes):
     result = run_burst(tmp_path, monkeypatch, capsys)
     assert result["stress_v"] == pytest.approx(1.85)
     assert result["junction_v"] == pytest.approx(1.85)
+    assert result["gate_bulk_v"] == pytest.approx(1.2)
 
 
 def test_stress_node_missing_fails(tmp_path, monkeypatch):
@@ -185,3 +226,15 @@ def test_core_without_a_key_edge_fails(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as stop:
         core.measure.main_guard(core.measure_core)
     assert stop.value.code == 1
+
+
+def test_sink_replicas_are_the_sinks():
+    def sizes(path, instance):
+        for line in netlist.logical_lines(path):
+            words = line.split()
+            if words[0].lower() == instance:
+                return sorted(word for word in words if "=" in word)
+        raise AssertionError(f"{path} has no {instance}")
+
+    for side in "pn":
+        assert sizes(ROOT / "benches/burst.sp", f"xreplica{side}") == sizes(ROOT / "ip/bk_buf.sp", f"xsink{side}")
