@@ -145,7 +145,8 @@ def test_stress_of_the_kick_cascode(tmp_path, monkeypatch, capsys, nodes):
     result = run_burst(tmp_path, monkeypatch, capsys)
     assert result["stress_v"] == pytest.approx(1.85)
     assert result["junction_v"] == pytest.approx(1.85)
-    assert result["gate_bulk_v"] == pytest.approx(1.2)
+    # TP is also the gate of the pair and of the follower
+    assert result["gate_bulk_v"] == pytest.approx(1.85)
 
 
 def test_stress_node_missing_fails(tmp_path, monkeypatch):
