@@ -78,6 +78,10 @@ def measure_burst():
         margins.append(np.min(drain[window] - vdsat[window]))
     margin = measure.worst(margins, "min")
 
+    # least follower current over the steady cycles, from replicas at the followers' own
+    # terminal voltages; a class-AB follower must never cut off
+    follower = measure.worst([np.min(measure.column(columns, f"i(vfollow{side})")[window]) for side in ("p", "n")], "min")
+
     # follower sources before the second burst, which the ties must have made equal
     before = (t >= key_again - SOURCES_BEFORE_RISE) & (t <= key_again)
     if np.count_nonzero(before) < 2:
@@ -104,6 +108,7 @@ def measure_burst():
     measure.emit("tail_ma", 1e3 * tail)
     measure.emit("tail_step_pct", step)
     measure.emit("sink_margin_mv", 1e3 * margin)
+    measure.emit("follower_min_ma", 1e3 * follower)
     measure.emit("stress_v", stress)
     measure.emit("junction_v", junction)
     measure.emit("gate_bulk_v", gate_bulk)

@@ -61,8 +61,21 @@ egaten replicagaten 0 xbuf.gaten 0 1
 edrainn replicadrainn 0 xbuf.sinkn 0 1
 xreplican replicadrainn replicagaten 0 0 sg13_lv_nmos w=108u l=0.25u ng=36
 
+* follower replicas, each at its follower's own terminal voltages, for the follower's least current
+efgatep followgatep 0 tp 0 1
+efdrainp followdrainp 0 xbuf.drainp 0 1
+efsourcep followsourcep 0 xbuf.sourcep 0 1
+vfollowp followdrainp followmeterp 0
+xfollowreplicap followmeterp followgatep followsourcep 0 sg13_lv_nmos w=120u l=0.25u ng=24
+efgaten followgaten 0 tn 0 1
+efdrainn followdrainn 0 xbuf.drainn 0 1
+efsourcen followsourcen 0 xbuf.sourcen 0 1
+vfollown followdrainn followmetern 0
+xfollowreplican followmetern followgaten followsourcen 0 sg13_lv_nmos w=120u l=0.25u ng=24
+
 .save v(key) v(outp) v(outn) v(tp) v(tn) v(xbuf.sourcep) v(xbuf.sourcen) v(xbuf.sinkp) v(xbuf.sinkn)
 + i(vcoreground) i(vcore) i(virefpin) @n.xreplicap.nsg13_lv_nmos[vdss] @n.xreplican.nsg13_lv_nmos[vdss]
++ i(vfollowp) i(vfollown)
 * every node of a thin-oxide device in the core and buffer, for the stress figures
 .save v(buffer) v(core) v(coreground) v(irefpin) v(key) v(keyd) v(nbias) v(tn) v(tp) v(tune0) v(tune1)
 + v(tune2) v(tune3) v(xbuf.delayn) v(xbuf.drainn) v(xbuf.drainon) v(xbuf.drainor) v(xbuf.drainp)
@@ -84,6 +97,7 @@ tran 10p 740n 0 20p
 wrdata burst.txt v(key) v(outp) v(outn) v(tp) v(tn) v(xbuf.sourcep) v(xbuf.sourcen) v(xbuf.sinkp)
 + v(xbuf.sinkn) i(vcoreground) i(vcore) i(virefpin) @n.xreplicap.nsg13_lv_nmos[vdss]
 + @n.xreplican.nsg13_lv_nmos[vdss]
++ i(vfollowp) i(vfollown)
 wrdata stress.txt v(buffer) v(core) v(coreground) v(irefpin) v(key) v(keyd) v(nbias) v(tn) v(tp) v(tune0)
 + v(tune1) v(tune2) v(tune3) v(xbuf.delayn) v(xbuf.drainn) v(xbuf.drainon) v(xbuf.drainor) v(xbuf.drainp)
 + v(xbuf.drainpre) v(xbuf.gaten) v(xbuf.gatep) v(xbuf.hold) v(xbuf.holdoff) v(xbuf.holdon) v(xbuf.holdstack)

@@ -20,7 +20,8 @@ def write(path, columns):
             record.write(" ".join(f"{value:.7e}" for value in row) + "\n")
 
 
-def burst_record(folder, decay=7e-9, sink_low=(0.25, 0.22), stress_nodes=None, third=0.0, sources=(0.6, 0.6)):
+def burst_record(folder, decay=7e-9, sink_low=(0.25, 0.22), stress_nodes=None, third=0.0, sources=(0.6, 0.6),
+                 follower_low=(0.5e-3, 0.3e-3)):
     t = np.arange(0, END + STEP / 2, STEP)
     phase = 2 * np.pi * CARRIER * t
 
@@ -55,6 +56,9 @@ def burst_record(folder, decay=7e-9, sink_low=(0.25, 0.22), stress_nodes=None, t
         "i(vcoreground)": tail + kick + supply + reference, "i(vcore)": -supply, "i(virefpin)": reference,
         "@n.xreplicap.nsg13_lv_nmos[vdss]": np.full_like(t, 0.18),
         "@n.xreplican.nsg13_lv_nmos[vdss]": np.full_like(t, 0.18),
+        # followers at 2 mA while keyed, swinging down to their own least current
+        "i(vfollowp)": np.where(keyed, 2e-3 - (2e-3 - follower_low[0]) * np.sin(phase), 0.0),
+        "i(vfollown)": np.where(keyed, 2e-3 + (2e-3 - follower_low[1]) * np.sin(phase), 0.0),
     })
 
     # every node of the core and buffer at VSS but the supplies, unless given
@@ -93,9 +97,15 @@ def test_burst_figures(tmp_path, monkeypatch, capsys):
     assert result["sink_margin_mv"] == pytest.approx(40, abs=2)
     assert result["h2_dbc"] < -60
     assert result["h3_dbc"] < -60
+    assert result["follower_min_ma"] == pytest.approx(0.3, abs=0.01)
     assert result["source_offset_mv"] == pytest.approx(0, abs=0.01)
     # the supplies on the p devices' drains and sources are their own bulk
     assert result["forward_v"] == pytest.approx(0, abs=1e-9)
+
+
+def test_follower_least_current_in_either_order(tmp_path, monkeypatch, capsys):
+    burst_record(tmp_path, follower_low=(0.2e-3, 0.6e-3))
+    assert run_burst(tmp_path, monkeypatch, capsys)["follower_min_ma"] == pytest.approx(0.2, abs=0.01)
 
 
 def test_third_harmonic(tmp_path, monkeypatch, capsys):
