@@ -1,47 +1,37 @@
 """Model bench: the envelope model bk_tx fitted from core and buffer benches and held against the transistors."""
 
 import math
+import re
 
 import numpy as np
 
 from beaconkeyer import measure, trimsearch
 from beaconkeyer.measure import MeasureError
-from beaconkeyer.spice import CLOCK_AND_ENABLE, ROOT, STDCELL, TUNE_AND_REFERENCE, signoff_files, simulate, tune_params
+from beaconkeyer.spice import ROOT, bench_deck, signoff_files, simulate
 
 OSDI = ROOT / "build/va/bk_tx.osdi"
 SEQUENCER = ROOT / "build/rtl/bk_seq_cosim.vvp"
 
-# PAT[0] first: isolated ones and zeros, and runs of two to five of each
-PATTERN = [1, 0, 1, 1, 1, 0, 0, 0, 1, 0, 1, 0, 0, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 1, 1, 0, 1, 0, 1, 1, 0, 0]
+# the pattern deck's EN rises between the first two CLK rises, so PAT[0] is keyed at the fourth
+FIRST_SLOT_RISE = 3
 
-SLOT = 500e-9
 # half of the smallest steady peak that the specification allows, as in tx
 THRESHOLD = 0.075
 STEADY_AFTER_RISE = 150e-9
 STEADY_BEFORE_FALL = 5e-9
 OFF_AFTER_FALL = 100e-9
 
-# core bench: key high from 10 ns to 130 ns, steady from 60 ns after the rising edge
-CORE_RISE = 10e-9
-CORE_FALL = 130e-9
-CORE_STOP = 180e-9
+# core bench: the key is high from 10 ns to 130 ns, steady from 60 ns after the rising edge
 CORE_SETTLE = 60e-9
 
 # buffer bench: the drive holds the tank level while the key is high from 40 ns to 100 ns, then
-# sweeps from 1% to 125% of that level from 160 ns to 300 ns under a key high again from 150 ns. The
-# sweep is geometric, so that a buffer that saturates early still gives pairs below its knee.
-BUFFER_RISE = 40e-9
-BUFFER_FALL = 100e-9
-BUFFER_AGAIN = 150e-9
+# sweeps from 1.25% to 125% of that level from 160 ns to 300 ns under a key high again from 150 ns.
+# The sweep is geometric, so that a buffer that saturates early still gives pairs below its knee.
 BUFFER_DROP = 140e-9
 BUFFER_SWEEP = (160e-9, 300e-9)
 BUFFER_RANGE = (0.0125, 1.25)
 BUFFER_SETTLE = 30e-9
 BUFFER_LEAK = (115e-9, 138e-9)
-
-# compare deck: key 1 0 1 from 20 ns, cut at 1400 ns
-COMPARE_RISE = 20e-9
-COMPARE_STOP = 1400e-9
 
 # fits, as fractions of the steady tank envelope. The output reaches 90% while the tank is at 60%
 # to 75% of its level, so the growth fit spans 20% to 80%.
@@ -49,181 +39,6 @@ GROWTH = (0.2, 0.8)
 DECAY = (0.8, 0.05)
 # the buffer's gain is taken where its output is below 30% of the largest in the sweep
 SMALL_SIGNAL = 0.3
-
-CELLS = """\
-.include "{header}"
-.include "{netlist}"
-.include "{stdcell}"
-"""
-
-# wire loads outside the drawn core, as in bk_tx
-WIRE_LOADS = """\
-xwp tp 0 cparasitic c=60f
-xwn tn 0 cparasitic c=60f
-xwkey keyd 0 cparasitic c=20f
-xwbias nbias 0 cparasitic c=20f
-"""
-
-CORE_DECK = """\
-model, core: bk_osc on bk_coil, loaded by bk_buf and the antenna, keyed on once
-{cells}
-.param {tune}
-
-vcore core 0 {{vdd}}
-vtap tap 0 {{vdd}}
-vbuffer buffer 0 {{vdd}}
-vlogic logic 0 {{vdd}}
-
-xosc core 0 iref key tune3 tune2 tune1 tune0 tp tn nbias keyd bk_osc
-xbuf buffer 0 tp tn nbias keyd outp outn bk_buf
-xcoil tp tn tap bk_coil
-rantenna outp outn 74
-
-{wire_loads}
-vkeysrc keysrc 0 pulse(0 {{vdd}} {rise} 0.5n 0.5n {width} 1u)
-rkeysrc keysrc keyin 50
-xkeybuf key keyin logic 0 sg13g2_buf_4
-
-{tune_sources}
-.save v(key) v(tp) v(tn) i(vcore) i(vtap)
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-tran 10p {stop} 0 20p
-wrdata core.txt v(key) v(tp) v(tn) i(vcore) i(vtap)
-.endc
-
-.end
-"""
-
-# NBIAS comes from a kit diode of the tail's 6u/0.25u unit at 100 uA, through the core's own
-# 1 kohm and 20 pF filter, because the buffer's charge compensation needs that capacitance.
-BUFFER_DECK = """\
-model, buffer: bk_buf driven at the carrier on TP and TN, keyed through KEYD
-{cells}
-vbuffer buffer 0 {{vdd}}
-vlogic logic 0 {{vdd}}
-
-xbuf buffer 0 tp tn nbias keyd outp outn bk_buf
-rantenna outp outn 74
-
-{wire_loads}
-ibias 0 bias 100u
-xdiode bias bias 0 0 sg13_lv_nmos w=6u l=0.25u ng=2
-xrbias bias nbias 0 rppd w=1u l=4u
-xcbias1 nbias 0 cap_cmim w=57.7u l=57.7u
-xcbias2 nbias 0 cap_cmim w=57.7u l=57.7u
-xcbias3 nbias 0 cap_cmim w=57.7u l=57.7u
-xcbias4 nbias 0 cap_cmim w=57.7u l=57.7u
-
-* tank drive, differential peak on node level, about VDDA as the coil tap holds it
-vlevel level 0 pwl(0 {level} {drop} {level} {sweep})
-btp tpsrc 0 v = {{vdd}} + 0.5 * v(level) * sin(6.283185307 * {carrier} * time)
-btn tnsrc 0 v = {{vdd}} - 0.5 * v(level) * sin(6.283185307 * {carrier} * time)
-rtp tpsrc tp 50
-rtn tnsrc tn 50
-
-vkeysrc keysrc 0 pwl(0 0 {rise} 0 {rise_end} {{vdd}} {fall} {{vdd}} {fall_end} 0 {again} 0 {again_end} {{vdd}})
-rkeysrc keysrc keyin 50
-xkeybuf keyd keyin logic 0 sg13g2_buf_4
-
-.save v(keyin) v(tp) v(tn) v(outp) v(outn) i(vbuffer)
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-tran 10p {stop} 0 20p
-wrdata buffer.txt v(keyin) v(tp) v(tn) v(outp) v(outn) i(vbuffer)
-.endc
-
-.end
-"""
-
-# bk_tx keyed 1 0 1 with the model beside it on the same key. The second burst is cut 120 ns
-# before its slot ends, which still leaves its steady window.
-COMPARE_DECK = """\
-model, compare: bk_tx and the envelope model keyed 1 0 1 at 2 Mb/s from one kit buffer
-{cells}
-.include "{root}/ip/bk_tx.sp"
-
-.param {tune}
-
-vdda vdda 0 {{vdd}}
-vmodel modelsupply 0 {{vdd}}
-vlogic logic 0 {{vdd}}
-
-vkeysrc keysrc 0 pulse(0 {{vdd}} {rise} 0.5n 0.5n {width} {period})
-rkeysrc keysrc keyin 50
-xkeybuf key keyin logic 0 sg13g2_buf_4
-
-{tune_sources}
-xtx vdda 0 iref key tune3 tune2 tune1 tune0 outp outn bk_tx
-rantenna outp outn 74
-
-{model}
-nenv key modelsupply 0 env carrier envmod
-
-.save v(key) v(outp) v(outn) v(env) i(vdda) i(vmodel)
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-tran 50p {stop}
-wrdata compare.txt v(key) v(outp) v(outn) v(env) i(vdda) i(vmodel)
-.endc
-
-.end
-"""
-
-# the model keyed by bk_seq in Icarus, as in the tx bench: EN rises between the first two CLK
-# rises, so PAT[0] is keyed at the fourth
-PATTERN_DECK = """\
-model, pattern: bk_seq through d_cosim keys the envelope model with 32 bits at 2 Mb/s
-.include "{header}"
-.include "{stdcell}"
-
-vmodel modelsupply 0 {{vdd}}
-vlogic logic 0 {{vdd}}
-
-{clock_and_enable}
-vpathi pathisrc 0 {{vdd}}
-rpathi pathisrc pathi 50
-vpatlo patlosrc 0 0
-rpatlo patlosrc patlo 50
-
-abridge [clk en {pins}] [dclk den {bits}] pinbridge
-.model pinbridge adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=10p fall_delay=10p
-aseq [dclk den {bits}] [dkey] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["./bk_seq_cosim.vvp"] delay=10p
-akey [dkey] [keysrc] keybridge
-.model keybridge dac_bridge out_low=0 out_high={{vdd}} t_rise=0.5n t_fall=0.5n
-rkeysrc keysrc keyin 50
-xkeybuf key keyin logic 0 sg13g2_buf_4
-
-{model}
-nenv key modelsupply 0 env carrier envmod
-
-.save v(clk) v(env)
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-tran 1n {stop} 0 1n
-wrdata pattern.txt v(clk) v(env)
-.endc
-
-.end
-"""
-
 
 def growth_fit(t, env, key_rise, level, window=GROWTH):
     """tau_g and kick level of the logistic through a tank's growth.
@@ -306,10 +121,8 @@ def key_edges(t, key, vdd, count=None):
     return rises, falls
 
 
-def fit_core(folder, cells, code, vdd):
-    simulate(folder, "core", CORE_DECK.format(cells=cells, wire_loads=WIRE_LOADS, tune=tune_params(code),
-                                              tune_sources=TUNE_AND_REFERENCE,
-                                              rise=CORE_RISE, width=CORE_FALL - CORE_RISE - 0.5e-9, stop=CORE_STOP))
+def fit_core(folder, header, netlist, code, vdd):
+    simulate(folder, "core", bench_deck("model_core", header, netlist, code))
     columns = measure.read_columns(folder / "core.txt")
     t = columns["time"]
     tank = measure.column(columns, "v(tp)") - measure.column(columns, "v(tn)")
@@ -327,16 +140,17 @@ def fit_core(folder, cells, code, vdd):
             "i_on": measure.mean(t, current, *steady), "i_off": measure.mean(t, current, t[0], rise - 1e-9)}
 
 
-def fit_buffer(folder, cells, core, vdd):
-    amp = core["amp"]
-    edge = 0.5e-9
+def drive_level(amp):
+    """The buffer bench's drive: the tank level, then the geometric sweep."""
     times = np.linspace(*BUFFER_SWEEP, 15)
     levels = amp * np.geomspace(*BUFFER_RANGE, 15)
     sweep = " ".join(f"{time:.4g} {level:.4g}" for time, level in zip([BUFFER_DROP + 1e-9, *times], [levels[0], *levels]))
-    simulate(folder, "buffer", BUFFER_DECK.format(
-        cells=cells, wire_loads=WIRE_LOADS, carrier=core["freq"], level=amp, drop=BUFFER_DROP, sweep=sweep,
-        rise=BUFFER_RISE, rise_end=BUFFER_RISE + edge, fall=BUFFER_FALL, fall_end=BUFFER_FALL + edge,
-        again=BUFFER_AGAIN, again_end=BUFFER_AGAIN + edge, stop=BUFFER_SWEEP[1]))
+    return f"vlevel level 0 pwl(0 {amp} {BUFFER_DROP} {amp} {sweep})"
+
+
+def fit_buffer(folder, header, netlist, core, vdd):
+    simulate(folder, "buffer", bench_deck("model_buffer", header, netlist, None,
+                                          statements=[f".param carrier={core['freq']!r}", drive_level(core["amp"])]))
     columns = measure.read_columns(folder / "buffer.txt")
     t = columns["time"]
     tank = measure.column(columns, "v(tp)") - measure.column(columns, "v(tn)")
@@ -362,11 +176,9 @@ def model_card(parameters):
     return ".model envmod bk_tx\n" + "\n".join(f"+ {name}={value:.6g}" for name, value in parameters.items())
 
 
-def compare(folder, cells, code, card, vdd):
+def compare(folder, header, netlist, code, card, vdd):
     """Start of every burst, transistors and model, and both supply currents, from one 1 0 1 run."""
-    simulate(folder, "compare", COMPARE_DECK.format(
-        cells=cells, root=ROOT, tune=tune_params(code), tune_sources=TUNE_AND_REFERENCE, model=card,
-        rise=COMPARE_RISE, width=SLOT - 0.5e-9, period=2 * SLOT, stop=COMPARE_STOP))
+    simulate(folder, "compare", bench_deck("model_compare", header, netlist, code, statements=[card]))
     columns = measure.read_columns(folder / "compare.txt")
     t = columns["time"]
     differential = measure.column(columns, "v(outp)") - measure.column(columns, "v(outn)")
@@ -405,30 +217,40 @@ def compare(folder, cells, code, card, vdd):
     return bursts, currents
 
 
-def key_pattern(folder, card, header, vdd):
+def deck_pattern(text):
+    """PAT[0] first, from the pins that the deck's abridge puts on PAT[31:0] after CLK and EN."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.lower().startswith("abridge")]
+    statement = ""
+    if len(starts) == 1:
+        end = starts[0] + 1
+        while end < len(lines) and lines[end].startswith("+"):
+            end += 1
+        statement = " ".join(line.lstrip("+") for line in lines[starts[0]:end])
+    inputs = re.match(r"abridge\s*\[([^\]]*)\]", statement, re.I)
+    pins = inputs[1].lower().split() if inputs else []
+    if len(pins) != 34 or pins[:2] != ["clk", "en"] or set(pins[2:]) - {"pathi", "patlo"}:
+        raise MeasureError("the pattern deck's abridge holds no CLK, EN and 32 pattern pins on pathi or patlo")
+    return [1 if pin == "pathi" else 0 for pin in reversed(pins[2:])]
+
+
+def key_pattern(folder, header, netlist, card, vdd):
     """Slots of one whole pattern period keyed wrongly by the model, after the slot rule of tx."""
-    link = folder / SEQUENCER.name
-    link.unlink(missing_ok=True)
-    link.symlink_to(SEQUENCER)
-    # PAT[31] first, as d_cosim packs the port
-    pins = " ".join("pathi" if bit else "patlo" for bit in reversed(PATTERN))
-    bits = " ".join(f"dpat{index}" for index in reversed(range(len(PATTERN))))
-    first = 3
-    stop = 10e-9 + (first + len(PATTERN)) * SLOT + 10e-9
-    simulate(folder, "pattern", PATTERN_DECK.format(header=header, stdcell=STDCELL, pins=pins, bits=bits,
-                                                    model=card, stop=stop, clock_and_enable=CLOCK_AND_ENABLE))
+    deck = bench_deck("model_pattern", header, netlist, None, statements=[card])
+    pattern = deck_pattern(deck)
+    simulate(folder, "pattern", deck)
 
     columns = measure.read_columns(folder / "pattern.txt")
     t = columns["time"]
     env = measure.column(columns, "v(env)")
     rises = measure.edges(t, measure.column(columns, "v(clk)"), 0.5 * vdd)
-    needed = first + len(PATTERN) + 1
+    needed = FIRST_SLOT_RISE + len(pattern) + 1
     if len(rises) < needed:
         raise MeasureError(f"{len(rises)} CLK rises in the pattern record, {needed} needed")
-    edges = np.array(rises[first:needed])
-    decided, wrong, _ = measure.keyed_slots(t, env, edges, PATTERN, THRESHOLD, steady_after=STEADY_AFTER_RISE,
+    edges = np.array(rises[FIRST_SLOT_RISE:needed])
+    decided, wrong, _ = measure.keyed_slots(t, env, edges, pattern, THRESHOLD, steady_after=STEADY_AFTER_RISE,
                                             steady_before=STEADY_BEFORE_FALL)
-    print("pattern: " + " ".join(map(str, PATTERN)))
+    print("pattern: " + " ".join(map(str, pattern)))
     print("keyed:   " + " ".join(map(str, decided)))
     if wrong:
         print("slots keyed wrongly: " + " ".join(map(str, wrong)))
@@ -441,15 +263,14 @@ def measure_model():
     for path, target in ((OSDI, "va"), (SEQUENCER, "cosim")):
         if not path.is_file():
             raise MeasureError(f"no {path}: run make {target}")
-    cells = CELLS.format(header=header, netlist=netlist, stdcell=STDCELL)
 
     # trimmed code
     code, carrier = trimsearch.search(folder, header, netlist)
     trimsearch.report(code, carrier)
 
     # block fits
-    core = fit_core(folder, cells, code, vdd)
-    buffer = fit_buffer(folder, cells, core, vdd)
+    core = fit_core(folder, header, netlist, code, vdd)
+    buffer = fit_buffer(folder, header, netlist, core, vdd)
     parameters = {name: core[name] for name in ("freq", "amp", "kick", "tau_g", "tau_d")}
     parameters |= {name: buffer[name] for name in ("gain", "sat", "knee", "leak", "tau_b")}
     parameters |= {"i_on": core["i_on"] + buffer["i_on"], "i_off": core["i_off"] + buffer["i_off"]}
@@ -462,7 +283,7 @@ def measure_model():
     (folder / "bk_tx_model.sp").write_text(card + "\n")
 
     # start against the transistors
-    bursts, currents = compare(folder, cells, code, card, vdd)
+    bursts, currents = compare(folder, header, netlist, code, card, vdd)
     errors = []
     for number, burst in enumerate(bursts, start=1):
         error = abs(burst["model_start"] - burst["start"]) / burst["start"]
@@ -476,7 +297,7 @@ def measure_model():
     measure.emit("i_off_tx_ua", 1e6 * currents["i_off_tx"])
 
     # the whole pattern on the model alone
-    measure.emit("pattern_errors", key_pattern(folder, card, header, vdd))
+    measure.emit("pattern_errors", key_pattern(folder, header, netlist, card, vdd))
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import numpy as np
 
 from beaconkeyer import measure
 from beaconkeyer.measure import MeasureError
-from beaconkeyer.spice import CLOCK_AND_ENABLE, ROOT, STDCELL, TUNE_AND_REFERENCE, signoff_files, simulate
+from beaconkeyer.spice import ROOT, bench_deck, signoff_files, simulate
 
 SEQUENCER = ROOT / "build/rtl/bk_seq_cells.sp"
 
@@ -13,77 +13,6 @@ STEADY_AFTER_RISE = 150e-9
 OFF_AFTER_FALL = 100e-9
 EDGE_LEAD = 1e-9
 
-# The key source stands in for the sequencer, so the bit clock of this deck is the key's own
-# timing: the 1 bit runs from 20 to 520 ns and the 0 bit to 1020 ns. The key buffer runs from
-# its own source because it belongs to VDDD, where its current is added.
-ANALOG_DECK = """\
-power, VDDA: bk_tx keyed for one 1 bit and one 0 bit
-.include "{header}"
-.include "{netlist}"
-.include "{stdcell}"
-.include "{root}/ip/bk_tx.sp"
-
-.param tune3=0 tune2=1 tune1=1 tune0=1
-
-vdda vdda 0 {{vdd}}
-vkeybuf keysupply 0 {{vdd}}
-
-vkeysrc keysrc 0 pulse(0 {{vdd}} 20n 0.5n 0.5n 499.5n 2u)
-rkeysrc keysrc keyin 50
-xkeybuf key keyin keysupply 0 sg13g2_buf_4
-
-{tune_and_reference}
-xtx vdda 0 iref key tune3 tune2 tune1 tune0 outp outn bk_tx
-rantenna outp outn 74
-
-.save v(key) i(vdda) i(vkeybuf)
-
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-tran 20p 1030n
-wrdata power_vdda.txt v(key) i(vdda) i(vkeybuf)
-.endc
-
-.end
-"""
-
-# EN rises between e0 (10 ns) and e1, so PAT[0] = 1 is keyed at e3 = 1510 ns and PAT[1] = 0
-# at e4. KEY drives a kit buffer as in the macro; that buffer's own current is counted in the
-# VDDA deck, so it runs here from a source that is not read.
-LOGIC_DECK = """\
-power, VDDD: bk_seq as kit standard cells, keyed 1 then 0
-.include "{header}"
-.include "{stdcell}"
-.include "{sequencer}"
-
-vddd vddd 0 {{vdd}}
-vload loadsupply 0 {{vdd}}
-
-{clock_and_enable}
-vpathi pathisrc 0 {{vdd}}
-rpathi pathisrc pat0 50
-vpatlo patlosrc 0 0
-rpatlo patlosrc patlo 50
-
-xseq clk en pat0 {low} key vddd 0 bk_seq_cells
-xkeyload keyout key loadsupply 0 sg13g2_buf_4
-ckeyout keyout 0 50f
-
-.save v(clk) v(key) i(vddd)
-
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-tran 1n 2520n
-wrdata power_vddd.txt v(clk) v(key) i(vddd)
-.endc
-
-.end
-"""
-
 
 def measure_power():
     folder = measure.run_dir()
@@ -91,10 +20,8 @@ def measure_power():
     if not SEQUENCER.is_file():
         raise MeasureError(f"no sequencer netlist {SEQUENCER}: run make cells")
 
-    simulate(folder, "power_vdda", ANALOG_DECK.format(header=header, netlist=netlist, stdcell=STDCELL, root=ROOT,
-                                                        tune_and_reference=TUNE_AND_REFERENCE))
-    simulate(folder, "power_vddd", LOGIC_DECK.format(header=header, stdcell=STDCELL, sequencer=SEQUENCER,
-                                                     clock_and_enable=CLOCK_AND_ENABLE, low=" ".join(["patlo"] * 31)))
+    simulate(folder, "power_vdda", bench_deck("power_vdda", header, netlist, None))
+    simulate(folder, "power_vddd", bench_deck("power_vddd", header, netlist, None))
 
     # VDDA: bk_tx, and the key buffer counted with VDDD
     analog = measure.read_columns(folder / "power_vdda.txt")

@@ -93,12 +93,40 @@ def with_code(text, code, source="the deck"):
     return text
 
 
-def bench_deck(name, header, netlist, code, core="xosc"):
+def statement_head(line):
+    """An element by its name, a dot command by its first name (.param carrier, .model envmod)."""
+    words = line.split()
+    if not words or line.startswith(("+", "*")):
+        return None
+    head = words[0].lower()
+    if head.startswith(".") and len(words) > 1:
+        return head, words[1].split("=")[0].lower()
+    return (head,)
+
+
+def with_statements(text, statements, source="the deck"):
+    """text with each statement in place of the one of the same head, with its + lines."""
+    lines = text.splitlines()
+    for statement in statements:
+        head = statement_head(statement)
+        starts = [index for index, line in enumerate(lines) if statement_head(line) == head]
+        if head is None or len(starts) != 1:
+            name = " ".join(head) if head else repr(statement[:20])
+            raise MeasureError(f"{source} needs exactly one statement {name} to replace, it has {len(starts)}")
+        end = starts[0] + 1
+        while end < len(lines) and lines[end].startswith("+"):
+            end += 1
+        lines[starts[0]:end] = statement.splitlines()
+    return "\n".join(lines) + "\n"
+
+
+def bench_deck(name, header, netlist, code, core="xosc", statements=()):
     """benches/NAME.sp made runnable through signoff's header and netlist, at a trim code.
 
     The deck's own includes of cells that the netlist holds are dropped, others are made absolute,
-    its one `.param tune3=...` line takes the code, and nets inside an extracted core get the flat
-    names that extraction gives them (xosc.xbank.a0 becomes xosc.xbank_a0).
+    its one `.param tune3=...` line takes the code (None keeps the deck's own, or none), each of
+    statements takes the place of the deck's own of the same head, and nets inside an extracted
+    core get the flat names that extraction gives them (xosc.xbank.a0 becomes xosc.xbank_a0).
     """
     lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
     held = defined_cells(netlist)
@@ -112,7 +140,10 @@ def bench_deck(name, header, netlist, code, core="xosc"):
         body.append(line)
     text = "\n".join(body) + "\n"
 
-    text = with_code(text, code, f"benches/{name}.sp")
+    source = f"benches/{name}.sp"
+    if code is not None:
+        text = with_code(text, code, source)
+    text = with_statements(text, statements, source)
     text = text.replace("$ROOT", str(ROOT))
     if "bk_tail" not in held:
         text = re.sub(rf"\b{core}\.((?:\w+\.)+\w+)", lambda match: f"{core}." + match[1].replace(".", "_"), text)

@@ -1,10 +1,11 @@
+import itertools
 import math
 import subprocess
 
 import numpy as np
 import pytest
 
-from beaconkeyer import measure, model
+from beaconkeyer import measure, model, spice
 from beaconkeyer.measure import MeasureError
 
 KEY_RISE = 10e-9
@@ -116,6 +117,70 @@ def test_switching_fit_of_a_first_order_current():
 def test_model_card_lists_every_parameter():
     card = model.model_card({"amp": 0.864317, "tau_g": 3.948e-9})
     assert card.splitlines() == [".model envmod bk_tx", "+ amp=0.864317", "+ tau_g=3.948e-09"]
+
+
+# decks
+
+NETLIST = ".subckt bk_osc VDDA VSS\n.ends\n.subckt bk_buf VDDA VSS\n.ends\n.subckt bk_coil TP TN CT\n.ends\n"
+
+
+@pytest.fixture
+def netlist(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    return path
+
+
+def test_buffer_deck_takes_the_core_fit(netlist):
+    drive = model.drive_level(0.8)
+    text = spice.bench_deck("model_buffer", "header.spice", netlist, None,
+                            statements=[".param carrier=433500000.0", drive])
+    assert text.count(".param carrier=") == 1 and ".param carrier=433500000.0" in text
+    assert text.count("vlevel level 0") == 1 and drive in text
+    assert "0.86431722" not in text
+    assert "ip/bk_buf.sp" not in text
+
+
+def test_drive_level_holds_then_sweeps():
+    words = model.drive_level(0.8).split("pwl(")[1].rstrip(")").split()
+    times, levels = [float(word) for word in words[::2]], [float(word) for word in words[1::2]]
+    assert times[:3] == [0, model.BUFFER_DROP, model.BUFFER_DROP + 1e-9]
+    assert levels[:2] == [0.8, 0.8]
+    assert levels[2] == pytest.approx(0.8 * 0.0125, rel=1e-3) and levels[-1] == pytest.approx(1.0, rel=1e-3)
+    assert times[-1] == pytest.approx(model.BUFFER_SWEEP[1])
+
+
+def test_model_card_replaces_the_decks_own(netlist):
+    card = model.model_card(PARAMETERS)
+    for name in ("model_compare", "model_pattern"):
+        text = spice.bench_deck(name, "header.spice", netlist, 5 if name == "model_compare" else None,
+                                statements=[card])
+        assert card in text and text.count(".model envmod") == 1
+        assert "i_off=1.35663e-06" not in text
+
+
+def test_a_statement_the_deck_lacks_fails(netlist):
+    with pytest.raises(MeasureError):
+        spice.bench_deck("model_core", "header.spice", netlist, 7, statements=[".param carrier=433e6"])
+
+
+def test_pattern_deck_keys_32_bits_with_runs_of_each():
+    pattern = model.deck_pattern((spice.ROOT / "benches/model_pattern.sp").read_text())
+    assert len(pattern) == 32
+    for bit in (0, 1):
+        runs = {len(list(run)) for value, run in itertools.groupby(pattern) if value == bit}
+        assert {1, 2, 3, 5} <= runs
+
+
+def test_pattern_is_read_pat0_first():
+    pins = ["pathi", "patlo"] + ["patlo"] * 30
+    deck = "abridge [clk en " + " ".join(reversed(pins)) + "]\n+ [dclk den] pinbridge\n"
+    assert model.deck_pattern(deck) == [1, 0] + [0] * 30
+
+
+def test_pattern_deck_without_32_pins_fails():
+    with pytest.raises(MeasureError):
+        model.deck_pattern("abridge [clk en pathi patlo] [dclk den dpat1 dpat0] pinbridge\n")
 
 
 # the compiled model in ngspice against its closed form

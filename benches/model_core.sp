@@ -1,0 +1,59 @@
+model, core: bk_osc on bk_coil, loaded by bk_buf and the antenna, keyed on once
+
+.include ../ip/bk_osc.sp
+.include ../ip/bk_coil.sp
+.include ../ip/bk_buf.sp
+
+* trim code, replaced by the corner's own code from the search
+.param tune3=0 tune2=1 tune1=1 tune0=1
+
+* separate supplies, so that the core's own current can be read
+vcore core 0 {vdd}
+vtap tap 0 {vdd}
+vbuffer buffer 0 {vdd}
+vlogic logic 0 {vdd}
+
+* the leaf cells wired as in bk_tx
+xosc core 0 iref key tune3 tune2 tune1 tune0 tp tn nbias keyd bk_osc
+xbuf buffer 0 tp tn nbias keyd outp outn bk_buf
+xcoil tp tn tap bk_coil
+rantenna outp outn 74
+
+* wire loads outside the drawn core, as in bk_tx
+xwp tp 0 cparasitic c=60f
+xwn tn 0 cparasitic c=60f
+xwkey keyd 0 cparasitic c=20f
+xwbias nbias 0 cparasitic c=20f
+
+* key high from 10 to 130 ns
+vkeysrc keysrc 0 pulse(0 {vdd} 10n 0.5n 0.5n 119.5n 1u)
+rkeysrc keysrc keyin 50
+xkeybuf key keyin logic 0 sg13g2_buf_4
+
+* static trim pins
+vtune3 tune3src 0 {tune3*vdd}
+vtune2 tune2src 0 {tune2*vdd}
+vtune1 tune1src 0 {tune1*vdd}
+vtune0 tune0src 0 {tune0*vdd}
+rtune3 tune3src tune3 50
+rtune2 tune2src tune2 50
+rtune1 tune1src tune1 50
+rtune0 tune0src tune0 50
+
+* reference current
+iref 0 iref 100u
+rref iref 0 1meg
+cref iref 0 0.5p
+
+.save v(key) v(tp) v(tn) i(vcore) i(vtap)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 10p 180n 0 20p
+wrdata core.txt v(key) v(tp) v(tn) i(vcore) i(vtap)
+.endc
+
+.end
