@@ -34,10 +34,11 @@ layout: build/layout/bk_osc.gds
 build/layout/bk_osc.gds: layout/bk_osc.py layout/bank.py layout/pcells.py layout/rules.py
 	python3 layout/bk_osc.py
 
-# the envelope model, for a generic CPU (openvaf's default target is the build host's own)
-va: build/va/bk_tx.osdi
+# the envelope model and the step bound of the model bench, for a generic CPU (openvaf's default
+# target is the build host's own)
+va: build/va/bk_tx.osdi build/va/step_bound.osdi
 
-build/va/bk_tx.osdi: model/bk_tx.va
+build/va/%.osdi: model/%.va
 	mkdir -p build/va
 	openvaf --target_cpu generic $< -o $@
 

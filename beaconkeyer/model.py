@@ -10,10 +10,14 @@ from beaconkeyer.measure import MeasureError
 from beaconkeyer.spice import ROOT, bench_deck, signoff_files, simulate
 
 OSDI = ROOT / "build/va/bk_tx.osdi"
+STEP_BOUND = ROOT / "build/va/step_bound.osdi"
 SEQUENCER = ROOT / "build/rtl/bk_seq_cosim.vvp"
 
 # the pattern deck's EN rises between the first two CLK rises, so PAT[0] is keyed at the fourth
 FIRST_SLOT_RISE = 3
+
+# the compare deck keys 0 0 1 1 0 1 and is cut in the steady window of its last burst
+COMPARE_BURSTS = 2
 
 # half of the smallest steady peak that the specification allows, as in tx
 THRESHOLD = 0.075
@@ -177,19 +181,19 @@ def model_card(parameters):
 
 
 def compare(folder, header, netlist, code, card, vdd):
-    """Start of every burst, transistors and model, and both supply currents, from one 1 0 1 run."""
+    """Start of every burst, transistors and model, and both supply currents, from one run."""
     simulate(folder, "compare", bench_deck("model_compare", header, netlist, code, statements=[card]))
     columns = measure.read_columns(folder / "compare.txt")
     t = columns["time"]
     differential = measure.column(columns, "v(outp)") - measure.column(columns, "v(outn)")
     model = measure.column(columns, "v(env)")
-    rises, falls = key_edges(t, measure.column(columns, "v(key)"), vdd, 2)
-    if len(falls) != 1:
-        raise MeasureError(f"{len(falls)} falling key edges, 1 expected")
+    rises, falls = key_edges(t, measure.column(columns, "v(key)"), vdd, COMPARE_BURSTS)
+    if len(falls) != COMPARE_BURSTS - 1:
+        raise MeasureError(f"{len(falls)} falling key edges, {COMPARE_BURSTS - 1} expected")
 
     t_env, env = measure.envelope(t, differential)
     bursts = []
-    for rise, end in zip(rises, [falls[0], t[-1]]):
+    for rise, end in zip(rises, [*falls, t[-1]]):
         steady = (rise + STEADY_AFTER_RISE, end - STEADY_BEFORE_FALL)
         level = measure.steady(t_env, env, *steady)
         model_level = measure.steady(t, model, *steady)
@@ -260,7 +264,7 @@ def key_pattern(folder, header, netlist, card, vdd):
 def measure_model():
     folder = measure.run_dir()
     header, netlist, vdd = signoff_files()
-    for path, target in ((OSDI, "va"), (SEQUENCER, "cosim")):
+    for path, target in ((OSDI, "va"), (STEP_BOUND, "va"), (SEQUENCER, "cosim")):
         if not path.is_file():
             raise MeasureError(f"no {path}: run make {target}")
 
@@ -288,8 +292,9 @@ def measure_model():
     for number, burst in enumerate(bursts, start=1):
         error = abs(burst["model_start"] - burst["start"]) / burst["start"]
         errors.append(100 * error)
-        print(f"burst {number}: start {burst['start'] * 1e9:.2f} ns, model {burst['model_start'] * 1e9:.2f} ns; "
-              f"level {burst['level'] * 1e3:.1f} mV, model {burst['model_level'] * 1e3:.1f} mV (differential peak)")
+        print(f"burst {number} at {burst['rise'] * 1e9:.0f} ns: start {burst['start'] * 1e9:.2f} ns, "
+              f"model {burst['model_start'] * 1e9:.2f} ns, {100 * error:.2f}%; level {burst['level'] * 1e3:.1f} mV, "
+              f"model {burst['model_level'] * 1e3:.1f} mV (differential peak)")
     measure.emit("start_err_pct", measure.worst(errors, "max"))
     measure.emit("i_on_model_ma", 1e3 * currents["i_on_model"])
     measure.emit("i_on_tx_ma", 1e3 * currents["i_on_tx"])

@@ -1,4 +1,4 @@
-model, compare: bk_tx and the envelope model keyed 1 0 1 at 2 Mb/s from one kit buffer
+model, compare: bk_tx and the envelope model keyed 0 0 1 1 0 1 at 2 Mb/s from one kit buffer
 
 .include ../ip/bk_osc.sp
 .include ../ip/bk_coil.sp
@@ -12,8 +12,9 @@ vdda vdda 0 {vdd}
 vmodel modelsupply 0 {vdd}
 vlogic logic 0 {vdd}
 
-* key 1 0 1 from 20 ns
-vkeysrc keysrc 0 pulse(0 {vdd} 20n 0.5n 0.5n 499.5n 1u)
+* slots of 500 ns from 20 ns keyed 0 0 1 1 0 1, so the first burst follows a run of zeros and the
+* second a run of ones
+vkeysrc keysrc 0 pwl(0 0 1020n 0 1020.5n {vdd} 2020n {vdd} 2020.5n 0 2520n 0 2520.5n {vdd})
 rkeysrc keysrc keyin 50
 xkeybuf key keyin logic 0 sg13g2_buf_4
 
@@ -51,15 +52,22 @@ rantenna outp outn 74
 + i_off=1.35663e-06
 nenv key modelsupply 0 env carrier envmod
 
+* The time step is held to 50 ps while the key is high and left to the truncation error control
+* while it is low, where only the mean supply current is read. 50 ps is about the step that the
+* tolerances choose on the carrier, and above it the rejected steps cost more than the limit saves.
+.model stepmod step_bound step=50p threshold={0.5*vdd}
+nstep key 0 stepmod
+
 .save v(key) v(outp) v(outn) v(env) i(vdda) i(vmodel)
 
-* cut 120 ns before the second burst ends, which still leaves its steady window
+* cut 205 ns after the last rising edge, which leaves that burst a steady window of 50 ns
 .control
+pre_osdi $ROOT/build/va/step_bound.osdi
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 50p 1400n
+tran 50p 2725n 0 5n
 wrdata compare.txt v(key) v(outp) v(outn) v(env) i(vdda) i(vmodel)
 .endc
 

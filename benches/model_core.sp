@@ -25,7 +25,7 @@ xwn tn 0 cparasitic c=60f
 xwkey keyd 0 cparasitic c=20f
 xwbias nbias 0 cparasitic c=20f
 
-* key high from 10 to 130 ns
+* key high from 10 to 130 ns, and the record cut once the tank has rung down
 vkeysrc keysrc 0 pulse(0 {vdd} 10n 0.5n 0.5n 119.5n 1u)
 rkeysrc keysrc keyin 50
 xkeybuf key keyin logic 0 sg13g2_buf_4
@@ -45,14 +45,20 @@ iref 0 iref 100u
 rref iref 0 1meg
 cref iref 0 0.5p
 
+* the time step is held to 20 ps from just before the key edge, where the fits read the record
+vwindow window 0 pwl(0 0 9.5n 0 9.6n 1)
+.model stepmod step_bound step=20p threshold=0.5
+nstep window 0 stepmod
+
 .save v(key) v(tp) v(tn) i(vcore) i(vtap)
 
 .control
+pre_osdi $ROOT/build/va/step_bound.osdi
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 10p 180n 0 20p
+tran 10p 165n 0 5n
 wrdata core.txt v(key) v(tp) v(tn) i(vcore) i(vtap)
 .endc
 
