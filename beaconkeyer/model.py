@@ -16,7 +16,7 @@ SEQUENCER = ROOT / "build/rtl/bk_seq_cosim.vvp"
 # the pattern deck's EN rises between the first two CLK rises, so PAT[0] is keyed at the fourth
 FIRST_SLOT_RISE = 3
 
-# the compare deck keys 0 0 1 1 0 1 and is cut in the steady window of its last burst
+# the compare deck keys 0 0 1 1 0 1 and is cut 60 ns after its last rising edge
 COMPARE_BURSTS = 2
 
 # half of the smallest steady peak that the specification allows, as in tx
@@ -191,17 +191,16 @@ def compare(folder, header, netlist, code, card, vdd):
     if len(falls) != COMPARE_BURSTS - 1:
         raise MeasureError(f"{len(falls)} falling key edges, {COMPARE_BURSTS - 1} expected")
 
+    # Every start is read against the first burst's steady level, because the last burst is cut
+    # before it settles. The steady level does not depend on what a burst follows.
     t_env, env = measure.envelope(t, differential)
-    bursts = []
-    for rise, end in zip(rises, [*falls, t[-1]]):
-        steady = (rise + STEADY_AFTER_RISE, end - STEADY_BEFORE_FALL)
-        level = measure.steady(t_env, env, *steady)
-        model_level = measure.steady(t, model, *steady)
-        bursts.append({"rise": rise, "level": level, "model_level": model_level,
-                       "start": measure.start_time(t_env, env, rise, level),
-                       "model_start": measure.start_time(t, model, rise, model_level)})
-
     on = (rises[0] + STEADY_AFTER_RISE, falls[0] - STEADY_BEFORE_FALL)
+    level = measure.steady(t_env, env, *on)
+    model_level = measure.steady(t, model, *on)
+    bursts = [{"rise": rise, "level": level, "model_level": model_level,
+               "start": measure.start_time(t_env, env, rise, level),
+               "model_start": measure.start_time(t, model, rise, model_level)} for rise in rises]
+
     off = (falls[0] + OFF_AFTER_FALL, rises[1])
     supply = -measure.column(columns, "i(vdda)")
     model_supply = -measure.column(columns, "i(vmodel)")
@@ -293,8 +292,9 @@ def measure_model():
         error = abs(burst["model_start"] - burst["start"]) / burst["start"]
         errors.append(100 * error)
         print(f"burst {number} at {burst['rise'] * 1e9:.0f} ns: start {burst['start'] * 1e9:.2f} ns, "
-              f"model {burst['model_start'] * 1e9:.2f} ns, {100 * error:.2f}%; level {burst['level'] * 1e3:.1f} mV, "
-              f"model {burst['model_level'] * 1e3:.1f} mV (differential peak)")
+              f"model {burst['model_start'] * 1e9:.2f} ns, {100 * error:.2f}%")
+    print(f"steady level {bursts[0]['level'] * 1e3:.1f} mV, model {bursts[0]['model_level'] * 1e3:.1f} mV "
+          "(differential peak, first burst)")
     measure.emit("start_err_pct", measure.worst(errors, "max"))
     measure.emit("i_on_model_ma", 1e3 * currents["i_on_model"])
     measure.emit("i_on_tx_ma", 1e3 * currents["i_on_tx"])

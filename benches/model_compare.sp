@@ -60,14 +60,14 @@ nstep key 0 stepmod
 
 .save v(key) v(outp) v(outn) v(env) i(vdda) i(vmodel)
 
-* cut 205 ns after the last rising edge, which leaves that burst a steady window of 50 ns
+* cut 60 ns after the last rising edge, once that burst has started
 .control
 pre_osdi $ROOT/build/va/step_bound.osdi
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 50p 2725n 0 5n
+tran 50p 2580n 0 5n
 wrdata compare.txt v(key) v(outp) v(outn) v(env) i(vdda) i(vmodel)
 .endc
 
