@@ -180,7 +180,7 @@ def model_card(parameters):
     return ".model envmod bk_tx\n" + "\n".join(f"+ {name}={value:.6g}" for name, value in parameters.items())
 
 
-def compare(folder, header, netlist, code, card, vdd):
+def compare(folder, header, netlist, code, card, carrier, vdd):
     """Start of every burst, transistors and model, and both supply currents, from one run."""
     simulate(folder, "compare", bench_deck("model_compare", header, netlist, code, statements=[card]))
     columns = measure.read_columns(folder / "compare.txt")
@@ -193,7 +193,9 @@ def compare(folder, header, netlist, code, card, vdd):
 
     # Every start is read against the first burst's steady level, because the last burst is cut
     # before it settles. The steady level does not depend on what a burst follows.
-    t_env, env = measure.envelope(t, differential)
+    # The envelope takes a peak every half period, because with one a period the 90% crossing moved
+    # by up to 0.5 ns with the windows' phase against the key edge.
+    t_env, env = measure.envelope(t, differential, 0.5 / carrier)
     on = (rises[0] + STEADY_AFTER_RISE, falls[0] - STEADY_BEFORE_FALL)
     level = measure.steady(t_env, env, *on)
     model_level = measure.steady(t, model, *on)
@@ -286,7 +288,7 @@ def measure_model():
     (folder / "bk_tx_model.sp").write_text(card + "\n")
 
     # start against the transistors
-    bursts, currents = compare(folder, header, netlist, code, card, vdd)
+    bursts, currents = compare(folder, header, netlist, code, card, parameters["freq"], vdd)
     errors = []
     for number, burst in enumerate(bursts, start=1):
         error = abs(burst["model_start"] - burst["start"]) / burst["start"]
