@@ -209,11 +209,15 @@ def compare(folder, header, netlist, code, card, carrier, vdd):
     currents = {"i_on_tx": measure.mean(t, supply, *on), "i_on_model": measure.mean(t, model_supply, *on),
                 "i_off_tx": measure.mean(t, supply, *off), "i_off_model": measure.mean(t, model_supply, *off)}
 
-    # envelopes about each rising edge for the start plot
+    # Envelopes about each rising edge for the start plot. The steps are long while the key is low,
+    # so the last envelope sample before an edge is held up to the edge, not drawn as a ramp.
     grid = np.arange(-5e-9, 40e-9, 0.1e-9)
     record = {"time": grid}
     for number, burst in enumerate(bursts, start=1):
-        record[f"tx{number}"] = np.interp(burst["rise"] + grid, t_env, env)
+        before = t_env <= burst["rise"]
+        held_t = np.concatenate([t_env[before], [burst["rise"]], t_env[~before]])
+        held = np.concatenate([env[before], env[before][-1:], env[~before]])
+        record[f"tx{number}"] = np.interp(burst["rise"] + grid, held_t, held)
         record[f"model{number}"] = np.interp(burst["rise"] + grid, t, model)
     with open(folder / "start.txt", "w") as data:
         data.write(" ".join(record) + "\n")

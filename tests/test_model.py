@@ -183,6 +183,64 @@ def test_pattern_deck_without_32_pins_fails():
         model.deck_pattern("abridge [clk en pathi patlo] [dclk den dpat1 dpat0] pinbridge\n")
 
 
+# compare record: two bursts as the compare deck keys them, the model 0.3 ns late
+
+CARRIER = 433e6
+RISES = (1020.25e-9, 2520.25e-9)
+FALL = 2020.25e-9
+
+
+def compare_record(folder, model_delay=0.3e-9):
+    t = np.arange(0, 2580e-9, 20e-12)
+    on = ((t >= RISES[0]) & (t < FALL)) | (t >= RISES[1])
+
+    def envelope(delay):
+        since = np.where(t >= RISES[1], t - RISES[1], t - RISES[0]) - delay
+        return np.where(on & (since > 0), logistic(np.maximum(since, 0), 0.33, 0.05, 2e-9), 0.0)
+
+    output = envelope(0.0) * np.sin(2 * np.pi * CARRIER * t)
+    # the supply follows the key a nanosecond later, as through the kit buffer
+    drawing = ((t >= RISES[0] + 1e-9) & (t < FALL + 1e-9)) | (t >= RISES[1] + 1e-9)
+    supply = np.where(drawing, -10e-3, -1.4e-6)
+    columns = {"time": t, "v(key)": np.where(on, 1.2, 0.0), "v(outp)": 0.5 * output, "v(outn)": -0.5 * output,
+               "v(env)": envelope(model_delay), "i(vdda)": supply, "i(vmodel)": supply}
+    with open(folder / "compare.txt", "w") as data:
+        data.write(" ".join(columns) + "\n")
+        for row in zip(*columns.values()):
+            data.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_compare_reads_both_bursts_against_the_first_level(tmp_path, netlist, monkeypatch):
+    compare_record(tmp_path)
+    monkeypatch.setattr(model, "simulate", lambda folder, name, text: None)
+    bursts, currents = model.compare(tmp_path, "header.spice", netlist, 7, model.model_card(PARAMETERS),
+                                     CARRIER, 1.2)
+
+    # 90% of the level from the kick level in ln(9 (level/kick - 1)) growth constants
+    expected = 2e-9 * math.log(9 * (0.33 / 0.05 - 1))
+    assert [burst["rise"] for burst in bursts] == pytest.approx(RISES, abs=0.05e-9)
+    for burst in bursts:
+        assert burst["level"] == pytest.approx(0.33, rel=2e-3)
+        assert burst["start"] == pytest.approx(expected, abs=0.15e-9)
+        assert burst["model_start"] - burst["start"] == pytest.approx(0.3e-9, abs=0.15e-9)
+    assert currents["i_on_tx"] == pytest.approx(10e-3, rel=1e-3)
+    assert currents["i_off_tx"] == pytest.approx(1.4e-6, rel=1e-3)
+    assert (tmp_path / "start.txt").is_file()
+
+
+def test_compare_refuses_a_record_with_a_burst_missing(tmp_path, netlist, monkeypatch):
+    compare_record(tmp_path)
+    columns = measure.read_columns(tmp_path / "compare.txt")
+    keep = columns["time"] < 2400e-9
+    with open(tmp_path / "compare.txt", "w") as data:
+        data.write(" ".join(columns) + "\n")
+        for row in zip(*(values[keep] for values in columns.values())):
+            data.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    monkeypatch.setattr(model, "simulate", lambda folder, name, text: None)
+    with pytest.raises(MeasureError):
+        model.compare(tmp_path, "header.spice", netlist, 7, model.model_card(PARAMETERS), CARRIER, 1.2)
+
+
 # the compiled model in ngspice against its closed form
 
 PARAMETERS = {"amp": 0.8, "kick": 0.2, "tau_g": 4e-9, "tau_d": 7e-9, "gain": 0.5, "sat": 0.35, "knee": 4,
