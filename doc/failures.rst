@@ -193,3 +193,12 @@ Too few small-signal pairs from a linear sweep
    *Cause:* a linear sweep of the drive spends one sample in a hundred below such a knee.
    *Fix:* the drive sweeps geometrically from 1% to 125% of the tank level, and the gain is taken
    from the pairs whose output is below 30% of the largest.
+
+Compare run no cheaper without its step limit
+   *Symptom:* with the 50 ps step limit lifted, the model bench's compare deck (1 0 1, 1400 ns) at
+   tt kept 29% fewer time points but took 96 s of CPU, against 92 s with the limit.
+   *Cause:* on the carrier the truncation error control settles near 46 ps, and without the limit
+   it rejected 30% of the steps it tried, each at the cost of its Newton iterations. The limit
+   saved time only while the key was low, and ngspice keeps one limit for a whole run.
+   *Fix:* the step_bound device (model/step_bound.va) holds the step to 50 ps through
+   ``$bound_step`` while the key is high and leaves it free while the key is low.

@@ -129,13 +129,19 @@ Parameters
 Block benches
 -------------
 
+Each bench is a plain deck under benches/ (model_core.sp, model_buffer.sp, model_compare.sp and
+model_pattern.sp), which beaconkeyer/model.py runs through spice.bench_deck at the corner's code.
+The script puts in only what the fits give: the carrier and drive of the buffer deck, and the model
+card of the compare and pattern decks.
+
 The core bench is bk_osc (extracted) on bk_coil, loaded by bk_buf and the 74 ohm antenna with the
-same wire loads as bk_tx. A kit sg13g2_buf_4 keys it high from 10 ns to 130 ns through 50 ohm.
+same wire loads as bk_tx. A kit sg13g2_buf_4 keys it high from 10 ns to 130 ns through 50 ohm. The
+time step is held to 20 ps from 9.5 ns, and the record ends at 165 ns, once the tank has rung down.
 The tank envelope is the peak of TP - TN in each half carrier period. The logistic is fitted as a
-straight line through the logit :math:`\ln(A/(A_{ss} - A))` over 20% to 80% of the steady
-level, the range in which the output reaches 90%. The ring-down is fitted through
-:math:`\ln A` from 80% down to 5%. The core's supply current is the sum of its VDDA and coil tap
-currents, on in the steady window and off before the key edge.
+straight line through the logit :math:`\ln(A/(A_{ss} - A))` over 20% to 80% of the steady level,
+the range in which the output reaches 90%. The ring-down is fitted through :math:`\ln A` from 80%
+down to 5%. The core's supply current is the sum of its VDDA and coil tap currents, on in the
+steady window and off before the key edge.
 
 The buffer bench is bk_buf alone with the antenna. NBIAS comes from a kit sg13_lv_nmos of the
 tail's 6u/0.25u unit, diode-connected at 100 uA, through the core's own 1 kohm and 20 pF filter,
@@ -143,7 +149,7 @@ because the buffer's charge compensation works into that capacitance. TP and TN 
 differentially about VDDA through 50 ohm at the fitted carrier, and KEYD comes from a kit buffer.
 The drive holds the steady tank level while the key is high from 40 ns to 100 ns, which gives the
 on current and the switching constant, and stays on with the key low, which gives the leak and
-the off current. It then sweeps geometrically from 1% to 125% of the tank level under the key.
+the off current. It then sweeps geometrically from 1.25% to 125% of the tank level under the key.
 The gain is taken from the pairs whose output is below 30% of the largest, and the saturation
 level and knee from a least-squares grid over all pairs. The switching constant is the mean of
 the times from each key edge to 90% (rising) and 10% (falling) of the on current, each divided by
@@ -155,17 +161,32 @@ Comparison
 ----------
 
 Every run starts with the search for the corner's trimmed code (beaconkeyer/trimsearch.py), and
-every deck runs at that code. The compare deck keys bk_tx 1 0 1 at 2 Mb/s from a kit buffer, with
-the model on its own supply on the same KEY node, and is cut 120 ns before the end of the second
-burst. For each burst the start is the time from the key edge to 90% of the burst's steady level
-(from 150 ns after the edge to 5 ns before its end), read from the per-period envelope of the
-transistors' output and from ENV. start_err_pct is the worst relative difference over both
-bursts, so the second burst, whose tank has rung down for 500 ns, is compared as well as the
-first. The supply currents of both are averaged over the first burst's steady window and from
-100 ns after its falling edge to the next rising edge.
+every deck runs at that code. The compare deck keys bk_tx from a kit buffer with six 500 ns slots
+from 20 ns, 0 0 1 1 0 1, and places the model on its own supply on the same KEY node. The first
+burst follows a run of zeros and the second a run of ones, so neither starts from the state in
+which the core bench starts. The record is cut 60 ns after the second rising edge.
+
+For each burst the start is the time from the key edge to 90% of the steady level, read from ENV
+and from the envelope of the transistors' output, which takes its peak every half carrier period.
+With one peak a period, the crossing moved by up to 0.5 ns with the phase of the windows against
+the key edge. The steady level is the median from 150 ns after the first burst's rising edge to
+5 ns before its falling edge, and both bursts are read against it, because the steady level does
+not depend on what a burst follows (at tt the two bursts held 327.4 and 327.5 mV in a run at
+commit 14e9c08 that kept the second one for 205 ns). start_err_pct is the worst relative
+difference over both bursts. The supply currents of both are averaged over the same steady
+window and from 100 ns after the first burst's falling edge to the second rising edge.
+
+The compare deck limits the time step only where the carrier is measured. A step_bound device
+(model/step_bound.va, compiled by ``make va``) on KEY holds the step to 50 ps through
+``$bound_step`` while the key is high, and the step is left to the truncation error control while
+the key is low, where only the mean supply current is read. ngspice keeps the tmax of a transient
+for the whole run, and without any limit the run costs more, because the truncation error control
+rejects about 30% of the steps it tries on the carrier. Run side by side at tt, the whole model
+bench took 236 s of CPU at commit fa368c3 and 239 s with the former 1 0 1 comparison at commit
+11eeb07.
 
 The pattern deck keys the model alone from bk_seq in Icarus through d_cosim, as the tx bench does,
-with the fixed pattern (PAT[0] first)::
+with the fixed pattern that its abridge line wires to PAT[31:0] (PAT[0] first)::
 
    1 0 1 1 1 0 0 0  1 0 1 0 0 1 1 1  1 1 0 0 0 0 0 1  1 0 1 0 1 1 0 0
 
@@ -192,10 +213,10 @@ keys none of the ones in the pattern.
 Results
 -------
 
-The figures below are from the model bench in one run of ``.ci/run`` on a clean clone at commit
-9418b51. Each corner's run takes 3.3 to 3.6 minutes on one core, including the code search.
-The core is extracted and the buffer and coil are schematic. Envelopes are differential
-peaks.
+The figures below are from ``signoff sim signoff/beaconkeyer.toml model --corner CORNER
+--samples 0``, run once for each corner at commit 7873e94 on a machine shared with other
+simulations. Each run took 230 to 251 s of CPU, including the code search. The core is extracted
+and the buffer and coil are schematic. Envelopes are differential peaks.
 
 .. list-table::
    :header-rows: 1
@@ -236,43 +257,52 @@ peaks.
      - 0.0416, 0.23 ns
      - 0.0383, 0.34 ns
      - 0.0424, 0.16 ns
-   * - Output start, transistors, bursts 1 and 2
-     - 9.27, 9.39 ns
-     - 11.76, 11.54 ns
-     - 8.85, 9.15 ns
-   * - Output start, model
-     - 9.49 ns
-     - 11.04 ns
-     - 9.06 ns
+   * - Steady output level, transistors and model
+     - 327.4, 329.1 mV
+     - 294.9, 297.3 mV
+     - 351.1, 352.7 mV
+   * - Output start after the run of zeros, transistors and model
+     - 9.27, 9.49 ns (2.35%)
+     - 11.71, 11.04 ns (5.77%)
+     - 9.02, 9.06 ns (0.38%)
+   * - Output start after the run of ones, transistors and model
+     - 9.42, 9.49 ns (0.69%)
+     - 11.38, 11.04 ns (2.97%)
+     - 9.34, 9.06 ns (3.00%)
    * - Worst start error (start_err_pct), at most 20%
-     - 2.34%
-     - 6.11%
-     - 2.33%
+     - 2.35%
+     - 5.77%
+     - 3.00%
    * - Slots keyed wrongly by the model (pattern_errors), 0
      - 0
      - 0
      - 0
    * - VDDA current keyed on, model and transistors (i_on_model_ma, i_on_tx_ma)
-     - 10.14, 9.95 mA
+     - 10.14, 9.94 mA
      - 8.72, 8.75 mA
-     - 11.38, 11.11 mA
+     - 11.38, 11.10 mA
    * - VDDA current keyed off, model and transistors (i_off_model_ua, i_off_tx_ua)
      - 1.36, 1.38 uA
      - 0.82, 0.84 uA
-     - 6.04, 5.94 uA
+     - 6.04, 5.93 uA
 
 The model's on current is the sum of the core's and the buffer's from their own benches, which
-is why it differs from that of bk_tx by up to 2.4%.
+is why it differs from that of bk_tx by up to 2.5%.
 
-On a copy of the project with tests/faults/sink_width_slip.patch applied, the same command at tt
-gave pattern_errors = 16 (all sixteen ones of the pattern missed) and start_err_pct = 546%. The buffer
-bench fitted a gain of 0.190 and a saturation level of 86 mV, and bk_tx's output stood at 58 mV
-against 327 mV.
+The transistors start within 0.35 ns of each other after a run of zeros and after a run of ones,
+and neither is the earlier at every corner. The model has no memory of the pattern beyond the
+tank envelope, which has rung down after one 500 ns slot, so it starts both bursts alike.
+
+On a copy of the project at the same commit with tests/faults/sink_width_slip.patch applied, the
+same command at tt gave pattern_errors = 16 (all sixteen ones of the pattern missed) and
+start_err_pct = 576%, and both rows were missed. The buffer bench fitted a gain of 0.190 and a
+saturation level of 86 mV.
 
 scripts/plot_model.py draws the output envelope of the transistors and of the model about each
 rising key edge from the start.txt that the bench writes in its run folder. The plot below is from
-the tt run above, drawn by ``PYTHONPATH=. python3 scripts/plot_model.py RUN/spec/model/tt
-doc/model_start.png``, where RUN is that run's output folder. The transistors' envelope is the
-peak of each carrier period, joined by straight lines.
+a tt run at commit fa368c3 (the same figures as the tt run above), drawn by ``PYTHONPATH=. python3
+scripts/plot_model.py RUN/spec/model/tt doc/model_start.png``, where RUN is that run's output
+folder. The transistors' envelope is the peak of each half carrier period, joined by straight
+lines, and is held at its last sample before each key edge.
 
 .. image:: model_start.png

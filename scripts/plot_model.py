@@ -26,7 +26,7 @@ def main(folder, picture):
                   label=f"model, burst {burst}")
     axes.set_xlabel("time from the rising key edge (ns)")
     axes.set_ylabel("OUTP - OUTN envelope, peak (mV)")
-    axes.set_title(f"bk_tx start-up, keyed 1 0 1 at 2 Mb/s, {folder.name}", fontsize=9)
+    axes.set_title(f"bk_tx start-up after each rising key edge, {folder.name}", fontsize=9)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8, loc="lower right")
     figure.tight_layout()
