@@ -13,9 +13,11 @@ xwp tp 0 cparasitic c=60f
 xwn tn 0 cparasitic c=60f
 xwkey keyd 0 cparasitic c=20f
 xwbias nbias 0 cparasitic c=20f
+xwoutp outp 0 cparasitic c=50f
+xwoutn outn 0 cparasitic c=50f
 
 * NBIAS from a kit diode of the tail's 6u/0.25u unit at 100 uA, through the core's own 1 kohm and
-* 20 pF filter, because the buffer's charge compensation needs that capacitance
+* 20 pF filter, as the core feeds the sink gates
 ibias 0 bias 100u
 xdiode bias bias 0 0 sg13_lv_nmos w=6u l=0.25u ng=2
 xrbias bias nbias 0 rppd w=1u l=4u

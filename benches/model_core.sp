@@ -24,6 +24,8 @@ xwp tp 0 cparasitic c=60f
 xwn tn 0 cparasitic c=60f
 xwkey keyd 0 cparasitic c=20f
 xwbias nbias 0 cparasitic c=20f
+xwoutp outp 0 cparasitic c=50f
+xwoutn outn 0 cparasitic c=50f
 
 * key high from 10 to 130 ns, and the record cut once the tank has rung down
 vkeysrc keysrc 0 pulse(0 {vdd} 10n 0.5n 0.5n 119.5n 1u)
