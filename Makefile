@@ -28,11 +28,14 @@ $(BUILD)/bk_seq_cells.v: $(RTL)
 $(BUILD)/bk_seq_cells.sp: $(BUILD)/bk_seq_cells.v scripts/cells_to_spice.py
 	python3 scripts/cells_to_spice.py $< $(CELL_SPICE) $@
 
-# the drawn oscillator core; its plot in doc/ is redrawn with it
-layout: build/layout/bk_osc.gds
+# the drawn oscillator core and buffer; their plots in doc/ are redrawn with them
+layout: build/layout/bk_osc.gds build/layout/bk_buf.gds
 
 build/layout/bk_osc.gds: layout/bk_osc.py layout/bank.py layout/pcells.py layout/rules.py
 	python3 layout/bk_osc.py
+
+build/layout/bk_buf.gds: layout/bk_buf.py layout/bk_osc.py layout/pcells.py layout/rules.py
+	python3 layout/bk_buf.py
 
 # the envelope model, for a generic CPU (openvaf's default target is the build host's own)
 va: build/va/bk_tx.osdi
