@@ -9,7 +9,8 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import pcells  # noqa: E402
-from bk_osc import COLOURS, LAYER, box, cmim, drop, label, mos, place, snap, span, tap, tie, via, wire, write  # noqa: E402
+from bk_osc import (COLOURS, LAYER, box, cmim, drop, label, mos, place, snap, span, tap, tie,  # noqa: E402
+                    via, wire, write)
 
 GDS = ROOT / "build/layout/bk_buf.gds"
 PLOT = ROOT / "doc/bk_buf_layout.png"
@@ -36,9 +37,9 @@ INVERTERS = [
     ("drainor", "keyb", (16, 0.13, 4), (32, 0.13, 8)),
     ("keyb", "drainon", (1, 0.13, 1), (2, 0.13, 1)),
 ]
-LOGIC = [[(("nmos", size_n, "VSS", source, net), ("pmos", size_p, "VDDA", source, net))]
-         for source, net, size_n, size_p in INVERTERS]
-LOGIC += [
+KEY_CHAIN = [[(("nmos", size_n, "VSS", source, net), ("pmos", size_p, "VDDA", source, net))]
+             for source, net, size_n, size_p in INVERTERS]
+GATE_LOGIC = [
     # sink switch gates: nand of key and drainon, then the driver
     [(("nmos", (4, 0.13, 1), "sinkstack", "key", "sinknand"), ("pmos", (4, 0.13, 1), "VDDA", "key", "sinknand")),
      (("nmos", (4, 0.13, 1), "VSS", "drainon", "sinkstack"), ("pmos", (4, 0.13, 1), "VDDA", "drainon", "sinknand"))],
@@ -51,9 +52,9 @@ LOGIC += [
     [(("nmos", (0.3, 0.25, 1), "hold", "VDDA", "VDDA"), None),
      (("nmos", (0.3, 0.5, 1), "VSS", "NBIAS", "hold"), None)],
 ]
-TIES = {"sourcep": -1, "sourcen": 1}
-TIE_N = (10, 0.13, 2)
-TIE_P = (20, 0.13, 4)
+TIE_N = (10, 0.13, 2)             # xtiepn and xtienn
+TIE_P = (20, 0.13, 4)             # xtiepp and xtienp
+
 
 # rows in um from the bottom of the device block; the coupling capacitors lie below y = 0
 BUS = 3.6                        # 7.2 mA on Metal2
@@ -66,6 +67,7 @@ SINK_REGION = 9.9
 SWITCH_GATE = SINK_REGION + 3 * BUS + 3 * BUS_SPACE + 0.25
 SWITCH_Y = SWITCH_GATE + 0.38
 SOURCE_REGION = SWITCH_Y + 5.0 + BUS_SPACE
+SOURCE_STACK = SOURCE_REGION + 1.5 * BUS + BUS_SPACE   # centre of the middle source bus
 FOLLOWER_Y = SOURCE_REGION + 3 * BUS + 3 * BUS_SPACE
 FOLLOWER_GATE = FOLLOWER_Y + 5.38
 DRAIN_REGION = FOLLOWER_GATE + 1.6
@@ -73,23 +75,29 @@ DRAIN_GATE = DRAIN_REGION + 3 * BUS + 3 * BUS_SPACE + 0.25
 DRAIN_Y = DRAIN_GATE + 0.38
 VDDA_BUS = (DRAIN_Y + 5.6, DRAIN_Y + 10.2)
 NTAP_Y = VDDA_BUS[1] - 1.4
-LOGIC_P_TOP = NTAP_Y + 1.0 + 0.8 + 8.0
-TRACK_Y = LOGIC_P_TOP + 1.6
-TRACK_PITCH = 0.8
+TOP = VDDA_BUS[1] + 1.0
 LINE_PITCH = 0.8
+
+# logic wings beside the follower and drain rows, drawn upside down from the well tie under the VDDA bus
+WING_Y = NTAP_Y + 0.5
+P_EDGE = 9.3                     # channel side of the pmos row, below the well tie
+TRACK = P_EDGE + 1.8
+TRACK_PITCH = 0.8
+TRACKS = 12                      # in each wing's channel
 
 # columns in um from the tank axis
 GAP = 1.4                        # between the actives of two finger groups, with a tie in the middle
 CAP_GAP = 10.0                   # between the two capacitor blocks
 CAP_SPACE = 2.0                  # between the four capacitors of one block
 BLOCK_X = CAP_GAP / 2 + COUPLING + CAP_SPACE / 2   # centre of each block, where its source strap lands
+EDGE_X = CAP_GAP / 2 + 2 * COUPLING + CAP_SPACE + 0.6
 TANK_X = 90.5                    # TP and TN straps on TopMetal1
 CROSS_X = 84.0
 RBIAS_X = 100.0
 VSS_X = 79.0
-NBIAS_X = 104.0
-VDDA_X = 108.0
-KEYD_X = 70.0
+NBIAS_X = 4.5                    # clear of every tie column in the rows it crosses
+WING_X = 86.5
+EXIT_X = (82.8, 84.0, 85.3)      # wing exits: down or to a pin, up, and the Metal4 crossings
 STRAP_WIDTH = 5.0
 
 
@@ -102,11 +110,12 @@ class Region:
     """Three Metal2 buses between two rows: the outer net below and above, the inner net between.
 
     Each row reaches the outer net on its own side and the inner net from its own half, so the
-    Metal1 of the two rows never meets. The outer net's two buses are joined at one end.
+    Metal1 of the two rows never meets. The outer net's two buses are joined where the inner
+    net's bus does not reach.
     """
 
-    def __init__(self, bottom, outer, inner, join):
-        self.outer, self.inner, self.join = outer, inner, join
+    def __init__(self, bottom, outer, inner):
+        self.outer, self.inner = outer, inner
         self.low = (bottom, bottom + BUS)
         self.middle = (bottom + BUS + BUS_SPACE, bottom + 2 * BUS + BUS_SPACE)
         self.high = (bottom + 2 * BUS + 2 * BUS_SPACE, bottom + 3 * BUS + 2 * BUS_SPACE)
@@ -117,10 +126,10 @@ class Region:
     def above(self):
         return {self.outer: (self.high, sum(self.high) / 2, 6), self.inner: (self.middle, self.middle[1] - 0.9, 3)}
 
-    def draw(self, cell, rows):
-        box(cell, "m2", self.join - 1.5, self.low[0], self.join + 1.5, self.high[1])
+    def join(self, cell, rows, x):
+        box(cell, "m2", x - 2.0, self.low[0], x + 2.0, self.high[1])
         for bus in (self.low, self.high):
-            extend(rows.buses, bus, self.join)
+            extend(rows.buses, bus, x)
 
 
 class Rows:
@@ -148,6 +157,7 @@ def finger_row(cell, rows, kind, size, order, y, gate, nets, taps, line_y, dummi
 
     nets maps each letter to (net of the even stripes, gate net, net of the odd stripes). The even
     stripes run down to their bus and the odd ones up; every gate pad sits on the left of its group.
+    Returns the centre of every item and every tie.
     """
     width, length, fingers = size
     height = width / fingers
@@ -183,8 +193,10 @@ def finger_row(cell, rows, kind, size, order, y, gate, nets, taps, line_y, dummi
     middle = y + height / 2
 
     # substrate ties in every gap and at both ends, joined on Metal4 and taken to the VSS straps
+    tie_x = []
     if ties:
-        for centre in [edges[0] - GAP / 2] + [edge - GAP / 2 for edge in edges[1:]] + [right + GAP / 2]:
+        tie_x = [edges[0] - GAP / 2] + [edge - GAP / 2 for edge in edges[1:]] + [right + GAP / 2]
+        for centre in tie_x:
             ground_tie(cell, centre, y, height)
         wire(cell, "m4", [(-VSS_X, middle), (VSS_X, middle)], 0.5)
         for side in (-1, 1):
@@ -194,48 +206,62 @@ def finger_row(cell, rows, kind, size, order, y, gate, nets, taps, line_y, dummi
         for edge, item_width, outer in ((edges[0], widths[0], edges[0] - GAP / 2),
                                         (edges[-1], widths[-1], right + GAP / 2)):
             box(cell, "m1", min(outer, edge), middle - 0.15, max(outer, edge + item_width), middle + 0.15)
-    return [edge + item_width / 2 for edge, item_width in zip(edges, widths)]
+    return [edge + item_width / 2 for edge, item_width in zip(edges, widths)], tie_x
 
 
 class Channel:
     """Horizontal Metal2 tracks between the logic rows, reached by Metal1 gate wires and Metal3 drops."""
 
-    def __init__(self, order):
+    def __init__(self, cell, order):
+        if len(order) > TRACKS:
+            raise RuntimeError(f"{len(order)} nets for {TRACKS} tracks")
+        self.cell = cell
         self.order = order
         self.pins = []
-
-    def add(self, net, x, y, layer):
-        self.pins.append((net, x, y, layer))
+        self.runs = []
 
     def track(self, net):
-        return TRACK_Y + self.order.index(net) * TRACK_PITCH
+        return TRACK + self.order.index(net) * TRACK_PITCH
 
-    def draw(self, cell):
+    def add(self, net, x, y, layer, land=True):
+        self.pins.append((net, x, y, layer, land))
+
+    def drop(self, net, x, y, end):
+        """A Metal3 run that leaves the wing without a track."""
+        wire(self.cell, "m3", [(x, y), (x, end)], 0.3)
+        via(self.cell, x, y, 2, 3)
+        self.runs.append(("m3", net, x, min(y, end), max(y, end)))
+
+    def draw(self):
+        cell = self.cell
         spans = {}
-        for net, x, y, layer in self.pins:
+        for net, x, y, layer, land in self.pins:
             track = self.track(net)
-            spans.setdefault(layer, []).append((net, x, min(y, track), max(y, track)))
+            self.runs.append((layer, net, x, min(y, track), max(y, track)))
             if y != track:
                 wire(cell, layer, [(x, y), (x, track)], 0.26 if layer == "m1" else 0.3)
-            if layer == "m3":
+            if layer == "m3" and land:
                 via(cell, x, y, 2, 3)
             via(cell, x, track, 1 if layer == "m1" else 2, 2 if layer == "m1" else 3)
-            extend(spans.setdefault("tracks", {}), net, x)
-        for net, (x0, x1) in spans.pop("tracks").items():
+            extend(spans, net, x)
+        for net, (x0, x1) in spans.items():
             wire(cell, "m2", [(x0, self.track(net)), (x1, self.track(net))], 0.3)
 
         # two nets on one column must not overlap
-        for layer, runs in spans.items():
-            for index, (net, x, y0, y1) in enumerate(runs):
-                for other, ox, oy0, oy1 in runs[index + 1:]:
-                    if other != net and abs(ox - x) < 0.59 and oy0 < y1 + 0.6 and y0 < oy1 + 0.6:
-                        raise RuntimeError(f"{layer} wires of {net} and {other} meet near x = {x:.2f}")
+        for index, (layer, net, x, y0, y1) in enumerate(self.runs):
+            for other_layer, other, ox, oy0, oy1 in self.runs[index + 1:]:
+                if layer == other_layer and other != net and abs(ox - x) < 0.59 and oy0 < y1 + 0.6 and y0 < oy1 + 0.6:
+                    raise RuntimeError(f"{layer} wires of {net} and {other} meet near x = {x:.2f}")
 
 
-def logic_device(cell, channel, spec, x, row):
-    """One logic transistor; row holds its channel edge, far edge and supply rail."""
+def logic_device(cell, channel, spec, x, rows, sources=()):
+    """One logic transistor in the wing's own frame (pmos row above its well tie, nmos row above the channel).
+
+    Nets in sources leave the wing on Metal3 instead of reaching a track.
+    """
     kind, size, even, gate_net, odd = spec
     height = size[0] / size[2]
+    row = rows[kind]
     n = kind == "nmos"
     y = row["edge"] if n else row["edge"] - height
     device = mos(cell, kind, size, x, y, gate="bottom" if n else "top", contact="left")
@@ -257,114 +283,161 @@ def logic_device(cell, channel, spec, x, row):
         pin = device["x1"] + 0.5 + 0.6 * index
         drop(cell, stripes, near_edge if index == 0 else far_edge, bar)
         tap(cell, stripes, bar, reach=[pin])
-        if net in TIES:
-            # the tie devices meet their source strap on TopMetal1
-            via(cell, pin, bar, 2, 6)
+        if net in sources:
+            channel.drop(net, pin, bar, sources[net])
         else:
             channel.add(net, pin, bar, "m3")
     channel.add(gate_net, *device["gate"], "m1")
     return device
 
 
-def draw_logic(cell, keyon_x):
-    # where an nmos and a pmos pin share a column, the pmos net's track must lie lower
-    order = ["holdoff", "holdstack", "holdon", "hold", "KEYD", "keyn", "key", "delayn", "late", "drainpre",
-             "drainor", "keyb", "drainon", "sinknand", "sinkstack", "keyon", "VDDA", "NBIAS"]
-    channel = Channel(order)
-    top_track = channel.track(order[-1])
-    n_edge = top_track + TRACK_PITCH + 0.9
-    vss_rail = n_edge + 5.0 + 0.8
-    rows = {"nmos": {"edge": n_edge, "rail": vss_rail + 0.5}, "pmos": {"edge": LOGIC_P_TOP, "rail": NTAP_Y + 0.5}}
+def advance(pair):
+    pins = max(sum(net not in ("VSS", "VDDA") for net in (spec[2], spec[4])) for spec in pair)
+    return max(span(spec[1]) for spec in pair) + 2.0 + 0.6 * (pins - 1)
 
-    pairs = [[spec for spec in pair if spec is not None] for column in LOGIC for pair in column]
-    advances = [max(span(spec[1]) for spec in pair) + 3.0 for pair in pairs]
-    x = snap(-(sum(advances) - 3.0) / 2)
-    for pair, advance in zip(pairs, advances):
+
+def draw_wing(name, columns, order, side, source, exits, crossings):
+    """Logic in its own frame: the well tie at y = 0, pmos row, channel, nmos row, substrate tie.
+
+    The wing is placed upside down, so its pmos row lies under the VDDA bus. exits lists
+    (net, x, y in the block) for every Metal3 run that leaves the wing towards the rows.
+    """
+    cell = gdstk.Cell(name)
+    channel = Channel(cell, order)
+    n_edge = TRACK + (TRACKS - 1) * TRACK_PITCH + 1.7
+    substrate = n_edge + 5.0 + 0.8
+    rows = {"nmos": {"edge": n_edge, "rail": substrate + 0.5}, "pmos": {"edge": P_EDGE, "rail": 0.0}}
+
+    # source ties at the inner end, the two devices aligned on their right edges so their pins share columns
+    pairs = [[spec for spec in pair if spec is not None] for column in columns for pair in column]
+    advances = [advance(pair) for pair in pairs]
+    tie_advance = span(TIE_P) + 2.6
+    width = sum(advances) + tie_advance - 2.0
+    x = WING_X if side > 0 else -WING_X - width
+    if side > 0:
+        tie_x, x = x, x + tie_advance
+    else:
+        tie_x = x + sum(advances)
+    ties = {source: WING_Y - SOURCE_STACK}
+    for kind, size, gate_net in (("nmos", TIE_N, "holdon"), ("pmos", TIE_P, "holdoff")):
+        offset = span(TIE_P) - span(size)
+        logic_device(cell, channel, (kind, size, "hold", gate_net, source), tie_x + offset, rows, ties)
+
+    for pair, step in zip(pairs, advances):
         for spec in pair:
-            logic_device(cell, channel, spec, x, rows[spec[0]])
-        x += advance
+            logic_device(cell, channel, spec, x, rows)
+        x += step
 
-    # source ties, mirrored about the axis
-    for net, side in TIES.items():
-        tie_x = side * BLOCK_X - TIE_P[2] * 0.51 / 2 - 0.8
-        for kind, size, gate_net in (("nmos", TIE_N, "holdon"), ("pmos", TIE_P, "holdoff")):
-            logic_device(cell, channel, (kind, size, "hold", gate_net, net), tie_x, rows[kind])
+    for net, exit_x, target in exits:
+        channel.add(net, exit_x, WING_Y - target, "m3", land=target != TOP)
+    for net in crossings:
+        channel.add(net, side * EXIT_X[2], channel.track(net), "m3")
+        via(cell, side * EXIT_X[2], channel.track(net), 3, 4)
+    channel.draw()
 
-    # exits: key input, drain switch gates, sink switch gates, replica supply and bias
-    channel.add("KEYD", -KEYD_X, vss_rail + 2.0, "m3")
-    channel.add("keyb", 40.0, DRAIN_GATE, "m3")
-    channel.add("keyon", keyon_x, SWITCH_GATE, "m3")
-    channel.add("VDDA", x, sum(VDDA_BUS) / 2, "m3")
-    channel.add("NBIAS", -NBIAS_X, top_track, "m3")
-    channel.draw(cell)
-
-    tie(cell, "ptap1", -VSS_X - 0.5, VSS_X + 0.5, vss_rail)
-    tie(cell, "ntap1", -VDDA_X, VDDA_X, NTAP_Y)
-    return {"KEYD": (-KEYD_X, vss_rail + 2.0), "top": vss_rail + 2.5, "vss_rail": vss_rail, "ties": n_edge}
+    inner = side * WING_X
+    outer = side * EDGE_X
+    tie(cell, "ptap1", min(side * VSS_X, outer), max(side * VSS_X, outer), substrate)
+    box(cell, "nwell", min(inner, outer) - 0.3, -0.74, max(inner, outer) + 0.3, P_EDGE + 0.31)
+    return cell, channel, {"source": tie_x + span(TIE_P) + 0.5, "substrate": WING_Y - substrate - 0.5}
 
 
 def draw_devices(cell):
     rows = Rows()
-    sinks = Region(SINK_REGION, "sinkp", "sinkn", -VSS_X + 3.0)
-    sources = Region(SOURCE_REGION, "sourcep", "sourcen", -BLOCK_X)
-    drains = Region(DRAIN_REGION, "drainp", "drainn", -VSS_X + 3.0)
+    sinks = Region(SINK_REGION, "sinkp", "sinkn")
+    sources = Region(SOURCE_REGION, "sourcep", "sourcen")
+    drains = Region(DRAIN_REGION, "drainp", "drainn")
     lines = {"gatep": SINK_GATE, "gaten": SINK_GATE - LINE_PITCH, "keyon": SWITCH_GATE,
              "TP": FOLLOWER_GATE, "TN": FOLLOWER_GATE + LINE_PITCH, "keyb": DRAIN_GATE}
     ground = {"VSS": (VSS_BUS, 3.15, 6)}
     supply = {"VDDA": (VDDA_BUS, VDDA_BUS[0] + 1.3, 6)}
     finger_row(cell, rows, "nmos", SINK, "ABBA", SINK_Y, "bottom",
                {"A": ("VSS", "gatep", "sinkp"), "B": ("VSS", "gaten", "sinkn")}, {**ground, **sinks.below()}, lines)
-    switches = finger_row(cell, rows, "nmos", SWITCH, "ABBAABBA", SWITCH_Y, "bottom",
-                          {"A": ("sinkp", "keyon", "sourcep"), "B": ("sinkn", "keyon", "sourcen")},
-                          {**sinks.above(), **sources.below()}, lines)
-    finger_row(cell, rows, "nmos", FOLLOWER, "ABBA", FOLLOWER_Y, "top",
-               {"A": ("sourcep", "TP", "drainp"), "B": ("sourcen", "TN", "drainn")},
-               {**sources.above(), **drains.below()}, lines)
-    finger_row(cell, rows, "pmos", DRAIN, "AABB", DRAIN_Y, "bottom",
-               {"A": ("drainp", "keyb", "VDDA"), "B": ("drainn", "keyb", "VDDA")}, {**drains.above(), **supply},
-               lines, dummies=False, ties=False)
-    for region in (sinks, sources, drains):
-        region.draw(cell, rows)
+    finger_row(cell, rows, "nmos", SWITCH, "ABBAABBA", SWITCH_Y, "bottom",
+               {"A": ("sinkp", "keyon", "sourcep"), "B": ("sinkn", "keyon", "sourcen")},
+               {**sinks.above(), **sources.below()}, lines)
+    followers, _ = finger_row(cell, rows, "nmos", FOLLOWER, "ABBA", FOLLOWER_Y, "top",
+                              {"A": ("sourcep", "TP", "drainp"), "B": ("sourcen", "TN", "drainn")},
+                              {**sources.above(), **drains.below()}, lines)
+    drain_switches, _ = finger_row(cell, rows, "pmos", DRAIN, "AABB", DRAIN_Y, "bottom",
+                                   {"A": ("drainp", "keyb", "VDDA"), "B": ("drainn", "keyb", "VDDA")},
+                                   {**drains.above(), **supply}, lines, dummies=False, ties=False)
+    sinks.join(cell, rows, -VSS_X + 3.0)
+    sources.join(cell, rows, -BLOCK_X)
+    reach = followers[-1] + 2.8                 # beyond the follower row's end tie
+    drains.join(cell, rows, -reach)
 
-    # exits to the source straps, tank straps, cross capacitors and the logic
-    keyon_x = min(switches, key=lambda centre: abs(centre - 45.0))
-    via(cell, -BLOCK_X, sum(sources.middle) / 2, 2, 6, 5, 5)
+    # source straps to the capacitor blocks, tank lines to their straps, gate lines to the wings
+    for side in (-1, 1):
+        via(cell, side * BLOCK_X, SOURCE_STACK, 2, 6, 5, 5)
     extend(rows.buses, sources.middle, BLOCK_X)
-    via(cell, BLOCK_X, sum(sources.middle) / 2, 2, 6, 5, 5)
     extend(rows.buses, VSS_BUS, -VSS_X, VSS_X)
-    extend(rows.buses, VDDA_BUS, -VDDA_X - 1.5, VDDA_X + 1.5)
-    for net, x in (("TP", -TANK_X), ("TN", TANK_X), ("gaten", -CROSS_X + 2), ("gatep", CROSS_X - 2),
-                   ("keyb", 40.0), ("keyon", keyon_x)):
+    extend(rows.buses, VDDA_BUS, -EDGE_X, EDGE_X)
+    for net, x in (("TP", -reach), ("TN", reach), ("gaten", -CROSS_X + 0.8), ("gatep", CROSS_X - 0.8),
+                   ("keyb", -EXIT_X[1]), ("keyon", EXIT_X[0])):
         extend(rows.lines, net, x)
-    for net, x in (("TP", -TANK_X), ("TN", TANK_X)):
-        via(cell, x, lines[net], 2, 6)
+    for net, side in (("TP", -1), ("TN", 1)):
+        via(cell, side * reach, lines[net], 2, 6)
+        wire(cell, "tm1", [(side * reach, lines[net]), (side * TANK_X, lines[net])], 1.64)
     rows.draw(cell, lines)
+
     tie(cell, "ptap1", -VSS_X - 0.5, VSS_X + 0.5, VSS_TIE_Y)
     for x in range(-76, 77, 4):
         via(cell, x, VSS_TIE_Y + 0.5, 1, 2, 1, 2)
-
-    box(cell, "nwell", -VDDA_X - 0.6, DRAIN_Y - 0.31, VDDA_X + 0.6, LOGIC_P_TOP + 0.31)
-    for x in range(-104, 105, 4):
+    tie(cell, "ntap1", -EDGE_X, EDGE_X, NTAP_Y)
+    for x in range(-120, 121, 4):
         via(cell, x, NTAP_Y + 0.5, 1, 2, 1, 2)
-    return {"keyon": keyon_x}
+    well = drain_switches[-1] + span(DRAIN) / 2 + 0.5
+    box(cell, "nwell", -well, DRAIN_Y - 0.31, well, NTAP_Y + 1.24)
+
+
+def draw_logic(cell):
+    """The key and drain gate chain on the left, the sink and tie gates on the right, crossing on Metal4."""
+    crossings = ["holdoff", "holdon", "hold", "key", "drainon"]
+    left_order = ["holdoff", "KEYD", "holdon", "hold", "key", "drainon", "keyn", "delayn", "late", "drainpre",
+                  "drainor", "keyb"]
+    # where an nmos and a pmos pin share a column, the pmos net's track must lie nearer the pmos row
+    right_order = ["holdoff", "holdstack", "holdon", "hold", "key", "drainon", "sinknand", "sinkstack", "keyon",
+                   "VDDA", "NBIAS"]
+    left, left_channel, left_ends = draw_wing(
+        "bk_buf_key_logic", KEY_CHAIN, left_order, -1, "sourcep",
+        [("KEYD", -EXIT_X[0], TOP), ("keyb", -EXIT_X[1], DRAIN_GATE)], crossings)
+    right, right_channel, right_ends = draw_wing(
+        "bk_buf_gate_logic", GATE_LOGIC, right_order, 1, "sourcen",
+        [("keyon", EXIT_X[0], SWITCH_GATE), ("VDDA", EXIT_X[1], VDDA_BUS[0] + 1.0)], crossings + ["NBIAS"])
+    for wing, ends, side in ((left, left_ends, -1), (right, right_ends, 1)):
+        cell.add(gdstk.Reference(wing, (0, WING_Y), x_reflection=True))
+        # source ties to the source stacks on Metal4
+        via(cell, ends["source"], SOURCE_STACK, 3, 4)
+        wire(cell, "m4", [(ends["source"], SOURCE_STACK), (side * BLOCK_X, SOURCE_STACK)], 0.5)
+        via(cell, side * VSS_X, ends["substrate"], 1, 3, 3, 1)
+
+    # nets between the wings, and the replica's bias to the NBIAS line
+    for net in crossings:
+        if left_channel.track(net) != right_channel.track(net):
+            raise RuntimeError(f"{net} lies on different tracks in the two wings")
+        y = WING_Y - left_channel.track(net)
+        wire(cell, "m4", [(-EXIT_X[2], y), (EXIT_X[2], y)], 0.3)
+    y = WING_Y - right_channel.track("NBIAS")
+    via(cell, NBIAS_X, y, 3, 4)
+    wire(cell, "m4", [(NBIAS_X, y), (EXIT_X[2], y)], 0.3)
 
 
 def draw_coupling(cell):
     """Each 20 pF capacitor as a block of four under one Metal5 plate, fed at its centre from above."""
-    for side, source, output in ((-1, "sourcep", "OUTP"), (1, "sourcen", "OUTN")):
+    for side, output in ((-1, "OUTP"), (1, "OUTN")):
         inner = side * CAP_GAP / 2
-        outer = side * (CAP_GAP / 2 + 2 * COUPLING + CAP_SPACE)
         top, bottom = -2.0, -2.0 - 2 * COUPLING - CAP_SPACE
         for x in (inner, inner + side * (COUPLING + CAP_SPACE)):
             for y in (bottom, bottom + COUPLING + CAP_SPACE):
                 cmim(cell, COUPLING, min(x, x + side * COUPLING), y)
-        x0, x1 = sorted((inner, outer))
+        x0, x1 = sorted((inner, side * (EDGE_X - 0.6)))
         box(cell, "m5", x0 - 0.6, bottom - 0.6, x1 + 0.6, top + 0.6)
         centre_x, centre_y = side * BLOCK_X, (top + bottom) / 2
         box(cell, "tm1", centre_x - STRAP_WIDTH / 2, bottom + 0.5, centre_x + STRAP_WIDTH / 2, top - 0.5)
         box(cell, "tm1", x0 + 0.5, centre_y - STRAP_WIDTH / 2, x1 - 0.5, centre_y + STRAP_WIDTH / 2)
-        box(cell, "m5", centre_x - STRAP_WIDTH / 2, bottom - 4.0, centre_x + STRAP_WIDTH / 2, bottom)
-        label(cell, output, "m5", centre_x, bottom - 3.0)
+        box(cell, "m5", centre_x - STRAP_WIDTH / 2, bottom - 2.6, centre_x + STRAP_WIDTH / 2, bottom)
+        label(cell, output, "m5", centre_x, bottom - 2.0)
 
         # bleed to VSS in the gap between the blocks, its output end at the bottom
         rx = side * 2.1 - RBLEED[0] / 2
@@ -374,19 +447,16 @@ def draw_coupling(cell):
         via(cell, cx, ry - 0.28, 1, 5, 2, 1)
         box(cell, "m5", inner - side * 0.6, ry - 0.78, cx, ry + 0.22)
         wire(cell, "m1", [(cx, ry + RBLEED[1] + 0.28), (cx, VSS_TIE_Y + 0.5)], 0.5)
-    return bottom - 4.0
 
 
 def draw_cross(cell):
-    """Cross capacitor under each tank strap, its bias resistor outside it."""
-    for side, plate, bottom_net in ((-1, "TP", "gaten"), (1, "TN", "gatep")):
-        x = side * CROSS_X if side > 0 else -CROSS_X - CROSS
+    """Cross capacitor under each tank strap, its bias resistor outside it, the bias line along the bottom."""
+    for side in (-1, 1):
         y = 4.5
-        cmim(cell, CROSS, x, y)
-        stack_x = side * (CROSS_X - 2)
-        via(cell, stack_x, SINK_GATE - (LINE_PITCH if side < 0 else 0), 2, 5)
+        cmim(cell, CROSS, side * CROSS_X - (CROSS if side < 0 else 0), y)
         line = SINK_GATE - (LINE_PITCH if side < 0 else 0)
-        box(cell, "m5", stack_x, line - 0.4, side * (CROSS_X - 0.6) + (0 if side > 0 else 0), line + 0.4)
+        via(cell, side * (CROSS_X - 0.8), line, 2, 5)
+        box(cell, "m5", side * (CROSS_X - 0.8), line - 0.4, side * (CROSS_X - 0.3), line + 0.4)
 
         rx = side * RBIAS_X - (RBIAS[0] if side < 0 else 0)
         place(cell, pcells.pcell("rhigh", w=f"{RBIAS[0]}u", l=f"{RBIAS[1]}u"), rx, 3.5)
@@ -395,35 +465,29 @@ def draw_cross(cell):
         via(cell, cx, 3.5 + RBIAS[1] + 0.28, 1, 5)
         plate_edge = side * (CROSS_X + CROSS + 0.6)
         box(cell, "m5", plate_edge - side * 0.6, 3.5 + RBIAS[1] - 0.12, cx, 3.5 + RBIAS[1] + 0.68)
-    wire(cell, "m4", [(-NBIAS_X, 3.22), (RBIAS_X + 0.25, 3.22)], 0.5)
+    wire(cell, "m4", [(-RBIAS_X - 0.25, 3.22), (RBIAS_X + 0.25, 3.22)], 0.5)
 
 
-def upper(cell):
-    devices = draw_devices(cell)
-    logic = draw_logic(cell, devices["keyon"])
+def draw(cell):
+    draw_devices(cell)
+    draw_logic(cell)
     draw_cross(cell)
-    top = logic["top"]
+    draw_coupling(cell)
 
     for side in (-1, 1):
-        # tank straps from the top edge to the cross capacitors
-        wire(cell, "tm1", [(side * TANK_X, top), (side * TANK_X, 11.0)], 2.5)
-        # source straps from the capacitor blocks up to the source ties
-        box(cell, "tm1", side * BLOCK_X - STRAP_WIDTH / 2, -2.5, side * BLOCK_X + STRAP_WIDTH / 2,
-            logic["ties"])
-        # supply straps
-        wire(cell, "m3", [(side * VSS_X, sum(VSS_BUS) / 2), (side * VSS_X, top)], 3.0)
+        # tank straps from the top edge to the cross capacitors, source straps down to the capacitor blocks
+        wire(cell, "tm1", [(side * TANK_X, TOP), (side * TANK_X, 11.0)], 2.5)
+        box(cell, "tm1", side * BLOCK_X - STRAP_WIDTH / 2, -2.5, side * BLOCK_X + STRAP_WIDTH / 2, SOURCE_STACK + 2.0)
+        # ground straps from the VSS bus to the top edge
+        wire(cell, "m3", [(side * VSS_X, sum(VSS_BUS) / 2), (side * VSS_X, TOP)], 3.0)
         via(cell, side * VSS_X, sum(VSS_BUS) / 2, 2, 3, 5, 5)
-        via(cell, side * VSS_X, logic["vss_rail"] + 0.5, 1, 3, 5, 1)
-        wire(cell, "m3", [(side * VDDA_X, sum(VDDA_BUS) / 2), (side * VDDA_X, top)], 3.0)
-        via(cell, side * VDDA_X, sum(VDDA_BUS) / 2, 2, 3, 5, 5)
-    wire(cell, "m3", [(-NBIAS_X, 3.22), (-NBIAS_X, top)], 0.5)
-    via(cell, -NBIAS_X, 3.22, 3, 4)
-    wire(cell, "m3", [logic["KEYD"], (-KEYD_X, top)], 0.5)
+    wire(cell, "m3", [(NBIAS_X, 3.22), (NBIAS_X, TOP)], 0.5)
+    via(cell, NBIAS_X, 3.22, 3, 4)
 
-    for text, layer, x in (("TP", "tm1", -TANK_X), ("TN", "tm1", TANK_X), ("VSS", "m3", -VSS_X),
-                           ("VDDA", "m3", -VDDA_X), ("NBIAS", "m3", -NBIAS_X), ("KEYD", "m3", -KEYD_X)):
-        label(cell, text, layer, x, top - 1.0)
-    return top
+    for text, layer, x, y in (("TP", "tm1", -TANK_X, TOP - 1.0), ("TN", "tm1", TANK_X, TOP - 1.0),
+                              ("VSS", "m3", -VSS_X, TOP - 1.0), ("NBIAS", "m3", NBIAS_X, TOP - 1.0),
+                              ("KEYD", "m3", -EXIT_X[0], TOP - 0.5), ("VDDA", "m2", -110.0, sum(VDDA_BUS) / 2)):
+        label(cell, text, layer, x, y)
 
 
 def plot(cell, path):
@@ -455,8 +519,7 @@ def plot(cell, path):
 
 def main():
     cell = gdstk.Cell("bk_buf")
-    upper(cell)
-    draw_coupling(cell)
+    draw(cell)
     write(cell, GDS)
     plot(cell, PLOT)
     (x0, y0), (x1, y1) = cell.bounding_box()
