@@ -60,7 +60,7 @@ TIE_P = (20, 0.13, 4)             # xtiepp and xtienp
 BUS = 3.6                        # 7.2 mA on Metal2
 BUS_SPACE = 0.6
 VSS_TIE_Y = 0.5
-VSS_BUS = (0.5, 4.5)
+VSS_BUS = (0.5, 4.0)
 SINK_GATE = 5.9
 SINK_Y = SINK_GATE + 0.38
 SINK_REGION = 9.9
@@ -349,7 +349,7 @@ def draw_devices(cell):
     drains = Region(DRAIN_REGION, "drainp", "drainn")
     lines = {"gatep": SINK_GATE, "gaten": SINK_GATE - LINE_PITCH, "keyon": SWITCH_GATE,
              "TP": FOLLOWER_GATE, "TN": FOLLOWER_GATE + LINE_PITCH, "keyb": DRAIN_GATE}
-    ground = {"VSS": (VSS_BUS, 3.15, 6)}
+    ground = {"VSS": (VSS_BUS, 2.95, 5)}
     supply = {"VDDA": (VDDA_BUS, VDDA_BUS[0] + 1.3, 6)}
     finger_row(cell, rows, "nmos", SINK, "ABBA", SINK_Y, "bottom",
                {"A": ("VSS", "gatep", "sinkp"), "B": ("VSS", "gaten", "sinkn")}, {**ground, **sinks.below()}, lines)
