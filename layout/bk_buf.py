@@ -52,9 +52,8 @@ GATE_LOGIC = [
     [(("nmos", (0.3, 0.25, 1), "hold", "VDDA", "VDDA"), None),
      (("nmos", (0.3, 0.5, 1), "VSS", "NBIAS", "hold"), None)],
 ]
-TIE_N = (10, 0.13, 2)             # xtiepn and xtienn
-TIE_P = (20, 0.13, 4)             # xtiepp and xtienp
-
+TIE_N = (10, 0.13, 2)            # xtiepn and xtienn
+TIE_P = (20, 0.13, 4)            # xtiepp and xtienp
 
 # rows in um from the bottom of the device block; the coupling capacitors lie below y = 0
 BUS = 3.6                        # 7.2 mA on Metal2
@@ -351,14 +350,17 @@ def draw_devices(cell):
              "TP": FOLLOWER_GATE, "TN": FOLLOWER_GATE + LINE_PITCH, "keyb": DRAIN_GATE}
     ground = {"VSS": (VSS_BUS, 2.95, 5)}
     supply = {"VDDA": (VDDA_BUS, VDDA_BUS[0] + 1.3, 6)}
-    finger_row(cell, rows, "nmos", SINK, "ABBA", SINK_Y, "bottom",
-               {"A": ("VSS", "gatep", "sinkp"), "B": ("VSS", "gaten", "sinkn")}, {**ground, **sinks.below()}, lines)
-    finger_row(cell, rows, "nmos", SWITCH, "ABBAABBA", SWITCH_Y, "bottom",
-               {"A": ("sinkp", "keyon", "sourcep"), "B": ("sinkn", "keyon", "sourcen")},
-               {**sinks.above(), **sources.below()}, lines)
-    followers, _ = finger_row(cell, rows, "nmos", FOLLOWER, "ABBA", FOLLOWER_Y, "top",
-                              {"A": ("sourcep", "TP", "drainp"), "B": ("sourcen", "TN", "drainn")},
-                              {**sources.above(), **drains.below()}, lines)
+    _, sink_ties = finger_row(cell, rows, "nmos", SINK, "ABBA", SINK_Y, "bottom",
+                              {"A": ("VSS", "gatep", "sinkp"), "B": ("VSS", "gaten", "sinkn")},
+                              {**ground, **sinks.below()}, lines)
+    _, switch_ties = finger_row(cell, rows, "nmos", SWITCH, "ABBAABBA", SWITCH_Y, "bottom",
+                                {"A": ("sinkp", "keyon", "sourcep"), "B": ("sinkn", "keyon", "sourcen")},
+                                {**sinks.above(), **sources.below()}, lines)
+    followers, follower_ties = finger_row(cell, rows, "nmos", FOLLOWER, "ABBA", FOLLOWER_Y, "top",
+                                          {"A": ("sourcep", "TP", "drainp"), "B": ("sourcen", "TN", "drainn")},
+                                          {**sources.above(), **drains.below()}, lines)
+    if min(abs(x - NBIAS_X) for x in sink_ties + switch_ties + follower_ties) < 0.8:
+        raise RuntimeError("the NBIAS line meets a tie column")
     drain_switches, _ = finger_row(cell, rows, "pmos", DRAIN, "AABB", DRAIN_Y, "bottom",
                                    {"A": ("drainp", "keyb", "VDDA"), "B": ("drainn", "keyb", "VDDA")},
                                    {**drains.above(), **supply}, lines, dummies=False, ties=False)
