@@ -182,3 +182,54 @@ burst, push and power with extra probes. The findings and what covers each are b
      - The fixed capacitor is re-centred on the extracted core so that every corner keeps at
        least two codes at each end.
      - trim on the extracted core, printing ``code``, ``f_code0_mhz`` and ``f_code15_mhz``
+
+A third reading, of the drawn core, the model and the logic, found the core sound and three faults
+in the buffer (R21 to R23). A reading of the plan for the frequency-locked calibration added C1,
+which bears on the buffer's off state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - The output sat at the class-A ceiling (656 mV pp against 2 x 4.5 mA x 74 ohm = 666 mV at
+       tt), so the sinking follower cut off at every negative peak. The third harmonic of the
+       differential output was -22.7, -22.2 and -23.3 dBc at tt, ss_cold and ff_hot, and no row
+       saw it, since the differential h2 cancels even orders.
+     - breaks the spectrum, hides a clipping buffer
+     - A class-AB follower. Each sink gate takes the opposite tank side through 0.25 pF of
+       cap_cmim and its mean from NBIAS through 20 kohm of rhigh, so the sink current rises on
+       the half cycle that needs it. 1.8 mA at rest a side instead of 4.5 mA.
+     - burst: ``h3_dbc`` at every corner and in the ten mismatch samples (rows h3 and
+       h3_mismatch), ``follower_min_ma``, and ``sink_margin_mv`` at the sink's own peak current
+   * - R22
+     - At a falling key the drain switches opened 0.12 ns (tt) to 0.19 ns (ss_cold) before the
+       sinks let go, which pulled the sources to -0.11 V at ss_cold and left them unequal between
+       bursts.
+     - breaks the keying's cleanliness, stress margin
+     - The sink switches wait on the drain switch gate at a rising key and fall with the key
+       itself at a falling key, and the drain switches follow a key delayed by about 0.2 ns.
+     - burst: ``forward_v`` and ``stress_v`` at every corner; the keying order at each corner in
+       doc/failures.rst
+   * - R23
+     - Each 20 pF coupling capacitor was one 13,340 um2 device, against 5,625 um2 allowed by rule
+       MIM.g, and the buffer was never checked by DRC.
+     - breaks buildability
+     - Four 57.7 um devices a side. bk_buf is drawn by layout/bk_buf.py and extracted, and loses
+       its schematic wire loads.
+     - signoff/bk_buf.toml: DRC, LVS and row buf_out; every row of signoff/beaconkeyer.toml on the
+       extracted buffer
+   * - C1
+     - Keying in order does not equalise the sources: once the drains open, each coupling
+       capacitor keeps the carrier voltage of that instant, up to 81 mV a side at tt in
+       antiphase.
+     - breaks the source-offset row
+     - While keyed off, transmission gates tie both sources to a unit follower with its gate on
+       VDDA, the tank's rest level, which closes only once the drain switches are open.
+     - burst: ``source_offset_mv`` over the 50 ns before a second burst, row source_offset at
+       every corner
