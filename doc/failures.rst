@@ -124,6 +124,60 @@ NBIAS step at key-on
    decoupling through the gate-drain overlap and channel charge.
    *Fix:* 120 fF of cap_cmim from the inverted key to NBIAS takes the same charge back out. The
    remaining step in the mirror is 1.2% at tt and 3.3% at ff_hot.
+   The class-AB buffer's sink gates sit behind 20 kohm from NBIAS, so the drains' step now lands
+   on the gates and no longer on NBIAS, and the compensation capacitor was taken out. The tail step
+   (burst ``tail_step_pct``, schematic buffer) is then -1.7%, 4.2% and 1.2% at tt, ss_cold and
+   ff_hot.
+
+Buffer clipping at the class-A ceiling
+   *Symptom:* the class-A buffer's output sat at 656 mV pp at tt, against 2 x 4.5 mA x 74 ohm =
+   666 mV, and the third harmonic of the differential output was -22.7, -22.2 and -23.3 dBc at tt,
+   ss_cold and ff_hot.
+   *Cause:* a follower only sources current, so the sinking side cut off at every negative peak.
+   *Fix:* a class-AB follower. Each sink gate takes the opposite tank side through cap_cmim and
+   its mean from NBIAS through 20 kohm of rhigh, so the sink pulls harder on the half cycle that
+   needs it.
+
+Class-AB sink drive out of balance
+   *Symptom:* with 2 mA sinks, 20 pF couplings and 0.94 pF cross capacitors, the output rose to
+   1190 mV pp with h3 at -30.6 dBc and 8.8 mA in the buffer at tt. Sweeping the cross capacitor,
+   the sink and the coupling capacitor in buffer-alone runs with an ideal 0.86 V tank drive (not
+   kept in the project) gave h3 between -17 and -45 dBc. Too small a cross capacitor leaves the
+   follower to cut off at the negative peak (-26 dBc with 0.1 pF), too large a one makes the
+   sink pull the source below where the follower wants it (-20 dBc with 1.35 pF and 9.6 pF
+   couplings), and smaller couplings put the load current out of phase with the sink's drive.
+   *Cause:* the sink's added current must match the load's negative half wave, which sets the
+   product of the sink's transconductance and the cross capacitor's division.
+   *Fix:* 0.25 pF cross capacitors (13 um), 1.8 mA sinks (18 diode units), 120 um followers and
+   the 20 pF couplings. On the schematic buffer and the extracted core this gave h3 of -41.1,
+   -36.5 and -43.6 dBc at tt, ss_cold and ff_hot with 5.8 mA in the buffer at tt.
+
+Keying interlock without an operating point
+   *Symptom:* the first keying logic, in which the sink switches waited on the drain switch gate
+   and the drain switches on the sink switch gate, stopped the ss_cold burst with "Transient op
+   failed" at a bank feed node of the core.
+   *Cause:* the two interlocks form a latch, which the operating point's source stepping cannot
+   resolve.
+   *Fix:* only the sinks wait on the drains (keyon is the key and the drain gate's own inverse);
+   the drain switches follow the key delayed by two 0.4 um inverters.
+
+Ties closed before the drains opened
+   *Symptom:* with every switch timed from a delay chain, the source ties closed 5 ps (tt) and
+   53 ps (ss_cold) before the drain switches opened.
+   *Cause:* the drain gate's three stages to its 1.2 pF load took as long as the extra delay
+   given to the ties.
+   *Fix:* the tie gate is the NOR of the key and the drain gate's inverse, so it closes only once
+   the drain switches are off. At a falling key the drains then open 0.20 ns (tt), 0.24 ns
+   (ss_cold) and 0.20 ns (ff_hot) after the sinks let go, and the ties close 0.17 ns, 0.27 ns and
+   0.13 ns after that, at the gates' half-supply crossings.
+
+Sink in triode at its own peak at ss_cold
+   *Symptom:* the class-AB sink's drain falls 56 mV below its saturation voltage at its peak
+   current at ss_cold (burst ``sink_margin_mv``), against 34 mV above it at tt.
+   *Cause:* the sink's gate rises with the opposite tank side, so its saturation voltage is
+   highest exactly where the source is lowest.
+   *Fix:* none. The follower still conducts there, so the output does not clip (h3 -36.7 dBc at
+   ss_cold). A lower sink needs a wider follower, which loads the tank.
 
 Measurements
 ------------
