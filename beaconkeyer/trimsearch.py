@@ -1,6 +1,9 @@
-"""Successive-approximation search for the corner's trimmed code, as the trim bench judges it."""
+"""Search for the corner's trimmed code, as the trim bench judges it, in the bench's own circuit."""
+
+import math
 
 from beaconkeyer import measure, trim
+from beaconkeyer.measure import MeasureError
 from beaconkeyer.spice import (ROOT, STDCELL, TUNE_AND_REFERENCE, bench_deck, leaf_includes, signoff_files, simulate,
                                with_code)
 
@@ -63,30 +66,103 @@ def search_deck(text, code):
     return "\n".join(lines) + "\n" + KEY + "\n" + CONTROL.format(code=code) + ".end\n"
 
 
-def search(folder, header, netlist, deck=None):
-    """The code whose carrier is nearest 433 MHz, and that carrier, in five or six short runs.
+FIRST_CODE = 7
+LAST_CODE = 15
 
-    The carrier falls as the code rises, so each bit from the top is kept while the carrier stays
-    above 433 MHz, and the last code kept is compared with the next one up.
+# 1/f^2 rises with the code by this fraction of its code-0 value (codes 0 and 15 give 0.023 to
+# 0.025 over the three corners), which places the second run before any slope is measured
+CAPACITANCE_STEP = 0.024
+
+
+def checked(carriers):
+    """The carriers by code; a carrier that is not a positive number, or that does not fall as the
+    code rises, fails the search."""
+    codes = sorted(carriers)
+    for code in codes:
+        value = carriers[code]
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"code {code}: carrier {value!r} is not a frequency")
+        if not 0 <= code <= LAST_CODE:
+            raise MeasureError(f"code {code} is outside the bank")
+    for low, high in zip(codes, codes[1:]):
+        if carriers[high] >= carriers[low]:
+            raise MeasureError(f"the carrier does not fall from code {low} ({carriers[low] / 1e6:.3f} MHz) "
+                               f"to code {high} ({carriers[high] / 1e6:.3f} MHz)")
+    return carriers
+
+
+def bounds(carriers):
+    """The highest code above 433 MHz and the lowest one at or below it, None where there is none."""
+    above = [code for code, value in carriers.items() if value > measure.CARRIER_HZ]
+    below = [code for code, value in carriers.items() if value <= measure.CARRIER_HZ]
+    return (max(above) if above else None), (min(below) if below else None)
+
+
+def settled(carriers):
+    """The code nearest 433 MHz once both codes about it, or an end code, are simulated; else None."""
+    high, low = bounds(checked(carriers))
+    if high == LAST_CODE:
+        return LAST_CODE
+    if low == 0:
+        return 0
+    if high is not None and low == high + 1:
+        return min((high, low), key=lambda code: abs(carriers[code] - measure.CARRIER_HZ))
+    return None
+
+
+def predicted(carriers):
+    """The code, as a real number, at which the carrier would be 433 MHz.
+
+    1/f^2 is taken as linear in the code. One simulated code fixes it with the bank's nominal step,
+    two or more by the two codes nearest 433 MHz.
     """
+    inverse = {code: value**-2 for code, value in checked(carriers).items()}
+    target = measure.CARRIER_HZ**-2
+    if len(inverse) == 1:
+        [(code, value)] = inverse.items()
+        offset = value / (1 + CAPACITANCE_STEP * code)
+        slope = CAPACITANCE_STEP * offset
+    else:
+        high, low = bounds(carriers)
+        if high is not None and low is not None:
+            first, second = high, low
+        else:
+            first, second = sorted(inverse, key=lambda code: abs(inverse[code] - target))[:2]
+        slope = (inverse[second] - inverse[first]) / (second - first)
+        offset = inverse[first] - slope * first
+    return (target - offset) / slope
+
+
+def next_code(carriers):
+    """The code to simulate next, or None once the search is settled.
+
+    The pair of codes about the predicted crossing is kept between the codes already found above
+    and below 433 MHz, so every run is a new code and the search ends within the bank.
+    """
+    if not carriers:
+        return FIRST_CODE
+    if settled(carriers) is not None:
+        return None
+    high, low = bounds(carriers)
+    position = predicted(carriers)
+    lowest = high if high is not None else 0
+    highest = low if low is not None else LAST_CODE
+    code = min(max(math.floor(position), lowest), highest - 1)
+    pair = [each for each in (code, code + 1) if each not in carriers]
+    return min(pair, key=lambda each: abs(each - position))
+
+
+def search(folder, header, netlist, deck=None):
+    """The code whose carrier is nearest 433 MHz, and that carrier, in two to four short runs."""
     if deck is None:
         deck = TRANSMITTER.format(header=header, netlist=netlist, stdcell=STDCELL, root=ROOT,
                                   leaves=leaf_includes(netlist), tune_and_reference=TUNE_AND_REFERENCE)
     carriers = {}
+    while (code := next_code(carriers)) is not None:
+        simulate(folder, f"search_code{code}", search_deck(deck, code))
+        carriers[code] = trim.carrier(folder, code)
 
-    def carrier(code):
-        if code not in carriers:
-            simulate(folder, f"search_code{code}", search_deck(deck, code))
-            carriers[code] = trim.carrier(folder, code)
-        return carriers[code]
-
-    code = 0
-    for bit in (8, 4, 2, 1):
-        if carrier(code | bit) > measure.CARRIER_HZ:
-            code |= bit
-    candidates = [code, code + 1] if code < 15 else [code]
-    best = min(candidates, key=lambda each: abs(carrier(each) - measure.CARRIER_HZ))
-
+    best = settled(carriers)
     for each in sorted(carriers):
         print(f"search: code {each:2d} at {carriers[each] / 1e6:.3f} MHz")
     return best, carriers[best]

@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from beaconkeyer import measure, spice, trimsearch
@@ -27,6 +29,14 @@ def carriers_falling(top, step):
     return [top * (1 - step) ** code for code in range(16)]
 
 
+def carriers_of_bank(code0, capacitance_step):
+    return [code0 / math.sqrt(1 + capacitance_step * code) for code in range(16)]
+
+
+def nearest(carriers):
+    return min(range(16), key=lambda code: abs(carriers[code] - measure.CARRIER_HZ))
+
+
 def run_search(monkeypatch, carriers):
     runs = []
 
@@ -42,11 +52,83 @@ def run_search(monkeypatch, carriers):
 @pytest.mark.parametrize("top", [400e6, 433.5e6, 440e6, 455e6, 468e6, 486e6, 520e6])
 def test_search_finds_the_code_nearest_433_mhz(monkeypatch, top):
     carriers = carriers_falling(top, 0.0095)
-    best = min(range(16), key=lambda code: abs(carriers[code] - measure.CARRIER_HZ))
     code, frequency, runs = run_search(monkeypatch, carriers)
-    assert code == best
-    assert frequency == carriers[best]
-    assert len(runs) <= 6
+    assert code == nearest(carriers)
+    assert frequency == carriers[code]
+    assert len(runs) == len(set(runs)) <= 4
+
+
+@pytest.mark.parametrize("capacitance_step", [0.012, 0.024, 0.048])
+@pytest.mark.parametrize("code0", [370e6, 420e6, 450.5e6, 467.8e6, 486e6, 540e6])
+def test_search_holds_for_a_bank_off_its_nominal_step(monkeypatch, code0, capacitance_step):
+    carriers = carriers_of_bank(code0, capacitance_step)
+    code, frequency, runs = run_search(monkeypatch, carriers)
+    assert code == nearest(carriers)
+    assert len(runs) == len(set(runs)) <= 16
+
+
+@pytest.mark.parametrize("code0, expected", [(467.8e6, 7), (450.5e6, 3), (486.0e6, 11)])
+def test_search_simulates_both_codes_about_433_mhz(monkeypatch, code0, expected):
+    carriers = carriers_of_bank(code0, 0.024)
+    code, _, runs = run_search(monkeypatch, carriers)
+    assert code == expected
+    found = [int(name.removeprefix("search_code")) for name in runs]
+    assert runs[0] == "search_code7" and len(runs) <= 3
+    above = max(each for each in found if carriers[each] > measure.CARRIER_HZ)
+    assert above + 1 in found
+
+
+def test_settled_takes_the_nearer_of_the_pair_in_either_order():
+    pair = [(6, 438.1e6), (7, 432.9e6)]
+    assert trimsearch.settled(dict(pair)) == 7
+    assert trimsearch.settled(dict(reversed(pair))) == 7
+
+
+def test_settled_keeps_the_upper_code_of_a_tie():
+    assert trimsearch.settled({4: 435e6, 5: 431e6}) == 4
+
+
+def test_settled_needs_both_codes_about_433_mhz():
+    assert trimsearch.settled({4: 440e6, 7: 431e6}) is None
+    assert trimsearch.settled({7: 431e6}) is None
+
+
+@pytest.mark.parametrize("carriers, expected", [({15: 433.2e6}, 15), ({0: 432.8e6}, 0), ({0: 433e6}, 0)])
+def test_settled_stops_at_an_end_code(carriers, expected):
+    assert trimsearch.settled(carriers) == expected
+
+
+def test_prediction_from_one_code_with_the_nominal_step():
+    carriers = carriers_of_bank(467.8e6, trimsearch.CAPACITANCE_STEP)
+    crossing = ((467.8e6 / measure.CARRIER_HZ) ** 2 - 1) / trimsearch.CAPACITANCE_STEP
+    assert trimsearch.predicted({7: carriers[7]}) == pytest.approx(crossing, abs=1e-9)
+    assert trimsearch.next_code({7: carriers[7]}) == 6
+
+
+def test_prediction_from_two_codes_follows_their_own_step():
+    carriers = carriers_of_bank(450.5e6, 0.03)
+    crossing = ((450.5e6 / measure.CARRIER_HZ) ** 2 - 1) / 0.03
+    assert trimsearch.predicted({7: carriers[7], 2: carriers[2]}) == pytest.approx(crossing, abs=1e-9)
+    assert trimsearch.predicted({2: carriers[2], 7: carriers[7]}) == pytest.approx(crossing, abs=1e-9)
+
+
+@pytest.mark.parametrize("carriers", [{7: math.nan}, {7: -433e6}, {7: 0.0}, {7: "433e6"}, {7: 440e6, 9: 441e6},
+                                      {3: 430e6, 2: 430e6}, {16: 420e6}])
+def test_garbled_carriers_fail_the_search(carriers):
+    with pytest.raises(measure.MeasureError):
+        trimsearch.next_code(carriers)
+
+
+def test_a_rising_carrier_fails_the_search(monkeypatch):
+    carriers = carriers_falling(468e6, 0.0095)[::-1]
+    with pytest.raises(measure.MeasureError):
+        run_search(monkeypatch, carriers)
+
+
+def test_a_missing_carrier_record_fails_the_search(tmp_path, monkeypatch):
+    monkeypatch.setattr(trimsearch, "simulate", lambda folder, name, text: None)
+    with pytest.raises(measure.MeasureError):
+        trimsearch.search(tmp_path, "header", "netlist", DECK)
 
 
 def test_search_deck_keeps_the_circuit_and_drops_logic_and_control():
