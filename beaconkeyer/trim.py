@@ -3,7 +3,7 @@
 from beaconkeyer import measure
 
 CODES = range(16)
-WINDOW = (50e-9, 100e-9)
+WINDOW = (35e-9, 50e-9)
 
 
 def carrier(folder, code):

@@ -39,7 +39,7 @@ CONTROL = """\
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 10p 100n 48n
+tran 10p 50n 33n
 wrdata code{code}.txt v(outp) v(outn)
 .endc
 """

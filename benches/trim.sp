@@ -39,8 +39,8 @@ while code < 16
   alter vtune2 dc = high * (floor(code / 4) - 2 * floor(code / 8))
   alter vtune3 dc = high * floor(code / 8)
 
-  * the carrier has settled by 50 ns; only the measured window is kept
-  tran 10p 100n 48n
+  * the carrier is within 0.01% of its settled value from 35 ns; only the measured window is kept
+  tran 10p 50n 33n
   wrdata code{$&code}.txt v(outp) v(outn)
   let code = code + 1
 end

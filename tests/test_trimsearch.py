@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from beaconkeyer import measure, spice, trimsearch
+from beaconkeyer import measure, spice, trim, trimsearch
+from beaconkeyer.spice import ROOT
 
 DECK = """\
 * bench
@@ -140,6 +141,20 @@ def test_search_deck_keeps_the_circuit_and_drops_logic_and_control():
     assert "xkick.pulse" not in text and "burst.txt" not in text
     assert text.count(".control") == 1 and "wrdata code11.txt" in text
     assert "pulse(0 {vdd} 2n" in text and "400n" not in text
+
+
+def seconds(value):
+    scale = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
+    return float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value)
+
+
+@pytest.mark.parametrize("deck", ["search", "trim"])
+def test_search_and_trim_bench_record_the_window_at_10_ps(deck):
+    text = trimsearch.search_deck(DECK, 7) if deck == "search" else (ROOT / "benches" / "trim.sp").read_text()
+    [line] = [line.split() for line in text.splitlines() if line.strip().startswith("tran ")]
+    step, stop, start = (seconds(word) for word in line[1:4])
+    assert len(line) == 4 and step <= 10e-12
+    assert start <= trim.WINDOW[0] < trim.WINDOW[1] <= stop
 
 
 def test_bench_deck_flattens_names_inside_an_extracted_core(tmp_path, monkeypatch):
