@@ -76,7 +76,11 @@ rantenna outp outn 74
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 50p 4610n 20n
+* ngspice lowers trtol to 1 in any deck with XSPICE devices; the analog benches step at its default of 7
+set xtrtol=7
+* the carrier's steps are left to the truncation error, and the idle stretches are capped at 0.5 ns,
+* half the Icarus tick, since the shim must never be stepped back by a whole tick
+tran 50p 4610n 20n 0.5n
 wrdata tx.txt v(clk) v(outp) v(outn)
 .endc
 
