@@ -16,13 +16,24 @@ def write(path, columns):
             record.write(" ".join(f"{value:.7e}" for value in row) + "\n")
 
 
-def tx_record(folder, keyed, amplitudes=(0.33, 0.33), late=(0.0, 0.0), ring=(0.0, 0.0)):
+def deck_steps(keyed, ring=(0.0, 0.0), carrier_step=46.5e-12, idle_step=0.5e-9):
+    """The tx deck's time axis: steps of the carrier while a burst runs or rings, 0.5 ns elsewhere."""
+    busy = [(FIRST_RISE + (3 + first) * SLOT - 1e-9, FIRST_RISE + (3 + after) * SLOT + ring[min(burst, len(ring) - 1)] + 20e-9)
+            for burst, (first, after) in enumerate(measure.bursts(keyed))]
+    points, now = [], 20e-9
+    while now < 4610e-9:
+        points.append(now)
+        now += carrier_step if any(low <= now < high for low, high in busy) else idle_step
+    return np.array(points)
+
+
+def tx_record(folder, keyed, amplitudes=(0.33, 0.33), late=(0.0, 0.0), ring=(0.0, 0.0), stepped=False):
     """CLK rises at 10 ns + k 500 ns; the record starts after e0, as the bench's does.
 
     Burst b grows linearly to its level over late[b] after its first slot edge, and holds its
-    level for ring[b] after its last slot ends.
+    level for ring[b] after its last slot ends. A stepped record has the deck's own time axis.
     """
-    t = np.arange(20e-9, 4610e-9, STEP)
+    t = deck_steps(keyed, ring) if stepped else np.arange(20e-9, 4610e-9, STEP)
     clock = np.where(((t - FIRST_RISE) % SLOT) < SLOT / 2, 1.2, 0.0)
     envelope = np.zeros_like(t)
     for burst, (first, after) in enumerate(measure.bursts(keyed)):
@@ -111,3 +122,20 @@ def test_worst_stop_in_either_order(tmp_path, monkeypatch, capsys, ring):
     result = run(tmp_path, monkeypatch, capsys)
     assert result["bit_errors"] == 0
     assert result["t_stop_ns"] == pytest.approx(30, abs=3)
+
+
+def test_deck_steps_keep_the_figures(tmp_path, monkeypatch, capsys):
+    tx_record(tmp_path, [1, 0, 1, 1, 1, 0], late=(5e-9, 5e-9), ring=(3e-9, 3e-9))
+    even = run(tmp_path, monkeypatch, capsys)
+    tx_record(tmp_path, [1, 0, 1, 1, 1, 0], late=(5e-9, 5e-9), ring=(3e-9, 3e-9), stepped=True)
+    stepped = run(tmp_path, monkeypatch, capsys)
+    assert stepped["bit_errors"] == even["bit_errors"] == 0
+    assert stepped["vout_pp_mv"] == pytest.approx(even["vout_pp_mv"], rel=0.01)
+    assert stepped["t_start_ns"] == pytest.approx(even["t_start_ns"], abs=0.5)
+    assert stepped["t_stop_ns"] == pytest.approx(even["t_stop_ns"], abs=0.5)
+
+
+@pytest.mark.parametrize("late, ring", [((0.0, 167e-9), (0.0, 0.0)), ((0.0, 0.0), (100e-9, 0.0))])
+def test_late_or_ringing_burst_is_counted_on_the_deck_steps(tmp_path, monkeypatch, capsys, late, ring):
+    tx_record(tmp_path, [1, 0, 1, 1, 1, 0], late=late, ring=ring, stepped=True)
+    assert run(tmp_path, monkeypatch, capsys)["bit_errors"] >= 1
