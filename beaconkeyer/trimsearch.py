@@ -38,7 +38,7 @@ CONTROL = """\
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=7 klu
 tran 10p 50n 33n
 wrdata code{code}.txt v(outp) v(outn)
 .endc

@@ -47,7 +47,7 @@ cref iref 0 0.5p
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=7 klu
 tran 10p 200n 0 20p
 wrdata core.txt v(key) v(tp) v(tn)
 .endc

@@ -42,7 +42,7 @@ rantenna outp outn 74
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=7 klu
 
 tran 10p 100n 0 20p
 wrdata push_1v20.txt v(outp) v(outn)

@@ -30,7 +30,7 @@ rantenna outp outn 74
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=7 klu
 let high = @vsupply[dc]
 let code = 0
 while code < 16

@@ -75,7 +75,7 @@ rantenna outp outn 74
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=7 klu
 * ngspice lowers trtol to 1 in any deck with XSPICE devices; the analog benches step at its default of 7
 set xtrtol=7
 * the carrier's steps are left to the truncation error, and the idle stretches are capped at 0.5 ns,
