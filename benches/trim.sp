@@ -39,7 +39,7 @@ while code < 16
   alter vtune2 dc = high * (floor(code / 4) - 2 * floor(code / 8))
   alter vtune3 dc = high * floor(code / 8)
 
-  * the carrier is within 0.01% of its settled value from 35 ns; only the measured window is kept
+  * from 35 ns the carrier is within 0.01% of its value over 50 to 100 ns; only the window is kept
   tran 10p 50n 33n
   wrdata code{$&code}.txt v(outp) v(outn)
   let code = code + 1

@@ -193,3 +193,244 @@ Too few small-signal pairs from a linear sweep
    *Cause:* a linear sweep of the drive spends one sample in a hundred below such a knee.
    *Fix:* the drive sweeps geometrically from 1% to 125% of the tank level, and the gain is taken
    from the pairs whose output is below 30% of the largest.
+
+Bench run time
+--------------
+
+``make test`` must stay within 120 CPU minutes, the time-out of CI, because a CI machine may
+have only two cores. Every row, corner, mismatch sample and planted fault is kept, and the
+benches are made cheap as follows.
+
+* burst, tx, core and model start their trim search at code 7. The code at 433 MHz is predicted
+  from 1/f\ :sup:`2` rising linearly with the code, by 2.4% of its code-0 value a code while one
+  code is simulated and through the two codes nearest 433 MHz after that. The pair of codes
+  about the prediction is simulated until both codes that bracket 433 MHz, or an end code, are
+  known, and the nearer of the two is taken, as the trim bench takes it. This needs two runs at
+  tt and three at ss_cold and ff_hot, where the successive approximation needed four.
+* The trim bench and the search read the carrier from 35 to 50 ns after a key edge at 2 ns, and
+  stop at 50 ns. From 35 ns the carrier is within 0.01% of its value over 50 to 100 ns at all
+  three corners. Their step limit stays at 10 ps (see below).
+* tx caps its step at 0.5 ns, so the 1.5 us before the first bit and the two 0 slots take few
+  steps, and leaves the carrier's step to the truncation error at the trtol of the analog
+  benches (``set xtrtol=7``). The cap is half the 1 ns tick of the Icarus shim, which must not be
+  stepped back by a whole tick.
+* The trim, search, tx, core and push decks use the KLU solver, which ran a search deck in 10.6 s
+  where Sparse took 15.4 s, to the same carrier in every printed digit. pnoise keeps Sparse,
+  because KLU breaks ``.noise``.
+* burst keeps its deck, since its 20 ps limit holds the burst carrier (``f_mhz``) and the second
+  harmonic.
+
+The CPU times below are user plus system time under GNU time of one ``signoff sim CONFIG BENCH
+--corner tt --samples 0 -j 1`` per bench, on an 8-core machine shared with other jobs, at commit
+11eeb07 (before) and b5441ad (after). power, pnoise and rtl are unchanged and were run once, at
+11eeb07, and flow once, at b5441ad. The estimate multiplies each by its runs in ``make test`` (a
+planted fault reruns its row at that row's corners) and adds pytest (23 s), the DRC, LVS and
+layout fault of bk_osc (17 s, at b5441ad) and the builds (4 s).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 12 12 12 12
+
+   * - Bench
+     - Runs in ``make test``
+     - Before, s a run
+     - After, s a run
+     - Before, min
+     - After, min
+   * - burst
+     - 16: three corners, 10 mismatch samples, coupling_cap_slip at three corners
+     - 214
+     - 114
+     - 57.0
+     - 30.5
+   * - tx
+     - 7: three corners, 4 mismatch samples
+     - 567
+     - 191
+     - 66.2
+     - 22.2
+   * - trim
+     - 3
+     - 440
+     - 159
+     - 22.0
+     - 7.9
+   * - model
+     - 6: three corners, sink_width_slip at three corners
+     - 232
+     - 145
+     - 23.1
+     - 14.5
+   * - core
+     - 3
+     - 152
+     - 46
+     - 7.6
+     - 2.3
+   * - power
+     - 2: tt, buffer_bias_unkeyed at tt
+     - 179
+     - 179
+     - 6.0
+     - 6.0
+   * - push
+     - 2: tt, ss_cold
+     - 48
+     - 44
+     - 1.6
+     - 1.5
+   * - pnoise, rtl, flow
+     - 1, 2 and 1
+     - 24, 2, 62
+     - 24, 2, 62
+     - 1.5
+     - 1.5
+   * - Whole ``make test``
+     -
+     -
+     -
+     - 186
+     - 87
+
+After the change, the runs at ss_cold took up to a fifth longer than those at tt (burst 132 s,
+tx 201 s, model 175 s, core 55 s), so the whole run is nearer 90 minutes. burst's own run, model's
+block decks and power still use Sparse. If KLU gains there the 30% that it gains in the search
+deck, their share falls by about 13 minutes; this was not run.
+
+The figures below come from one run of each bench at each corner given, at 11eeb07 and at
+b5441ad: burst, core and trim at tt, ss_cold and ff_hot, tx and model at tt and ss_cold, and push
+at tt. The tolerance is that of the figure's use: 0.05% for a carrier, 0.05 points for a carrier
+error or step, 1% for an output level, 0.5 ns for a start or stop, and exact equality for codes
+and bit errors. Every other figure that burst, core, model and push print is equal in every
+printed digit, except core's ``t_start_ns`` at ss_cold, which moved from 16.0542 to 16.0544 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14
+
+   * - Figure
+     - Corner
+     - Before
+     - After
+     - Tolerance
+   * - Searched code (burst, tx, core and model ``code``)
+     - tt, ss_cold, ff_hot
+     - 7, 3, 11
+     - 7, 3, 11
+     - equal
+   * - Searched carrier (the same benches' ``f_code_mhz``)
+     - tt
+     - 432.855 MHz
+     - 432.823 MHz
+     - 0.05%
+   * -
+     - ss_cold
+     - 434.790 MHz
+     - 434.786 MHz
+     - 0.05%
+   * -
+     - ff_hot
+     - 433.843 MHz
+     - 433.800 MHz
+     - 0.05%
+   * - trim ``code``
+     - tt, ss_cold, ff_hot
+     - 7, 3, 11
+     - 7, 3, 11
+     - equal
+   * - trim ``f_err_pct``
+     - tt
+     - 0.0336%
+     - 0.0410%
+     - 0.05 points
+   * -
+     - ss_cold
+     - 0.4135%
+     - 0.4125%
+     - 0.05 points
+   * -
+     - ff_hot
+     - 0.1948%
+     - 0.1848%
+     - 0.05 points
+   * - trim ``f_code0_mhz``, ``f_code15_mhz``
+     - tt
+     - 467.808, 400.528
+     - 467.764, 400.509
+     - 0.05%
+   * -
+     - ss_cold
+     - 450.542, 383.683
+     - 450.525, 383.665
+     - 0.05%
+   * -
+     - ff_hot
+     - 485.959, 418.558
+     - 485.882, 418.524
+     - 0.05%
+   * - trim ``f_step_pct``
+     - tt, ss_cold, ff_hot
+     - 1.1872, 1.2269, 1.1416
+     - 1.1878, 1.2264, 1.1424
+     - 0.05 points
+   * - tx ``bit_errors``
+     - tt, ss_cold
+     - 0, 0
+     - 0, 0
+     - equal
+   * - tx ``vout_pp_mv``
+     - tt
+     - 655.99
+     - 654.32
+     - 1%
+   * -
+     - ss_cold
+     - 591.05
+     - 590.42
+     - 1%
+   * - tx ``t_start_ns``
+     - tt
+     - 10.67
+     - 10.39
+     - 0.5 ns
+   * -
+     - ss_cold
+     - 12.87
+     - 12.92
+     - 0.5 ns
+   * - tx ``t_stop_ns``
+     - tt
+     - 3.30
+     - 3.56
+     - 0.5 ns
+   * -
+     - ss_cold
+     - 3.56
+     - 3.45
+     - 0.5 ns
+
+tx was not run at ff_hot, model not at ff_hot, and push not at ss_cold, before or after. No
+mismatch sample, planted fault or whole ``make test`` was run for these figures.
+
+Carrier read at a coarser step
+   *Symptom:* the search's carrier at tt, code 7, over 50 to 100 ns, read 432.855 MHz with a
+   10 ps step limit, 432.545 MHz with 20 ps, 431.349 MHz with 40 ps and 430.842 MHz with the
+   step left to the truncation error.
+   *Cause:* the phase error of the gear method grows with the square of the step.
+   *Fix:* the search and the trim bench keep the 10 ps limit and stop earlier instead.
+
+trtol option without effect in tx
+   *Symptom:* ``option trtol=7`` in the tx control block left the run at 357 s, as without it,
+   with the carrier stepped at 23 ps.
+   *Cause:* when a run starts, ngspice lowers trtol to 1 in any deck with XSPICE devices ("Reducing
+   trtol to 1 for xspice 'A' devices"), after the options are read.
+   *Fix:* ``set xtrtol=7``, which that step obeys. The carrier is then stepped at about 46 ps.
+
+tx start moved with the idle step
+   *Symptom:* with the idle stretches stepped at up to 0.5 ns and the carrier at trtol 1, tx
+   ``t_start_ns`` at tt read 10.17 ns against 10.67 ns, while the output after the key edge was
+   the same to the millivolt.
+   *Cause:* the key edge is placed by the Icarus shim's 1 ns tick, counted from the step at which
+   the bridge sees the clock edge, which moved it 0.2 ns. The start is read from an envelope of
+   one carrier period a window, whose samples move with the edge.
+   *Fix:* none in the bench. tx start and stop hold to 0.5 ns, as above.
