@@ -39,7 +39,7 @@ while code < 16
   alter vtune2 dc = high * (floor(code / 4) - 2 * floor(code / 8))
   alter vtune3 dc = high * floor(code / 8)
 
-  * from 35 ns the carrier is within 0.01% of its value over 50 to 100 ns; only the window is kept
+  * from 35 ns on, the carrier is within 0.01% of its value over 50 to 100 ns
   tran 10p 50n 33n
   wrdata code{$&code}.txt v(outp) v(outn)
   let code = code + 1

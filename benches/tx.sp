@@ -76,10 +76,11 @@ rantenna outp outn 74
 set wr_singlescale
 set wr_vecnames
 option numdgt=7 klu
-* ngspice lowers trtol to 1 in any deck with XSPICE devices; the analog benches step at its default of 7
+* ngspice lowers trtol to 1 in a deck with XSPICE devices, so the default of 7 that the analog
+* benches step at is set again here
 set xtrtol=7
-* the carrier's steps are left to the truncation error, and the idle stretches are capped at 0.5 ns,
-* half the Icarus tick, since the shim must never be stepped back by a whole tick
+* the carrier's steps are left to the truncation error. The cap of 0.5 ns is for the idle
+* stretches, and is half the Icarus tick, because the shim must not be stepped back by a whole tick.
 tran 50p 4610n 20n 0.5n
 wrdata tx.txt v(clk) v(outp) v(outn)
 .endc
