@@ -6,9 +6,9 @@ CELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 RTL := rtl/bk_seq.sv
 BUILD := build/rtl
 
-.PHONY: all cosim cells layout va
+.PHONY: all cosim cells layout extract va
 
-all: cosim cells layout va
+all: cosim cells layout extract va
 
 cosim: $(BUILD)/bk_seq_cosim.vvp
 
@@ -36,6 +36,14 @@ build/layout/bk_osc.gds: layout/bk_osc.py layout/bank.py layout/pcells.py layout
 
 build/layout/bk_buf.gds: layout/bk_buf.py layout/bk_osc.py layout/pcells.py layout/rules.py
 	python3 layout/bk_buf.py
+
+# the netlists that the rows simulate: the sign-off's own extraction of each drawn cell, with its
+# identical fingers grouped into one instance each, so that ngspice evaluates a group once
+extract: build/extracted/bk_osc.merged.spice build/extracted/bk_buf.merged.spice
+
+build/extracted/%.merged.spice: build/layout/%.gds scripts/merge_fingers.py
+	signoff extract signoff/$*.toml $* -D $*_netlist= --to build/extracted/magic --out build/signoff/extract_$*
+	python3 scripts/merge_fingers.py build/extracted/magic/$*.spice $@
 
 # the envelope model and the step bound of the model bench, for a generic CPU (openvaf's default
 # target is the build host's own)

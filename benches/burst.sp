@@ -92,7 +92,7 @@ xfollowreplican followmetern followgaten followsourcen 0 sg13_lv_nmos w=120u l=0
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=7 klu
 tran 10p 740n 0 20p
 wrdata burst.txt v(key) v(outp) v(outn) v(tp) v(tn) v(xbuf.sourcep) v(xbuf.sourcen) v(xbuf.sinkp)
 + v(xbuf.sinkn) i(vcoreground) i(vcore) i(virefpin) @n.xreplicap.nsg13_lv_nmos[vdss]

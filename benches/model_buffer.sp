@@ -51,7 +51,7 @@ xkeybuf keyd keyin logic 0 sg13g2_buf_4
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=7 klu
 tran 10p 300n 0 20p
 wrdata buffer.txt v(keyin) v(tp) v(tn) v(outp) v(outn) i(vbuffer)
 .endc

@@ -66,7 +66,7 @@ pre_osdi $ROOT/build/va/step_bound.osdi
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=7 klu
 tran 50p 2580n 0 5n
 wrdata compare.txt v(key) v(outp) v(outn) v(env) i(vdda) i(vmodel)
 .endc

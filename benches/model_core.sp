@@ -59,7 +59,7 @@ pre_osdi $ROOT/build/va/step_bound.osdi
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=7 klu
 tran 10p 165n 0 5n
 wrdata core.txt v(key) v(tp) v(tn) i(vcore) i(vtap)
 .endc

@@ -41,7 +41,7 @@ rantenna outp outn 74
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=7 klu
 tran 20p 1030n
 wrdata power_vdda.txt v(key) i(vdda) i(vkeybuf)
 .endc
