@@ -134,12 +134,19 @@ def fit_core(folder, header, netlist, code, vdd):
     (rise,), (fall,) = key_edges(t, measure.column(columns, "v(key)"), vdd, 1)
     steady = (rise + CORE_SETTLE, fall - STEADY_BEFORE_FALL)
 
-    # half-period envelope, for twice the samples on the growth
+    # half-period envelopes, for twice the samples on the growth
     carrier = measure.frequency(t, tank, *steady)
     t_env, env = measure.envelope(t, tank, 0.5 / carrier)
     amp = measure.steady(t_env, env, *steady)
-    tau_g, kick = growth_fit(t_env, env, rise, amp)
     tau_d = decay_fit(t_env, env, fall, amp)
+
+    # The growth is fitted on the output, as a fraction of its own level. The class-AB buffer's
+    # output reaches 90% while the tank is near 80%, so a fit on the tank starts the model late.
+    out = measure.column(columns, "v(outp)") - measure.column(columns, "v(outn)")
+    t_out, out_env = measure.envelope(t, out, 0.5 / carrier)
+    out_level = measure.steady(t_out, out_env, *steady)
+    tau_g, kick = growth_fit(t_out, out_env, rise, out_level)
+    kick *= amp / out_level
     return {"freq": carrier, "amp": amp, "kick": kick, "tau_g": tau_g, "tau_d": tau_d,
             "i_on": measure.mean(t, current, *steady), "i_off": measure.mean(t, current, t[0], rise - 1e-9)}
 

@@ -52,7 +52,7 @@ vwindow window 0 pwl(0 0 9.5n 0 9.6n 1)
 .model stepmod step_bound step=20p threshold=0.5
 nstep window 0 stepmod
 
-.save v(key) v(tp) v(tn) i(vcore) i(vtap)
+.save v(key) v(tp) v(tn) v(outp) v(outn) i(vcore) i(vtap)
 
 .control
 pre_osdi $ROOT/build/va/step_bound.osdi
@@ -61,7 +61,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7 klu
 tran 10p 165n 0 5n
-wrdata core.txt v(key) v(tp) v(tn) i(vcore) i(vtap)
+wrdata core.txt v(key) v(tp) v(tn) v(outp) v(outn) i(vcore) i(vtap)
 .endc
 
 .end

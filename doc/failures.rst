@@ -241,6 +241,15 @@ Model late with a growth fit up to 90%
    reaches 90% while the tank is only at 60% to 75% of its level.
    *Fix:* the fit spans 20% to 80% of the level, on the envelope of each half period.
 
+Model late with the class-AB buffer
+   *Symptom:* with the class-AB buffer the model started 12.14 ns after the key against 9.28 ns
+   for the transistors at tt, a start error of 30.8%.
+   *Cause:* the output of the class-AB buffer reaches 90% of its level while the tank is at 79%
+   of its own (core bench at tt), and the logistic fitted to the tank's growth reaches 90% only
+   at 12.2 ns.
+   *Fix:* the growth and kick level are fitted to the output's envelope from the core bench, as
+   fractions of its level, and the tank's level carries them. The start error at tt is 2.6%.
+
 Too few small-signal pairs from a linear sweep
    *Symptom:* the transfer fit refused a synthetic buffer that saturates at 35 mV, for want of
    pairs below its knee.
