@@ -16,11 +16,11 @@ vkey keysrc 0 dc {vdd} pulse(0 {vdd} 2n 0.5n 0.5n 1 2)
 rkey keysrc keyin 50
 xkeybuf key keyin vdda 0 sg13g2_buf_4
 
-* code 7, the code that the search of burst and tx finds at tt
+* code 6, the code that the search of burst and tx finds at tt
 vtune3 tunesrc3 0 0
 vtune2 tunesrc2 0 {vdd}
 vtune1 tunesrc1 0 {vdd}
-vtune0 tunesrc0 0 {vdd}
+vtune0 tunesrc0 0 0
 rtune3 tunesrc3 tune3 50
 rtune2 tunesrc2 tune2 50
 rtune1 tunesrc1 tune1 50

@@ -5,8 +5,8 @@ power, VDDA: bk_tx keyed for one 1 bit and one 0 bit
 .include ../ip/bk_buf.sp
 .include ../ip/bk_tx.sp
 
-* trim code 7, the typical corner's own
-.param tune3=0 tune2=1 tune1=1 tune0=1
+* trim code 6, the typical corner's own
+.param tune3=0 tune2=1 tune1=1 tune0=0
 
 vdda vdda 0 {vdd}
 vkeybuf keysupply 0 {vdd}

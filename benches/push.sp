@@ -8,7 +8,7 @@
 * the supply is swept by alterparam in the control block: 1.2, 1.08 and 1.32 V
 .param vsup=1.2
 
-* trim code 7 (0111), the tt code
+* trim code 7 (0111), the middle of the range
 .param tune3=0 tune2=1 tune1=1 tune0=1
 
 vsupply supply 0 {vsup}

@@ -99,10 +99,11 @@ Parameters
      - core bench, median of the tank envelope in the steady window
    * - kick
      - tank envelope :math:`A_{kick}` that the kick leaves at a rising key
-     - core bench, logistic fit of the growth, its value at the key edge
+     - core bench, logistic fit of the output's growth, its value at the key edge, scaled to the
+       tank level
    * - tau_g
      - logistic growth constant
-     - core bench, logistic fit of the growth
+     - core bench, logistic fit of the output's growth
    * - tau_d
      - ring-down constant of the tank with the key low
      - core bench, exponential fit after the falling key
@@ -137,15 +138,18 @@ card of the compare and pattern decks.
 The core bench is bk_osc (extracted) on bk_coil, loaded by bk_buf and the 74 ohm antenna with the
 same wire loads as bk_tx. A kit sg13g2_buf_4 keys it high from 10 ns to 130 ns through 50 ohm. The
 time step is held to 20 ps from 9.5 ns, and the record ends at 165 ns, once the tank has rung down.
-The tank envelope is the peak of TP - TN in each half carrier period. The logistic is fitted as a
-straight line through the logit :math:`\ln(A/(A_{ss} - A))` over 20% to 80% of the steady level,
-the range in which the output reaches 90%. The ring-down is fitted through :math:`\ln A` from 80%
-down to 5%. The core's supply current is the sum of its VDDA and coil tap currents, on in the
+The tank and output envelopes are the peaks of TP - TN and OUTP - OUTN in each half carrier
+period. The logistic is fitted to the output, as a straight line through the logit
+:math:`\ln(E/(E_{ss} - E))` over 20% to 80% of the output's steady level, and its value at the key
+edge, as a fraction of that level, is carried to the tank level as the kick. The class-AB buffer's
+output reaches 90% while the tank is near 80% of its own level, so a fit on the tank would start
+the model late (doc/failures.rst). The ring-down is fitted to the tank through :math:`\ln A` from
+80% down to 5%. The core's supply current is the sum of its VDDA and coil tap currents, on in the
 steady window and off before the key edge.
 
 The buffer bench is bk_buf alone with the antenna. NBIAS comes from a kit sg13_lv_nmos of the
 tail's 6u/0.25u unit, diode-connected at 100 uA, through the core's own 1 kohm and 20 pF filter,
-because the buffer's charge compensation works into that capacitance. TP and TN are driven
+which also feeds the sink gates through their bias resistors. TP and TN are driven
 differentially about VDDA through 50 ohm at the fitted carrier, and KEYD comes from a kit buffer.
 The drive holds the steady tank level while the key is high from 40 ns to 100 ns, which gives the
 on current and the switching constant, and stays on with the key low, which gives the leak and
@@ -206,9 +210,10 @@ the tx bench (measure.keyed_slots, with the same 75 mV threshold).
      - model.pattern_errors
      - 0
 
-The planted fault sink_width_slip (tests/faults/sink_width_slip.patch) narrows the buffer sinks
-tenfold. The buffer bench then fits a buffer that saturates below the threshold, and the model
-keys none of the ones in the pattern.
+The planted fault key_load_slip (tests/faults/key_load_slip.patch) writes the estimated wire load
+on KEYD in bk_tx as 20 pF instead of 20 fF. The block benches, which wire the cells themselves,
+fit the model as before, while every burst of bk_tx in the compare deck starts late, and
+model_start is missed.
 
 Results
 -------
