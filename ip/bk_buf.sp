@@ -44,7 +44,7 @@ xhinvn holdoff holdon VSS VSS sg13_lv_nmos w=1u l=0.13u
 xhinvp holdoff holdon VDDA VDDA sg13_lv_pmos w=2u l=0.13u
 
 * drain switches
-* 320u keeps the drop near 30 mV at the follower's 6 mA positive peak
+* 320u drops 30 to 50 mV over the corners at the follower's 6.3 mA positive peak
 xdrainp drainp keyb VDDA VDDA sg13_lv_pmos w=320u l=0.13u ng=64
 xdrainn drainn keyb VDDA VDDA sg13_lv_pmos w=320u l=0.13u ng=64
 
@@ -56,14 +56,14 @@ xfollown drainn TN sourcen VSS sg13_lv_nmos w=120u l=0.25u ng=24
 
 * sink switches
 * keyed here, never at the sink gate, because the gate stays coupled to the ringing tank
-* 640u drops under 20 mV at the 7 mA negative peak, where the headroom is spent
+* 640u drops about 20 mV at the sink's peak current, where the headroom is spent
 xswitchp sourcep keyon sinkp VSS sg13_lv_nmos w=640u l=0.13u ng=128
 xswitchn sourcen keyon sinkn VSS sg13_lv_nmos w=640u l=0.13u ng=128
 
 * sinks
 * 18 units of the 6u/0.25u reference diode for 1.8 mA at rest
 * each gate takes the opposite tank side through 0.25 pF, so the sink pulls the load's negative
-* half wave and the follower never cuts off; 20 kohm of rhigh holds the gate's mean at NBIAS
+* half wave while the follower keeps conducting; 20 kohm of rhigh holds the gate's mean at NBIAS
 xsinkp sinkp gatep VSS VSS sg13_lv_nmos w=108u l=0.25u ng=36
 xsinkn sinkn gaten VSS VSS sg13_lv_nmos w=108u l=0.25u ng=36
 xcrossp TN gatep cap_cmim w=13u l=13u
