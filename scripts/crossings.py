@@ -57,9 +57,9 @@ def main():
              "The shortest bench of each block (burst for the oscillator and buffer, trim for the capacitor",
              "bank) at the crossings of the specification's supply, temperature and passive ranges that the",
              "sign-off corners leave out. These runs are made by ``make crossings`` outside CI, with the",
-             "corners of signoff/crossings/crossings.toml, and each figure below is signoff's own. bk_osc is",
-             "simulated as extracted from its layout and the buffer and coil as schematic, which is why signoff",
-             "calls each row \"met on the schematic\".",
+             "corners of signoff/crossings/crossings.toml, and each figure below is signoff's own. bk_osc and",
+             "bk_buf are simulated as extracted from their layouts and the coil as schematic, which is why",
+             "signoff calls each row \"met on the schematic\".",
              "burst runs at the code that its own search finds, and trim at every code.",
              f"The figures below are from one run of ``make crossings`` on {source}.", ""]
     for case, words in CASES.items():
