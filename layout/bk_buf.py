@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,8 +8,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import pcells  # noqa: E402
-from bk_osc import (COLOURS, LAYER, box, cmim, drop, label, mos, place, snap, span, tap, tie,  # noqa: E402
-                    via, wire, write)
+from bk_osc import box, cmim, drop, finish, label, mos, place, snap, span, tap, tie, via, wire  # noqa: E402
 
 GDS = ROOT / "build/layout/bk_buf.gds"
 PLOT = ROOT / "doc/bk_buf_layout.png"
@@ -492,48 +490,10 @@ def draw(cell):
         label(cell, text, layer, x, y)
 
 
-def plot(cell, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    from matplotlib.collections import PolyCollection
-
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    figure, axes = plt.subplots(figsize=(8.5, 8.5 * (y1 - y0) / (x1 - x0) + 0.6), dpi=100)
-    layers = dict(LAYER, mim=(36, 0))
-    for name in ["nwell", "activ", "poly", "m1", "m2", "m3", "m4", "m5", "mim", "tm1"]:
-        polygons = cell.get_polygons(layer=layers[name][0], datatype=layers[name][1])
-        if polygons:
-            axes.add_collection(PolyCollection([p.points for p in polygons], facecolors=COLOURS[name],
-                                               edgecolors="none", alpha=0.45, label=name))
-    axes.set_xlim(x0, x1)
-    axes.set_ylim(y0, y1)
-    axes.set_aspect("equal")
-    axes.set_xlabel("x (um)")
-    axes.set_ylabel("y (um)")
-    axes.set_title("bk_buf layout, drawn by layout/bk_buf.py")
-    axes.legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=7, frameon=False)
-    figure.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=100, bbox_inches="tight")
-    plt.close(figure)
-
-
 def main():
     cell = gdstk.Cell("bk_buf")
     draw(cell)
-    write(cell, GDS)
-    plot(cell, PLOT)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"area_um2 = {(x1 - x0) * (y1 - y0):.0f}")
-    print(f"width_um = {x1 - x0:.2f}")
-    print(f"height_um = {y1 - y0:.2f}")
-
-    # the project's own measure of LU.b and the wide-line spaces, on the file just written
-    result = subprocess.run([sys.executable, str(HERE / "rules.py"), str(GDS)], capture_output=True, text=True)
-    print(result.stdout, end="")
-    print(result.stderr, end="", file=sys.stderr)
-    return result.returncode
+    return finish(cell, GDS, PLOT)
 
 
 if __name__ == "__main__":

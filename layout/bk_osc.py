@@ -468,7 +468,7 @@ def plot(cell, path):
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title("bk_osc layout, drawn by layout/bk_osc.py")
+    axes.set_title(f"{cell.name} layout, drawn by layout/{cell.name}.py")
     axes.legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=7, frameon=False)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -505,21 +505,26 @@ def join_bank(cell):
         cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer, texttype=25))
 
 
-def main():
-    cell = upper()
-    join_bank(cell)
-    write(cell, GDS)
-    plot(cell, PLOT)
+def finish(cell, gds, picture):
+    """Write the cell and its plot, print its size, and measure the two rules on the file written."""
+    write(cell, gds)
+    plot(cell, picture)
     (x0, y0), (x1, y1) = cell.bounding_box()
     print(f"area_um2 = {(x1 - x0) * (y1 - y0):.0f}")
     print(f"width_um = {x1 - x0:.2f}")
     print(f"height_um = {y1 - y0:.2f}")
 
     # the project's own measure of LU.b and the wide-line spaces, on the file just written
-    result = subprocess.run([sys.executable, str(HERE / "rules.py"), str(GDS)], capture_output=True, text=True)
+    result = subprocess.run([sys.executable, str(HERE / "rules.py"), str(gds)], capture_output=True, text=True)
     print(result.stdout, end="")
     print(result.stderr, end="", file=sys.stderr)
     return result.returncode
+
+
+def main():
+    cell = upper()
+    join_bank(cell)
+    return finish(cell, GDS, PLOT)
 
 
 if __name__ == "__main__":
