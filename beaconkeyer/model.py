@@ -25,8 +25,9 @@ STEADY_AFTER_RISE = 150e-9
 STEADY_BEFORE_FALL = 5e-9
 OFF_AFTER_FALL = 100e-9
 
-# core bench: the key is high from 10 ns to 130 ns, steady from 60 ns after the rising edge
-CORE_SETTLE = 60e-9
+# core bench: the key is high from 10 ns to 310 ns, steady from 150 ns after the rising edge, as in
+# the compare deck, because the output settles about 6% lower over its first 150 ns
+CORE_SETTLE = 150e-9
 
 # buffer bench: the drive holds the tank level while the key is high from 40 ns to 100 ns, then
 # sweeps from 1.25% to 125% of that level from 160 ns to 300 ns under a key high again from 150 ns.

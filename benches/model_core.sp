@@ -27,8 +27,8 @@ xwbias nbias 0 cparasitic c=20f
 xwoutp outp 0 cparasitic c=50f
 xwoutn outn 0 cparasitic c=50f
 
-* key high from 10 to 130 ns, and the record cut once the tank has rung down
-vkeysrc keysrc 0 pulse(0 {vdd} 10n 0.5n 0.5n 119.5n 1u)
+* key high from 10 to 310 ns, and the record cut once the tank has rung down
+vkeysrc keysrc 0 pulse(0 {vdd} 10n 0.5n 0.5n 299.5n 1u)
 rkeysrc keysrc keyin 50
 xkeybuf key keyin logic 0 sg13g2_buf_4
 
@@ -60,7 +60,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7 klu
-tran 10p 165n 0 5n
+tran 10p 345n 0 5n
 wrdata core.txt v(key) v(tp) v(tn) v(outp) v(outn) i(vcore) i(vtap)
 .endc
 
