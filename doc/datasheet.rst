@@ -113,12 +113,13 @@ Results
 -------
 
 Every figure below comes from one run of ``.ci/run`` (``make test``) on a clean clone at commit
-9418b51, in 1612 s on 8 cores. The source column says what was simulated. "Extracted core" means
-that bk_osc is simulated as extracted from its layout (capacitance only), while the buffer, the
-coil model, the key buffer and the sequencer are schematic transistors with estimated wire loads.
-The sign-off tool labels those rows "met on the schematic" because part of the circuit stays
-schematic. burst, tx, core and model run at the code that their own search finds at each corner
-(7, 3 and 11), and push runs at code 7 as its row asks for a fixed code.
+599e6d9, in 17.6 minutes on 8 cores and 87 CPU minutes. The source column says what was
+simulated. "Extracted" means that bk_osc and bk_buf are both simulated as extracted from their
+layouts (capacitance only), while the coil model, the key buffer and the sequencer are schematic
+transistors with estimated wire loads. The sign-off tool labels those rows "met on the schematic"
+because part of the circuit stays schematic. burst, tx, core and model run at the code that their
+own search finds at each corner (6, 2 and 10), and push runs at code 7 as its row asks for a
+fixed code.
 
 .. list-table::
    :header-rows: 1
@@ -132,118 +133,154 @@ schematic. burst, tx, core and model run at the code that their own search finds
      - Source
    * - Carrier error after trim (trim ``f_err_pct``)
      - at most 1%
-     - 0.03%, code 7
-     - 0.41%, code 3
-     - 0.19%, code 11
-     - extracted core
+     - 0.27%, code 6
+     - 0.17%, code 2
+     - 0.01%, code 10
+     - extracted
    * - Carrier at codes 0 and 15 (trim)
      -
-     - 467.8, 400.5 MHz
-     - 450.5, 383.7 MHz
-     - 486.0, 418.6 MHz
-     - extracted core
+     - 461.2, 396.3 MHz
+     - 444.0, 379.7 MHz
+     - 479.5, 414.3 MHz
+     - extracted
    * - Carrier in the burst run (burst ``f_mhz``)
      -
-     - 432.6 MHz
-     - 434.5 MHz
-     - 433.6 MHz
-     - extracted core
+     - 431.6 MHz
+     - 433.5 MHz
+     - 432.8 MHz
+     - extracted
    * - Differential output, peak to peak (burst ``vout_pp_mv``)
      - at least 300 mV
-     - 656 mV
-     - 591 mV
-     - 705 mV
-     - extracted core
+     - 876 mV
+     - 820 mV
+     - 862 mV
+     - extracted
+   * - Third harmonic of the output (burst ``h3_dbc``)
+     - at most -30 dBc (own row)
+     - -49.0 dBc
+     - -40.9 dBc
+     - -40.6 dBc
+     - extracted
+   * - Third harmonic, 10 mismatch samples (burst ``h3_dbc``)
+     - at most -30 dBc (own row)
+     - worst -46.5 dBc
+     -
+     -
+     - extracted
+   * - Second harmonic, 10 mismatch samples (burst ``h2_dbc``)
+     - at most -30 dBc
+     - worst -49.0 dBc
+     -
+     -
+     - extracted
    * - Key rise to 90% of the output (burst ``t_start_ns``)
      - at most 40 ns
-     - 9.2 ns
-     - 11.6 ns
-     - 8.7 ns
-     - extracted core
+     - 9.3 ns
+     - 11.3 ns
+     - 7.3 ns
+     - extracted
    * - Key fall to below 10% of the output (burst ``t_stop_ns``)
      - at most 40 ns
-     - 1.8 ns
+     - 2.7 ns
      - 1.6 ns
-     - 1.9 ns
-     - extracted core
+     - 2.6 ns
+     - extracted
    * - Tank ring-down to 10%, beside t_stop (burst ``t_ring_ns``)
      -
-     - 15.2 ns
      - 16.0 ns
-     - 15.6 ns
-     - extracted core
+     - 16.0 ns
+     - 15.9 ns
+     - extracted
+   * - Follower sources' largest difference over the 50 ns before a second burst (burst ``source_offset_mv``)
+     - at most 20 mV (own row)
+     - 0.001 mV
+     - 0.31 mV
+     - 0.001 mV
+     - extracted
+   * - Follower's least current over the cycle (burst ``follower_min_ma``)
+     -
+     - 0.075 mA
+     - 0.065 mA
+     - 0.072 mA
+     - extracted
+   * - Sink drain margin at the sink's own peak current (burst ``sink_margin_mv``)
+     -
+     - 72 mV
+     - -37 mV
+     - 206 mV
+     - extracted
    * - Tank start, key rise to 90% (core ``t_start_ns``, signoff/bk_osc.toml)
      - at most 40 ns
-     - 14.2 ns
-     - 16.1 ns
-     - 13.8 ns
-     - extracted core
+     - 14.3 ns
+     - 15.7 ns
+     - 13.5 ns
+     - extracted core, schematic buffer
+   * - Buffer alone, 0.7 V peak differential drive (buf ``vout_pp_mv``, signoff/bk_buf.toml)
+     - at least 300 mV
+     - 726 mV
+     - 765 mV
+     - 653 mV
+     - extracted buffer
    * - Differential tank amplitude, peak (burst ``amp_tank_mv``)
      -
-     - 861 mV
-     - 766 mV
-     - 961 mV
-     - extracted core
+     - 856 mV
+     - 765 mV
+     - 947 mV
+     - extracted
    * - Tail current (burst ``tail_ma``)
      -
      - 0.81 mA
      - 0.71 mA
      - 0.91 mA
-     - extracted core
-   * - Buffer sink margin at the negative peak (burst ``sink_margin_mv``)
-     -
-     - 237 mV
-     - 127 mV
-     - 334 mV
-     - extracted core
+     - extracted
    * - Pushing, 1.08 to 1.32 V at code 7 (push ``push_pct``)
      - at most 1%
-     - 0.002%
-     - 0.028%
+     - 0.006%
+     - 0.042%
      - not a row
-     - extracted core
-   * - Second harmonic, 10 mismatch samples (burst ``h2_dbc``)
-     - at most -30 dBc
-     - worst -46.8 dBc
-     -
-     -
-     - extracted core
+     - extracted
    * - Power keyed on (power ``p_on_mw``)
      - at most 16 mW
-     - 11.94 mW
+     - 7.59 mW
      -
      -
-     - extracted core
+     - extracted
+   * - Efficiency: antenna power at the burst's output over the power keyed on
+     -
+     - 17% (1.30 of 7.59 mW)
+     -
+     -
+     - extracted
    * - Current keyed off, sequencer clocked (power ``i_off_ua``)
      - at most 10 uA
-     - 2.06 uA
+     - 5.17 uA
      -
      -
-     - extracted core
+     - extracted
    * - Six bits keyed wrongly, slot rule (tx ``bit_errors``)
      - 0
      - 0
      - 0
      - 0
-     - extracted core
+     - extracted
    * - Six bits, 4 mismatch samples (tx ``bit_errors``)
      - 0
      - 0 in each
      -
      -
-     - extracted core
+     - extracted
    * - Worst start and stop from the slot edges (tx ``t_start_ns``, ``t_stop_ns``)
      -
-     - 10.7, 3.3 ns
-     - 12.9, 3.6 ns
-     - 10.2, 3.0 ns
-     - extracted core
+     - 10.1, 3.8 ns
+     - 12.8, 3.0 ns
+     - 8.6, 4.1 ns
+     - extracted
    * - Model start against the transistors, worst burst (model ``start_err_pct``)
      - at most 20%
-     - 2.3%
-     - 6.1%
-     - 2.3%
-     - model and extracted core
+     - 1.3%
+     - 4.6%
+     - 12.3%
+     - model and extracted
    * - 32-bit pattern keyed wrongly by the model (model ``pattern_errors``)
      - 0
      - 0
@@ -252,10 +289,10 @@ schematic. burst, tx, core and model run at the code that their own search finds
      - model, sequencer in Icarus
    * - Supply keyed on, model and transistors (model ``i_on_model_ma``, ``i_on_tx_ma``)
      -
-     - 10.14, 9.95 mA
-     - 8.72, 8.75 mA
-     - 11.38, 11.11 mA
-     - model and extracted core
+     - 6.85, 6.29 mA
+     - 6.33, 5.71 mA
+     - 6.92, 6.58 mA
+     - model and extracted
    * - Sequencer testbench, failed checks of 1993 (rtl ``failures``)
      - 0
      - 0
@@ -280,12 +317,24 @@ schematic. burst, tx, core and model run at the code that their own search finds
      -
      -
      - OpenROAD flow
-   * - Worst terminal-pair voltage of a thin-oxide device (burst ``stress_v``)
+   * - Worst gate-source, gate-drain or drain-source voltage of a thin-oxide device (burst ``stress_v``)
      - at most 1.65 V (own row)
-     - 1.39 V
-     - 1.50 V
+     - 1.32 V
+     - 1.21 V
      - 1.47 V
-     - extracted core
+     - extracted
+   * - Gate to bulk, drain or source junction to bulk (burst ``gate_bulk_v``, ``junction_v``)
+     -
+     - 1.63, 1.63 V
+     - 1.46, 1.46 V
+     - 1.80, 1.80 V
+     - extracted
+   * - Worst forward bias of a drain or source junction (burst ``forward_v``)
+     -
+     - 0.23 V
+     - 0.25 V
+     - 0.16 V
+     - extracted
    * - Phase noise at 1 MHz offset (pnoise ``pn_1m_dbc``)
      - at most -120 dBc/Hz, stretch
      - -129.2 dBc/Hz
@@ -306,35 +355,46 @@ Curves
 
 .. figure:: tx_tt.png
 
-   The whole transmitter keying 1 0 1 1 1 0 at 2 Mb/s, tt, extracted core (tx bench, .ci/run at 9418b51).
+   The whole transmitter keying 1 0 1 1 1 0 at 2 Mb/s, tt, extracted core and buffer (tx bench,
+   .ci/run at 599e6d9).
 
 .. figure:: model_start.png
 
    Start-up of the output envelope, transistors against the envelope model, tt (model bench,
-   .ci/run at 9418b51).
+   .ci/run at 599e6d9).
 
 .. figure:: carrier_codes.png
 
-   Carrier against TUNE[3:0] at the three corners, extracted core (trim bench, .ci/run at 9418b51).
+   Carrier against TUNE[3:0] at the three corners, extracted core and buffer (trim bench, .ci/run
+   at 599e6d9).
 
 .. figure:: supply_current.png
 
-   Supply current through a 1 and a 0 bit at tt: VDDA of bk_tx with the extracted core, and
-   VDDD of the sequencer as kit standard cells (power bench, .ci/run at 9418b51).
+   Supply current through a 1 and a 0 bit at tt: VDDA of bk_tx with the extracted core and
+   buffer, and VDDD of the sequencer as kit standard cells (power bench, .ci/run at 599e6d9).
 
 .. figure:: bk_osc_layout.png
 
    Layout of the oscillator core bk_osc, 186.7 um by 241.9 um (layout/bk_osc.py).
+
+.. figure:: bk_buf_layout.png
+
+   Layout of the buffer bk_buf, 246.8 um by 196.2 um (layout/bk_buf.py).
 
 Notes on the figures
 --------------------
 
 The device stress figure is the worst gate-source, gate-drain or drain-source voltage of any
 thin-oxide device in the core and buffer over the burst record, computed from node voltages of
-the extracted core and the schematic buffer. It is held to 1.65 V, the kit's gate-source rating
-for these devices (SG13G2 Process Specification, sections 2.1 and 2.2). Drain and source
-junctions to the substrate are printed apart (burst ``junction_v``, at most 1.81 V at ff_hot),
-because the tank nodes swing above VDDA and the same document rates those junctions at 12 V.
+the extracted core and buffer. It is held to 1.65 V, the kit's gate-source rating for these
+devices (SG13G2 Process Specification, sections 2.1 and 2.2). It does not count gate to bulk,
+which is printed apart (burst ``gate_bulk_v``): the gates of the pair and of the followers sit on
+the tank, up to 1.80 V above the substrate at ff_hot, while their inverted channels take the
+gate voltage against source and drain. Drain and source junctions to the substrate are printed
+apart too (burst ``junction_v``, at most 1.80 V at ff_hot), because the tank nodes swing above
+VDDA and the same document rates those junctions at 12 V. The most forward-biased junction
+(burst ``forward_v``, at most 0.25 V) is the drain of a follower, which the tank's ring-down lifts
+above VDDA through the follower's gate-drain capacitance while its drain switch is open.
 
 The phase noise is an estimate, not a periodic noise analysis, which ngspice does not have. It
 applies Leeson's linear time-invariant relation to the noise densities that .noise gives at the
@@ -344,8 +404,9 @@ started by the key edge and kick.
 
 The keyed-off current counts VDDA from 100 ns after the falling key, so the burst's own stop is
 left out, and VDDD (the sequencer and the key buffer) over the whole clock period of the 0 bit,
-with both clock edges. i_off is 1.39 uA on VDDA, most of it the rhigh divider that holds the off
-bank switches at mid-supply, and 0.67 uA on VDDD.
+with both clock edges. i_off is 4.49 uA on VDDA, of which about 1.5 uA is the rhigh divider that
+holds the off bank switches at mid-supply and about 3 uA the unit follower and its sink that hold
+the buffer's tied sources at their operating level, and 0.67 uA on VDDD.
 
 The flow's violation count covers the detailed router's violations, its final DRC report and
 antenna nets. The KLayout density rules of the kit are chip-level rules, met once the chip is
@@ -354,7 +415,9 @@ worst slack is the hold of the synchroniser's second flop.
 
 The envelope model (doc/model.rst) fixes four constants rather than fitting them: the key
 smoothing width and lag, and the kick window and strength. Everything else is fitted at each
-corner from the core and buffer benches.
+corner from the core and buffer benches. Its growth is fitted to the core bench's output rather
+than to the tank, because the class-AB buffer's output reaches 90% while the tank is near 80%.
+At ff_hot the model starts 12.3% late against bk_tx, the most of any corner (doc/model.rst).
 
 Changes from the original design
 --------------------------------
@@ -386,7 +449,7 @@ NMOS tank
    (section 2.5). beaconkeyer uses a cross-coupled NMOS pair on a centre-tapped coil with the tap
    at VDDA. Each tank node swings about VDDA, so the swing is not clipped by the supply, and the
    tail current alone sets the amplitude.
-   The output is 656 mV pp at tt, against the original's 325 mV pp (section 4.4), which meets
+   The output is 876 mV pp at tt, against the original's 325 mV pp (section 4.4), which meets
    the original's own wish for more output power (section 6.1). The swing above VDDA put 1.85 V
    on some thin-oxide devices at ff_hot in the first circuit, so the kick sits under a cascode
    and the off bank switches are held at mid-supply (design review R13).
@@ -405,3 +468,16 @@ Trim bank
    of about 100 fF per side for the least significant bit. The trimmed carrier stays within 1%
    of 433 MHz at every corner, and the bank's off switch nodes are fed through high-value
    resistors so that off bits stay nearly lossless.
+
+Buffer
+   The original adds a voltage buffer to each oscillator output, sized for a few milliamps, to
+   drive the antenna (section 2.5). beaconkeyer's first buffer was a class-A source follower with
+   4.5 mA sinks, whose sinking side cut off at every negative peak of its 656 mV pp output and put
+   the third harmonic at -23 dBc (design review R21). The buffer is now class AB: each sink gate
+   also takes the opposite tank side through 0.25 pF, so the sink pulls the load's negative half
+   wave and the follower the positive one, with 1.8 mA at rest a side. The output rose to 876 mV pp
+   with the third harmonic at -49 dBc at tt, and the power keyed on fell from 11.94 mW to 7.59 mW,
+   so 17% of it reaches the antenna, against 6.1% before.
+   It is keyed in order (the sinks last on and first off) and ties its two sources together at
+   their operating level while off, so every burst starts from equal sources (R22, C1), and it is
+   drawn and extracted (R23).

@@ -149,8 +149,13 @@ Class-AB sink drive out of balance
    *Cause:* the sink's added current must match the load's negative half wave, which sets the
    product of the sink's transconductance and the cross capacitor's division.
    *Fix:* 0.25 pF cross capacitors (13 um), 1.8 mA sinks (18 diode units), 120 um followers and
-   the 20 pF couplings. On the schematic buffer and the extracted core this gave h3 of -41.1,
-   -36.5 and -43.6 dBc at tt, ss_cold and ff_hot with 5.8 mA in the buffer at tt.
+   the 20 pF couplings. On the schematic buffer and the extracted core, in the same kind of
+   design runs at the corner's code of that time (7, 3 and 11), this gave h3 of -41.1, -36.5 and
+   -43.6 dBc at tt, ss_cold and ff_hot with 5.8 mA in the buffer at tt. The trade-off is that the
+   follower's current falls to about 0.07 mA over part of the cycle (burst ``follower_min_ma``).
+   A 16 um cross capacitor doubled that floor (0.31 mA at tt, 0.32 mA at ss_cold, in the same kind
+   of design run) but put h3 at -33.3 and -30.8 dBc and the buffer at 6.5 mA, so 13 um stands. A
+   higher floor at the same h3 needs more sink current at rest, which the 8 mW aim does not leave.
 
 Keying interlock without an operating point
    *Symptom:* the first keying logic, in which the sink switches waited on the drain switch gate
@@ -169,7 +174,9 @@ Ties closed before the drains opened
    *Fix:* the tie gate is the NOR of the key and the drain gate's inverse, so it closes only once
    the drain switches are off. At a falling key the drains then open 0.20 ns (tt), 0.24 ns
    (ss_cold) and 0.20 ns (ff_hot) after the sinks let go, and the ties close 0.17 ns, 0.27 ns and
-   0.13 ns after that, at the gates' half-supply crossings.
+   0.13 ns after that, at the gates' half-supply crossings. These times come from transient runs
+   of the schematic buffer on the extracted core at each corner, made while designing and not
+   kept in the project.
 
 Sink in triode at its own peak at ss_cold
    *Symptom:* the class-AB sink's drain falls 56 mV below its saturation voltage at its peak
@@ -249,6 +256,15 @@ Model late with the class-AB buffer
    at 12.2 ns.
    *Fix:* the growth and kick level are fitted to the output's envelope from the core bench, as
    fractions of its level, and the tank's level carries them. The start error at tt is 2.6%.
+
+Model level read before the output settled
+   *Symptom:* after the growth was fitted to the output, the model still started 15.8% late at
+   ff_hot (8.49 ns against 7.33 ns) and 2.6% late at tt.
+   *Cause:* the class-AB buffer's output starts about 6% above its steady level and settles over
+   some 150 ns, and the core bench read its levels from 60 ns after the key edge, while the
+   compare deck reads them from 150 ns.
+   *Fix:* the core bench is keyed for 300 ns and reads its levels from 150 ns. One run each at
+   ff_hot and tt gave 12.3% and 1.3%.
 
 Too few small-signal pairs from a linear sweep
    *Symptom:* the transfer fit refused a synthetic buffer that saturates at 35 mV, for want of
@@ -368,6 +384,18 @@ After the change, the runs at ss_cold took up to a fifth longer than those at tt
 tx 201 s, model 175 s, core 55 s), so the whole run is nearer 90 minutes. burst's own run, model's
 block decks and power still use Sparse. If KLU gains there the 30% that it gains in the search
 deck, their share falls by about 13 minutes; this was not run.
+
+With the buffer drawn, three more changes followed. Magic writes every finger of a drawn device
+as a device of its own, 578 in the buffer, and a 100 ns burst at tt with the buffer so extracted
+took 120 s against 36 s with the same netlist after scripts/merge_fingers.py grouped the identical
+fingers of each device into one instance with m (the kit's model multiplies the device and
+divides its mismatch spread by the square root of m). The two gave the same output level (445.5
+mV), carrier (427.66 MHz), h3 (-45.7 dBc) and start (9.65 ns). burst, power and the model's block
+and compare decks moved to KLU as well: burst at tt with Sparse gave every printed figure to the same digits as with KLU, in
+147 s of CPU against 117 s. The planted
+circuit faults moved into the macro netlist and now aim at power (two runs at tt) and model
+(three), where they aimed at burst and model. The clean-clone run at 599e6d9 then took 87 CPU
+minutes for the whole of ``.ci/run`` (17.6 minutes on 8 cores).
 
 The figures below come from one run of each bench at each corner given, at 11eeb07 and at
 b5441ad: burst, core and trim at tt, ss_cold and ff_hot, tx and model at tt and ss_cold, and push

@@ -136,8 +136,10 @@ The script puts in only what the fits give: the carrier and drive of the buffer 
 card of the compare and pattern decks.
 
 The core bench is bk_osc (extracted) on bk_coil, loaded by bk_buf and the 74 ohm antenna with the
-same wire loads as bk_tx. A kit sg13g2_buf_4 keys it high from 10 ns to 130 ns through 50 ohm. The
-time step is held to 20 ps from 9.5 ns, and the record ends at 165 ns, once the tank has rung down.
+same wire loads as bk_tx. A kit sg13g2_buf_4 keys it high from 10 ns to 310 ns through 50 ohm. The
+time step is held to 20 ps from 9.5 ns, and the record ends at 345 ns, once the tank has rung down.
+The steady levels are read from 150 ns after the key edge, as in the compare deck, because the
+class-AB buffer's output starts about 6% above its steady level and settles over that time.
 The tank and output envelopes are the peaks of TP - TN and OUTP - OUTN in each half carrier
 period. The logistic is fitted to the output, as a straight line through the logit
 :math:`\ln(E/(E_{ss} - E))` over 20% to 80% of the output's steady level, and its value at the key
@@ -218,10 +220,9 @@ model_start is missed.
 Results
 -------
 
-The figures below are from ``signoff sim signoff/beaconkeyer.toml model --corner CORNER
---samples 0``, run once for each corner at commit 7873e94 on a machine shared with other
-simulations. Each run took 230 to 251 s of CPU, including the code search. The core is extracted
-and the buffer and coil are schematic. Envelopes are differential peaks.
+The figures below are from the model bench of the clean-clone run of ``.ci/run`` at commit
+599e6d9, once for each corner. The core and the buffer are extracted and the coil is schematic.
+Envelopes are differential peaks.
 
 .. list-table::
    :header-rows: 1
@@ -231,83 +232,87 @@ and the buffer and coil are schematic. Envelopes are differential peaks.
      - ss_cold
      - ff_hot
    * - Trimmed code, carrier at the search (code, f_code_mhz)
-     - 7, 432.86 MHz
-     - 3, 434.79 MHz
-     - 11, 433.84 MHz
+     - 6, 431.85 MHz
+     - 2, 433.73 MHz
+     - 10, 432.96 MHz
    * - Carrier in the core bench (f_mhz)
-     - 432.55 MHz
-     - 434.47 MHz
-     - 433.55 MHz
+     - 431.65 MHz
+     - 433.52 MHz
+     - 432.80 MHz
    * - Steady tank envelope (amp_mv)
-     - 864 mV
+     - 856 mV
      - 766 mV
-     - 966 mV
+     - 947 mV
    * - Kick level (kick_mv)
-     - 262 mV
-     - 233 mV
-     - 307 mV
+     - 299 mV
+     - 230 mV
+     - 363 mV
    * - Growth constant (tau_g_ns)
-     - 3.95 ns
-     - 4.71 ns
-     - 3.93 ns
+     - 3.25 ns
+     - 3.61 ns
+     - 3.15 ns
    * - Ring-down constant (tau_d_ns)
-     - 6.71 ns
      - 6.90 ns
-     - 6.81 ns
+     - 6.93 ns
+     - 6.84 ns
    * - Buffer gain, saturation, knee (gain, sat_mv, knee)
-     - 0.478, 389 mV, 3.55
-     - 0.492, 345 mV, 3.65
-     - 0.453, 403 mV, 4.05
+     - 0.519, 1550 mV, 2.15
+     - 0.550, 976 mV, 2.65
+     - 0.475, 1091 mV, 2.25
    * - Leak gain, switching constant (leak, tau_b_ns)
-     - 0.0416, 0.23 ns
-     - 0.0383, 0.34 ns
-     - 0.0424, 0.16 ns
+     - 0.0266, 0.37 ns
+     - 0.0302, 0.52 ns
+     - 0.0234, 0.29 ns
    * - Steady output level, transistors and model
-     - 327.4, 329.1 mV
-     - 294.9, 297.3 mV
-     - 351.1, 352.7 mV
+     - 433.3, 430.9 mV
+     - 406.6, 405.4 mV
+     - 428.2, 424.9 mV
    * - Output start after the run of zeros, transistors and model
-     - 9.27, 9.49 ns (2.35%)
-     - 11.71, 11.04 ns (5.77%)
-     - 9.02, 9.06 ns (0.38%)
+     - 9.28, 9.16 ns (1.32%)
+     - 11.36, 10.84 ns (4.55%)
+     - 7.33, 8.24 ns (12.35%)
    * - Output start after the run of ones, transistors and model
-     - 9.42, 9.49 ns (0.69%)
-     - 11.38, 11.04 ns (2.97%)
-     - 9.34, 9.06 ns (3.00%)
+     - 9.28, 9.16 ns (1.29%)
+     - 11.32, 10.84 ns (4.21%)
+     - 7.33, 8.24 ns (12.31%)
    * - Worst start error (start_err_pct), at most 20%
-     - 2.35%
-     - 5.77%
-     - 3.00%
+     - 1.32%
+     - 4.55%
+     - 12.35%
    * - Slots keyed wrongly by the model (pattern_errors), 0
      - 0
      - 0
      - 0
    * - VDDA current keyed on, model and transistors (i_on_model_ma, i_on_tx_ma)
-     - 10.14, 9.94 mA
-     - 8.72, 8.75 mA
-     - 11.38, 11.10 mA
+     - 6.85, 6.29 mA
+     - 6.33, 5.71 mA
+     - 6.92, 6.58 mA
    * - VDDA current keyed off, model and transistors (i_off_model_ua, i_off_tx_ua)
-     - 1.36, 1.38 uA
-     - 0.82, 0.84 uA
-     - 6.04, 5.93 uA
+     - 4.65, 4.62 uA
+     - 3.80, 2.86 uA
+     - 10.37, 10.90 uA
+
+At ff_hot the model starts 0.91 ns late. With its steady window from 60 ns, the core bench read
+the output level before it had settled and the model was 15.8% late there. Reading it from 150 ns
+brought that to 12.3% (runs at ff_hot and tt, and this run). A core bench keyed after 1 us of idle gave the same
+fit to four digits as one keyed after 10 ns (one run at ff_hot, not kept), so the rest does not
+come from the idle state before the burst. Its cause was not found.
 
 The model's on current is the sum of the core's and the buffer's from their own benches, which
-is why it differs from that of bk_tx by up to 2.5%.
+is why it differs from that of bk_tx by up to 11% (ss_cold).
 
 The transistors start within 0.35 ns of each other after a run of zeros and after a run of ones,
 and neither is the earlier at every corner. The model has no memory of the pattern beyond the
 tank envelope, which has rung down after one 500 ns slot, so it starts both bursts alike.
 
-On a copy of the project at the same commit with tests/faults/sink_width_slip.patch applied, the
-same command at tt gave pattern_errors = 16 (all sixteen ones of the pattern missed) and
-start_err_pct = 576%, and both rows were missed. The buffer bench fitted a gain of 0.190 and a
-saturation level of 86 mV.
+In the same run, the planted fault key_load_slip (the KEYD wire load of bk_tx written 20 pF)
+left the block benches' fits as they were and made the bursts of bk_tx start late: start_err_pct
+was 31.4% to 53.4% over the three corners, and model_start was missed at each.
 
 scripts/plot_model.py draws the output envelope of the transistors and of the model about each
 rising key edge from the start.txt that the bench writes in its run folder. The plot below is from
-a tt run at commit fa368c3 (the same figures as the tt run above), drawn by ``PYTHONPATH=. python3
-scripts/plot_model.py RUN/spec/model/tt doc/model_start.png``, where RUN is that run's output
-folder. The transistors' envelope is the peak of each half carrier period, joined by straight
+the tt run above, drawn by ``make plots`` (``PYTHONPATH=. python3 scripts/plot_model.py
+RUN/spec/model/tt doc/model_start.png``, where RUN is that run's output folder). The transistors' envelope is the peak of each half carrier period, joined by straight
 lines, and is held at its last sample before each key edge.
 
 .. image:: model_start.png

@@ -23,48 +23,56 @@ carrier.
                                  OUTP/OUTN, 74 ohm antenna
 ```
 
-The oscillator core bk_osc contains bk_tail, bk_pair, bk_kick and bk_bank, and is the drawn block. The analog macro
-bk_tx adds bk_buf and the coil model and runs on VDDA. bk_seq runs on VDDD.
+The oscillator core bk_osc contains bk_tail, bk_pair, bk_kick and bk_bank. It and the buffer bk_buf
+are the drawn blocks. The analog macro bk_tx adds the coil model and runs on VDDA. bk_seq runs on
+VDDD.
 
 ## Results
 
 The datasheet, doc/datasheet.rst, gives the pins, operating conditions, every result at each
 corner with its source, the main curves, and what changed from the original design.
 
-The oscillator core bk_osc is drawn (layout/bk_osc.py), checked by DRC and LVS, and every
-transistor row below simulates it as extracted from that layout (capacitance only). The buffer,
-the coil model, the key buffer and the sequencer stay schematic (transistors, with estimated wire
-loads on the nets that leave the core), so signoff names these rows "met on the schematic".
-Limits are those of the specification. Every figure is from one run of `.ci/run` (`make test`)
-on a clean clone at commit 9418b51, in 1612 s on 8 cores, which ended in SIGNOFF PASS for both
-signoff/beaconkeyer.toml and signoff/bk_osc.toml. burst, tx, core and model find each corner's
-own trim code first (7, 3 and 11) and run at it.
+The oscillator core bk_osc and the buffer bk_buf are drawn (layout/bk_osc.py, layout/bk_buf.py),
+checked by DRC and LVS, and every transistor row below simulates both as extracted from their
+layouts (capacitance only). The coil model, the key buffer and the sequencer stay schematic, so
+signoff names these rows "met on the schematic". Limits are those of the specification. Every
+figure is from one run of `.ci/run` (`make test`) on a clean clone with an empty HOME at commit
+599e6d9, which ended in SIGNOFF PASS for signoff/beaconkeyer.toml, signoff/bk_osc.toml and
+signoff/bk_buf.toml. It took 87 CPU minutes (user plus system, GNU time) and 17.6 minutes on
+8 cores. burst, tx, core and model find each corner's own trim code first (6, 2 and 10) and run
+at it.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Carrier error after trim (trim f_err_pct) | at most 1% | 0.03% (code 7) | 0.41% (code 3) | 0.19% (code 11) | extracted core |
-| Carrier at codes 0 and 15 (trim) | | 467.8, 400.5 MHz | 450.5, 383.7 MHz | 486.0, 418.6 MHz | extracted core |
-| Largest trim step (trim f_step_pct) | | 1.19% | 1.23% | 1.14% | extracted core |
-| Code and carrier found by the search (burst code, f_code_mhz) | | 7, 432.9 MHz | 3, 434.8 MHz | 11, 433.8 MHz | extracted core |
-| Differential output (burst vout_pp_mv) | at least 300 mV pp | 656 | 591 | 705 | extracted core |
-| Key rise to 90% (burst t_start_ns) | at most 40 ns | 9.2 | 11.6 | 8.7 | extracted core |
-| Key fall to below 10% (burst t_stop_ns) | at most 40 ns | 1.8 | 1.6 | 1.9 | extracted core |
-| Tank ring-down to 10% (burst t_ring_ns) | | 15.2 | 16.0 | 15.6 | extracted core |
-| Tank start, key rise to 90% (core t_start_ns, signoff/bk_osc.toml) | at most 40 ns | 14.2 | 16.1 | 13.8 | extracted core |
-| Differential tank amplitude, peak (burst amp_tank_mv) | | 861 mV | 766 mV | 961 mV | extracted core |
-| Tail current (burst tail_ma) and its step 10 to 20 ns after the key edge (tail_step_pct) | | 0.81 mA, -3.6% | 0.71 mA, 2.7% | 0.91 mA, 3.5% | extracted core |
-| Buffer sink drain margin at the negative peak (burst sink_margin_mv) | | 237 mV | 127 mV | 334 mV | extracted core |
-| Worst terminal-pair voltage of a thin-oxide device (burst stress_v) | at most 1.65 V (own row) | 1.39 V | 1.50 V | 1.47 V | extracted core |
-| Worst drain or source junction to bulk (burst junction_v) | | 1.63 V | 1.46 V | 1.81 V | extracted core |
-| Pushing over 1.08 to 1.32 V at code 7 (push push_pct) | at most 1% | 0.002% | 0.028% | not a row | extracted core |
-| Second harmonic, 10 mismatch samples (burst h2_dbc) | at most -30 dBc | worst -46.8 dBc | | | extracted core |
-| Power keyed on (power p_on_mw) | at most 16 mW | 11.94 mW | | | extracted core |
-| Current keyed off (power i_off_ua) | at most 10 uA | 2.06 uA | | | extracted core |
-| Six bits keyed wrongly, tx slot rule (tx bit_errors) | 0 | 0 | 0 | 0 | extracted core |
-| Six bits, 4 mismatch samples (tx bit_errors) | 0 | 0 in each | | | extracted core |
-| Worst start and stop from the slot edges in the tx run (tx t_start_ns, t_stop_ns) | | 10.7, 3.3 ns | 12.9, 3.6 ns | 10.2, 3.0 ns | extracted core |
-| Output in the tx run (tx vout_pp_mv, weakest burst) | | 656 mV | 591 mV | 704 mV | extracted core |
-| Model start against the transistors, worst of two bursts (model start_err_pct) | at most 20% | 2.3% | 6.1% | 2.3% | model, extracted core |
+| Carrier error after trim (trim f_err_pct) | at most 1% | 0.27% (code 6) | 0.17% (code 2) | 0.01% (code 10) | extracted |
+| Carrier at codes 0 and 15 (trim) | | 461.2, 396.3 MHz | 444.0, 379.7 MHz | 479.5, 414.3 MHz | extracted |
+| Largest trim step (trim f_step_pct) | | 1.15% | 1.19% | 1.11% | extracted |
+| Code and carrier found by the search (burst code, f_code_mhz) | | 6, 431.9 MHz | 2, 433.7 MHz | 10, 433.0 MHz | extracted |
+| Differential output (burst vout_pp_mv) | at least 300 mV pp | 876 | 820 | 862 | extracted |
+| Third harmonic of the output (burst h3_dbc) | at most -30 dBc (own row) | -49.0 dBc | -40.9 dBc | -40.6 dBc | extracted |
+| Third harmonic, 10 mismatch samples (burst h3_dbc) | at most -30 dBc (own row) | worst -46.5 dBc | | | extracted |
+| Second harmonic, 10 mismatch samples (burst h2_dbc) | at most -30 dBc | worst -49.0 dBc | | | extracted |
+| Key rise to 90% (burst t_start_ns) | at most 40 ns | 9.3 | 11.3 | 7.3 | extracted |
+| Key fall to below 10% (burst t_stop_ns) | at most 40 ns | 2.7 | 1.6 | 2.6 | extracted |
+| Tank ring-down to 10% (burst t_ring_ns) | | 16.0 | 16.0 | 15.9 | extracted |
+| Follower sources' largest difference before a second burst (burst source_offset_mv) | at most 20 mV (own row) | 0.001 mV | 0.31 mV | 0.001 mV | extracted |
+| Follower's least current over the cycle (burst follower_min_ma) | | 0.075 mA | 0.065 mA | 0.072 mA | extracted |
+| Sink drain margin at the sink's own peak current (burst sink_margin_mv) | | 72 mV | -37 mV | 206 mV | extracted |
+| Tank start, key rise to 90% (core t_start_ns, signoff/bk_osc.toml) | at most 40 ns | 14.3 | 15.7 | 13.5 | extracted core, schematic buffer |
+| Buffer alone, 0.7 V peak differential drive (buf vout_pp_mv, signoff/bk_buf.toml) | at least 300 mV pp | 726 | 765 | 653 | extracted buffer |
+| Differential tank amplitude, peak (burst amp_tank_mv) | | 856 mV | 765 mV | 947 mV | extracted |
+| Tail current (burst tail_ma) and its step 10 to 20 ns after the key edge (tail_step_pct) | | 0.81 mA, -1.1% | 0.71 mA, 4.2% | 0.91 mA, 1.0% | extracted |
+| Worst gate-source, gate-drain or drain-source voltage of a thin-oxide device (burst stress_v) | at most 1.65 V (own row) | 1.32 V | 1.21 V | 1.47 V | extracted |
+| Worst drain or source junction to bulk, and gate to bulk (burst junction_v, gate_bulk_v) | | 1.63, 1.63 V | 1.46, 1.46 V | 1.80, 1.80 V | extracted |
+| Worst forward bias of a drain or source junction (burst forward_v) | | 0.23 V | 0.25 V | 0.16 V | extracted |
+| Pushing over 1.08 to 1.32 V at code 7 (push push_pct) | at most 1% | 0.006% | 0.042% | not a row | extracted |
+| Power keyed on (power p_on_mw) | at most 16 mW | 7.59 mW | | | extracted |
+| Current keyed off (power i_off_ua) | at most 10 uA | 5.17 uA | | | extracted |
+| Six bits keyed wrongly, tx slot rule (tx bit_errors) | 0 | 0 | 0 | 0 | extracted |
+| Six bits, 4 mismatch samples (tx bit_errors) | 0 | 0 in each | | | extracted |
+| Worst start and stop from the slot edges in the tx run (tx t_start_ns, t_stop_ns) | | 10.1, 3.8 ns | 12.8, 3.0 ns | 8.6, 4.1 ns | extracted |
+| Output in the tx run (tx vout_pp_mv, weakest burst) | | 867 mV | 811 mV | 857 mV | extracted |
+| Model start against the transistors, worst of two bursts (model start_err_pct) | at most 20% | 1.3% | 4.6% | 12.3% | model, extracted |
 | 32-bit pattern keyed wrongly by the model (model pattern_errors) | 0 | 0 | 0 | 0 | model, sequencer in Icarus |
 | Sequencer testbench, failed checks of 1993 (rtl failures) | 0 | 0 | | | RTL in Icarus |
 | Unknown outputs after reset, RTL and gates (rtl reset_unknowns) | 0 | 0 of 228 | | | Icarus |
@@ -72,23 +80,52 @@ own trim code first (7, 3 and 11) and run at it.
 | Worst setup or hold slack, 5% derate (flow slack_slow_ns, slack_fast_ns) | at least 0 ns | slow 0.245 ns, fast 0.074 ns | | | OpenROAD flow |
 | Phase noise at 1 MHz, Leeson estimate (pnoise pn_1m_dbc) | at most -120 dBc/Hz, stretch | -129.2 dBc/Hz | | | extracted core, an estimate |
 
+The buffer is a class-AB source follower. Each sink gate takes the opposite tank side through
+0.25 pF of cap_cmim, so the sink pulls the load's negative half wave while the follower pushes the
+positive one. At tt it puts 1.30 mW into the antenna (876 mV pp in the burst run) for 7.59 mW
+keyed on, an efficiency of 17%, where the class-A buffer before it gave 656 mV pp for 11.94 mW
+(6.1%). That meets the project's aims beyond the specification's limits: at least 650 mV pp for at
+most 8 mW at tt, and at least 400 mV pp at the worst corner (820 mV pp at ss_cold). The follower's current falls to about 0.07 mA over part of each cycle at every corner and
+in every mismatch sample, but never to zero. At ss_cold the sink leaves saturation by 37 mV at its
+own peak current, while the follower still conducts, so the output does not clip (h3 -40.9 dBc).
+
 The phase noise is an estimate from .noise, because ngspice has no periodic noise analysis. The
 stress row holds every thin-oxide device of the core and buffer to 1.65 V, the kit's gate-source
 rating (SG13G2 Process Specification, sections 2.1 and 2.2), because at ff_hot an off device of
-any static gate already carries the whole 1.32 V supply and its edges overshoot it. The junction
-figure is reverse bias of the drains on the tank, which the same document rates at 12 V. The
-five planted faults were caught in the same run (below, under Benches). The rtl and flow rows
-simulate no corner and are printed under tt. signoff/pending, which CI prints, is empty: every
-row of the specification is met.
+any static gate already carries the whole 1.32 V supply and its edges overshoot it. The stress
+figure counts gate to source, gate to drain and drain to source. Gate to bulk is printed apart
+(gate_bulk_v): the pair's and followers' gates sit on the tank, up to 1.80 V above the substrate
+at ff_hot, while their channels, inverted, take the gate voltage against their source and drain.
+The junction figure is reverse bias of the drains on the tank, which the same document rates at
+12 V. The forward figure comes from the follower drains, which the tank's ring-down lifts up to
+0.25 V above VDDA through the followers' gate-drain capacitance while the drain switches are open,
+well below the junction's turn-on. The six planted faults were caught in the same run (below,
+under Benches). The rtl and flow rows simulate no corner and are printed under tt.
+signoff/pending, which CI prints, is empty: every row of the specification is met.
 
 The runs outside CI at the crossings of the supply, temperature and passive ranges are in
-doc/crossings.rst, from one run of `make crossings` at commit 6875231, with burst at the code its
-own search finds. No row was missed there, the trimmed code stays between 3 and 12, and the
-worst stress figure is 1.48 V.
+doc/crossings.rst, from one run of `make crossings` at commit 95ad441, with burst at the code
+its own search finds. The documents were uncommitted then; the circuits, benches and configurations were those of that commit. No row was missed there, the trimmed code stays between 2 and 11, the worst h3 is -36.9 dBc, the worst stress figure is 1.47 V, and the follower's least current is 0.032 mA (ss devices at -40 C with bcs passives).
 
 ![Differential antenna voltage keying 1 0 1 1 1 0 at tt](doc/tx_tt.png)
 
-The keyed output above is the tx record at tt from the same run, with the extracted core.
+The keyed output above is the tx record at tt from the same run, with the core and buffer
+extracted.
+
+### CI time
+
+`make test` must fit in CI's 120 minutes on a machine with 2 cores, so it is held to 120 CPU
+minutes. The clean-clone run before this buffer took 229. Three changes brought it down without
+dropping a row, corner, sample or fault: the trim search predicts the code from the bank's step
+law and stops once the two codes around 433 MHz are simulated (two or three short runs where it
+took four or five), the search and trim windows end at 50 ns, and tx and the model's compare deck
+limit the step only where a carrier is measured. The analog transients run on the KLU solver,
+and the pnoise deck stays on Sparse for its .noise. The drawn cells are simulated from their
+extraction with the identical fingers of each device grouped into one instance
+(scripts/merge_fingers.py, run by `make extract`), because Magic writes each of the buffer's 578
+fingers as a device and ngspice then took 3.3 times as long for each run. The grouped netlist
+gave the same output level, carrier, h3 and start to four digits in a 100 ns burst at tt. doc/failures.rst (Bench run time) holds each bench's CPU time
+before and after, and shows that no figure moved by more than its tolerance.
 
 ## Layout
 
@@ -103,9 +140,21 @@ tank straps, and the bank is drawn as two mirrored columns with the switches on 
 four 5 pF NBIAS capacitors sit on either side, since a single MIM device may hold at most
 5625 um2 (rule MIM.g).
 
-The script also measures two rules on the GDS it writes, with layout/rules.py: the farthest N+
-point from a substrate tie is 7.8 um (LU.b allows 20 um), and the least space beside a wide line
-is 0.30 um on Metal2, 0.06 um above its 0.24 um rule.
+![bk_buf layout](doc/bk_buf_layout.png)
+
+layout/bk_buf.py draws the buffer the same way, 246.8 um by 196.2 um (48,432 um2), with the tank
+axis vertical and the P side on the left. Each 20 pF coupling capacitor is four 57.7 um cap_cmim
+devices in a 2 x 2 block along the bottom, with OUTP and OUTN leaving on Metal5 at the blocks'
+centres. Above them the sinks, the sink switches and the followers each lie in one row, their P
+and N finger groups interdigitated ABBA about the axis with an end dummy at each side, and the
+drain switches mirrored in the top row. Three 3.6 um Metal2 buses run between each pair of rows,
+a substrate tie sits in every gap between finger groups, and the keying logic and the source
+ties lie in two wings beside the follower and drain rows. The cross-coupling capacitors and the
+sink bias resistors are mirrored under the TP and TN straps.
+
+Both scripts measure two rules on the GDS they write, with layout/rules.py. In the core the
+farthest N+ point from a substrate tie is 7.8 um and in the buffer 8.8 um (LU.b allows 20 um).
+The least space beside a wide line is 0.30 um on Metal2 in both, 0.06 um above its 0.24 um rule.
 
 ## Running it
 
@@ -121,18 +170,19 @@ in build/tx_tt.png:
     make tx
 
 Tests, the measurement tests and `signoff run` on every configuration in signoff/
-(signoff/beaconkeyer.toml for every transistor row, signoff/bk_osc.toml for the drawn core's DRC,
-LVS and start-up):
+(signoff/beaconkeyer.toml for every transistor row, signoff/bk_osc.toml and signoff/bk_buf.toml
+for the drawn core's and buffer's DRC, LVS and own rows):
 
     make test
 
-The crossings, outside CI (about 15 minutes on 8 cores), write doc/crossings.rst:
+The crossings, outside CI (about 10 minutes on 8 cores), write doc/crossings.rst:
 
     make crossings
 
 Both commands install the Python packages the project imports (gdstk among them) and build the
-sequencer's cosimulation image, its standard-cell netlist, the core's GDS and the envelope
-model (OpenVAF, for a generic CPU) from source. `make plots` redraws the datasheet's curves from
+sequencer's cosimulation image, its standard-cell netlist, the core's and buffer's GDS, their
+extracted netlists with grouped fingers (`make extract`, through `signoff extract`), and the
+envelope model and the model bench's step bound (OpenVAF, for a generic CPU) from source. `make plots` redraws the datasheet's curves from
 the last `make test` run. `.ci/run` adds the system packages
 and runs `make test`.
 
@@ -163,34 +213,41 @@ sequencer at once.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| burst | command: the code search, then bk_osc, bk_buf and bk_coil on separate supplies, keyed once for 400 ns | code, f_code_mhz, vout_pp_mv, t_start_ns, t_stop_ns, t_ring_ns, f_mhz, h2_dbc, amp_tank_mv, tail_ma, tail_step_pct, sink_margin_mv, stress_v, junction_v |
+| burst | command: the code search, then bk_osc, bk_buf and bk_coil on separate supplies, keyed for 400 ns, off for 300 ns and on again | code, f_code_mhz, vout_pp_mv, t_start_ns, t_stop_ns, t_ring_ns, f_mhz, h2_dbc, h3_dbc, amp_tank_mv, tail_ma, tail_step_pct, sink_margin_mv, follower_min_ma, stress_v, junction_v, gate_bulk_v, forward_v, source_offset_mv |
 | trim | bk_tx at each of the 16 codes | f_err_pct, code, f_code0_mhz, f_code15_mhz, f_step_pct |
 | push | bk_tx at code 7 at 1.08, 1.2 and 1.32 V | push_pct |
 | power | command: bk_tx keyed 1 then 0 on VDDA, bk_seq as kit cells on VDDD, summed | p_on_mw, i_off_ua and their parts |
 | tx | command: the code search, then bk_seq through d_cosim keying bk_tx with 1 0 1 1 1 0 at 2 Mb/s | code, f_code_mhz, bit_errors (by the slot rule), vout_pp_mv, t_start_ns, t_stop_ns |
 | pnoise | .noise of the core, loaded by bk_buf, at its keyed-on operating point, Leeson estimate with tail noise taken at the core's tail net; a transient started by the key edge and kick gives the amplitude | pn_1m_dbc (an estimate) |
-| model | command: the code search, core and buffer block benches that fit the envelope model, a bk_tx run keyed 1 0 1 against the model, and the model keyed by bk_seq with 32 bits | start_err_pct, pattern_errors, the fitted constants, both supply currents |
+| model | command: the code search, core and buffer block benches that fit the envelope model, a bk_tx run keyed 0 0 1 1 0 1 against the model (a burst after a run of zeros and one after a run of ones), and the model keyed by bk_seq with 32 bits | start_err_pct, pattern_errors, the fitted constants, both supply currents |
 | rtl | command: Icarus, the self-checking testbench around a reference model and the reset test on the RTL and the gate netlist | failures, reset_unknowns |
 | flow | command: bk_seq through the kit's stock OpenROAD flow at the slow and fast corners | route_violations, slack_slow_ns, slack_fast_ns |
 | core (signoff/bk_osc.toml) | command: the code search, then the extracted bk_osc on bk_coil, loaded by bk_buf, keyed once | code, t_start_ns, amp_tank_mv, f_mhz |
+| buf (signoff/bk_buf.toml) | the extracted bk_buf keyed on, TP and TN driven about VDDA at 433 MHz with 0.7 V peak differential through 50 ohm, into the antenna | vout_pp_mv |
 
-burst, tx, core and model find the corner's own trim code first. The search is a four-bit
-successive approximation on the carrier, run in the bench's own circuit (so a mismatch sample
-searches its own devices) with the trim bench's key and window, and it picks the code nearest
-433 MHz as the trim bench does.
+burst, tx, core and model find the corner's own trim code first. The search starts at code 7,
+predicts the code at 433 MHz from the bank's step law (1/f squared rising linearly with the
+code), and stops once the two codes about 433 MHz (or an end code) are simulated. It runs in the
+bench's own circuit (so a mismatch sample searches its own devices) with the trim bench's key and
+window, and it picks the code nearest 433 MHz as the trim bench does.
 
 The post steps share one measurement module, beaconkeyer/measure.py, tested in tests/ on
 synthetic records that tests/cases/make_cases.py writes. burst takes the tail current from the
 core's pin currents and the stress from the voltage of every node of a thin-oxide device, so both
-hold on the extracted core. tx keys a slot right only if a 1 holds 90% of its burst's steady
+hold on the extracted cells. The sink margin and the follower's least current come from replicas
+of the sink and follower in the deck, driven by voltage copies of their own terminals, because
+the extracted buffer's devices have no names to probe. tx keys a slot right only if a 1 holds 90% of its burst's steady
 level from 40 ns after its slot edge to the slot's end, and a 0 after a 1 stays below 10% from
 40 ns after its edge, besides the decision from the middle of the slot. The planted faults are
-patches in tests/faults/ that the sign-off applies to a copy of the project: three in circuits
-(buffer_bias_unkeyed fails i_off, coupling_cap_slip fails vout_pp, and sink_width_slip, buffer
-sinks drawn a tenth as wide, fails the model's model_pattern), one in the layout
-(pair_cross_coupling, the pair's gates both drawn to the TP drain, caught by LVS) and one in the
-logic (seq_sync_one_flop, the key register enabled from the first synchroniser flop, caught by
-rtl_bench).
+patches in tests/faults/ that the sign-off applies to a copy of the project. Three are in the
+macro netlist ip/bk_tx.sp, since the core and the buffer are drawn and a slip in their schematics
+alone would only fail LVS: buffer_bias_unkeyed (the buffer's key input on VDDA) fails i_off,
+sink_bias_on_supply (the buffer's NBIAS pin on VDDA) fails p_on, and key_load_slip (the KEYD wire
+load written 20p instead of 20f, so every burst of bk_tx starts late) fails the model's
+model_start. Two are in the layouts: pair_cross_coupling (the pair's gates both drawn to the TP
+drain) is caught by LVS of bk_osc, and bk_buf_coupling_one_plate (a coupling capacitor drawn as
+one 115.4 um plate again) by DRC of bk_buf (rule MIM.g). One is in the logic (seq_sync_one_flop,
+the key register enabled from the first synchroniser flop, caught by rtl_bench).
 
 The design review of the plan is kept in doc/design_review.rst and the failures met while
 building in doc/failures.rst.
