@@ -395,7 +395,8 @@ and compare decks moved to KLU as well: burst at tt with Sparse gave every print
 147 s of CPU against 117 s. The planted
 circuit faults moved into the macro netlist and now aim at power (two runs at tt) and model
 (three), where they aimed at burst and model. The clean-clone run at 599e6d9 then took 87 CPU
-minutes for the whole of ``.ci/run`` (17.6 minutes on 8 cores).
+minutes for the whole of ``.ci/run`` (17.6 minutes on 8 cores), and its repeat at 57f3aa3, with
+only documents changed, 94 CPU minutes (18.5 minutes), with the same figures.
 
 The figures below come from one run of each bench at each corner given, at 11eeb07 and at
 b5441ad: burst, core and trim at tt, ss_cold and ff_hot, tx and model at tt and ss_cold, and push

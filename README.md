@@ -40,7 +40,8 @@ figure is from one run of `.ci/run` (`make test`) on a clean clone with an empty
 599e6d9, which ended in SIGNOFF PASS for signoff/beaconkeyer.toml, signoff/bk_osc.toml and
 signoff/bk_buf.toml. It took 87 CPU minutes (user plus system, GNU time) and 17.6 minutes on
 8 cores. burst, tx, core and model find each corner's own trim code first (6, 2 and 10) and run
-at it.
+at it. The same run repeated at 57f3aa3, which changed only documents and plots, gave
+the same figures in 94 CPU minutes and 18.5 minutes.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -80,14 +81,15 @@ at it.
 | Worst setup or hold slack, 5% derate (flow slack_slow_ns, slack_fast_ns) | at least 0 ns | slow 0.245 ns, fast 0.074 ns | | | OpenROAD flow |
 | Phase noise at 1 MHz, Leeson estimate (pnoise pn_1m_dbc) | at most -120 dBc/Hz, stretch | -129.2 dBc/Hz | | | extracted core, an estimate |
 
-The buffer is a class-AB source follower. Each sink gate takes the opposite tank side through
-0.25 pF of cap_cmim, so the sink pulls the load's negative half wave while the follower pushes the
-positive one. At tt it puts 1.30 mW into the antenna (876 mV pp in the burst run) for 7.59 mW
-keyed on, an efficiency of 17%, where the class-A buffer before it gave 656 mV pp for 11.94 mW
-(6.1%). That meets the project's aims beyond the specification's limits: at least 650 mV pp for at
-most 8 mW at tt, and at least 400 mV pp at the worst corner (820 mV pp at ss_cold). The follower's current falls to about 0.07 mA over part of each cycle at every corner and
-in every mismatch sample, but never to zero. At ss_cold the sink leaves saturation by 37 mV at its
-own peak current, while the follower still conducts, so the output does not clip (h3 -40.9 dBc).
+The buffer is a class-AB source follower. Each sink gate takes the opposite tank side through 0.25
+pF of cap_cmim, so the sink pulls the load's negative half wave while the follower pushes the
+positive one. At tt it puts 1.30 mW into the antenna (876 mV pp in the burst run) for 7.59 mW keyed
+on, an efficiency of 17%, where the class-A buffer before it gave 656 mV pp for 11.94 mW (6.1%).
+That meets the project's aims beyond the specification's limits: at least 650 mV pp for at most 8
+mW at tt, and at least 400 mV pp at the worst corner (820 mV pp at ss_cold). The follower's current
+falls to about 0.07 mA over part of each cycle at every corner and in every mismatch sample, but
+never to zero. At ss_cold the sink leaves saturation by 37 mV at its own peak current, while the
+follower still conducts, so the output does not clip (h3 -40.9 dBc).
 
 The phase noise is an estimate from .noise, because ngspice has no periodic noise analysis. The
 stress row holds every thin-oxide device of the core and buffer to 1.65 V, the kit's gate-source
@@ -104,8 +106,11 @@ under Benches). The rtl and flow rows simulate no corner and are printed under t
 signoff/pending, which CI prints, is empty: every row of the specification is met.
 
 The runs outside CI at the crossings of the supply, temperature and passive ranges are in
-doc/crossings.rst, from one run of `make crossings` at commit 95ad441, with burst at the code
-its own search finds. The documents were uncommitted then; the circuits, benches and configurations were those of that commit. No row was missed there, the trimmed code stays between 2 and 11, the worst h3 is -36.9 dBc, the worst stress figure is 1.47 V, and the follower's least current is 0.032 mA (ss devices at -40 C with bcs passives).
+doc/crossings.rst, from one run of `make crossings` at commit 95ad441, with burst at the code its
+own search finds. The documents were uncommitted then; the circuits, benches and configurations
+were those of that commit. No row was missed there, the trimmed code stays between 2 and 11, the
+worst h3 is -36.9 dBc, the worst stress figure is 1.47 V, and the follower's least current is 0.032
+mA (ss devices at -40 C with bcs passives).
 
 ![Differential antenna voltage keying 1 0 1 1 1 0 at tt](doc/tx_tt.png)
 
@@ -116,16 +121,16 @@ extracted.
 
 `make test` must fit in CI's 120 minutes on a machine with 2 cores, so it is held to 120 CPU
 minutes. The clean-clone run before this buffer took 229. Three changes brought it down without
-dropping a row, corner, sample or fault: the trim search predicts the code from the bank's step
-law and stops once the two codes around 433 MHz are simulated (two or three short runs where it
-took four or five), the search and trim windows end at 50 ns, and tx and the model's compare deck
-limit the step only where a carrier is measured. The analog transients run on the KLU solver,
-and the pnoise deck stays on Sparse for its .noise. The drawn cells are simulated from their
-extraction with the identical fingers of each device grouped into one instance
-(scripts/merge_fingers.py, run by `make extract`), because Magic writes each of the buffer's 578
-fingers as a device and ngspice then took 3.3 times as long for each run. The grouped netlist
-gave the same output level, carrier, h3 and start to four digits in a 100 ns burst at tt. doc/failures.rst (Bench run time) holds each bench's CPU time
-before and after, and shows that no figure moved by more than its tolerance.
+dropping a row, corner, sample or fault: the trim search predicts the code from the bank's step law
+and stops once the two codes around 433 MHz are simulated (two or three short runs where it took
+four or five), the search and trim windows end at 50 ns, and tx and the model's compare deck limit
+the step only where a carrier is measured. The analog transients run on the KLU solver, and the
+pnoise deck stays on Sparse for its .noise. The drawn cells are simulated from their extraction
+with the identical fingers of each device grouped into one instance (scripts/merge_fingers.py, run
+by `make extract`), because Magic writes each of the buffer's 578 fingers as a device and ngspice
+then took 3.3 times as long for each run. The grouped netlist gave the same output level, carrier,
+h3 and start to four digits in a 100 ns burst at tt. doc/failures.rst (Bench run time) holds each
+bench's CPU time before and after, and shows that no figure moved by more than its tolerance.
 
 ## Layout
 
@@ -182,9 +187,9 @@ The crossings, outside CI (about 10 minutes on 8 cores), write doc/crossings.rst
 Both commands install the Python packages the project imports (gdstk among them) and build the
 sequencer's cosimulation image, its standard-cell netlist, the core's and buffer's GDS, their
 extracted netlists with grouped fingers (`make extract`, through `signoff extract`), and the
-envelope model and the model bench's step bound (OpenVAF, for a generic CPU) from source. `make plots` redraws the datasheet's curves from
-the last `make test` run. `.ci/run` adds the system packages
-and runs `make test`.
+envelope model and the model bench's step bound (OpenVAF, for a generic CPU) from source. `make
+plots` redraws the datasheet's curves from the last `make test` run. `.ci/run` adds the system
+packages and runs `make test`.
 
 ## Blocks
 
@@ -202,8 +207,8 @@ and runs `make test`.
 | envelope model of bk_tx | model/bk_tx.va | KEY VDDA VSS ENV OUT |
 
 The schematic MOS devices leave as, ad, ps and pd at zero, so the kit model computes the junction
-areas from the width and finger count; the extracted core carries the drawn areas. First-cut sizes come from the gm/ID tables that
-gmid/sweep.py generates from kit sweeps at the three corners.
+areas from the width and finger count; the extracted core carries the drawn areas. First-cut sizes
+come from the gm/ID tables that gmid/sweep.py generates from kit sweeps at the three corners.
 
 With EN rising between CLK rises e0 and e1, the synchroniser is through at e2 and PAT[0] is keyed
 at e3. Bit k occupies e(3+k) to e(4+k), and the pattern repeats every 32 bits. EN low clears the
@@ -231,23 +236,23 @@ code), and stops once the two codes about 433 MHz (or an end code) are simulated
 bench's own circuit (so a mismatch sample searches its own devices) with the trim bench's key and
 window, and it picks the code nearest 433 MHz as the trim bench does.
 
-The post steps share one measurement module, beaconkeyer/measure.py, tested in tests/ on
-synthetic records that tests/cases/make_cases.py writes. burst takes the tail current from the
-core's pin currents and the stress from the voltage of every node of a thin-oxide device, so both
-hold on the extracted cells. The sink margin and the follower's least current come from replicas
-of the sink and follower in the deck, driven by voltage copies of their own terminals, because
-the extracted buffer's devices have no names to probe. tx keys a slot right only if a 1 holds 90% of its burst's steady
-level from 40 ns after its slot edge to the slot's end, and a 0 after a 1 stays below 10% from
-40 ns after its edge, besides the decision from the middle of the slot. The planted faults are
-patches in tests/faults/ that the sign-off applies to a copy of the project. Three are in the
-macro netlist ip/bk_tx.sp, since the core and the buffer are drawn and a slip in their schematics
-alone would only fail LVS: buffer_bias_unkeyed (the buffer's key input on VDDA) fails i_off,
+The post steps share one measurement module, beaconkeyer/measure.py, tested in tests/ on synthetic
+records that tests/cases/make_cases.py writes. burst takes the tail current from the core's pin
+currents and the stress from the voltage of every node of a thin-oxide device, so both hold on the
+extracted cells. The sink margin and the follower's least current come from replicas of the sink
+and follower in the deck, driven by voltage copies of their own terminals, because the extracted
+buffer's devices have no names to probe. tx keys a slot right only if a 1 holds 90% of its burst's
+steady level from 40 ns after its slot edge to the slot's end, and a 0 after a 1 stays below 10%
+from 40 ns after its edge, besides the decision from the middle of the slot. The planted faults are
+patches in tests/faults/ that the sign-off applies to a copy of the project. Three are in the macro
+netlist ip/bk_tx.sp, since the core and the buffer are drawn and a slip in their schematics alone
+would only fail LVS: buffer_bias_unkeyed (the buffer's key input on VDDA) fails i_off,
 sink_bias_on_supply (the buffer's NBIAS pin on VDDA) fails p_on, and key_load_slip (the KEYD wire
 load written 20p instead of 20f, so every burst of bk_tx starts late) fails the model's
 model_start. Two are in the layouts: pair_cross_coupling (the pair's gates both drawn to the TP
-drain) is caught by LVS of bk_osc, and bk_buf_coupling_one_plate (a coupling capacitor drawn as
-one 115.4 um plate again) by DRC of bk_buf (rule MIM.g). One is in the logic (seq_sync_one_flop,
-the key register enabled from the first synchroniser flop, caught by rtl_bench).
+drain) is caught by LVS of bk_osc, and bk_buf_coupling_one_plate (a coupling capacitor drawn as one
+115.4 um plate again) by DRC of bk_buf (rule MIM.g). One is in the logic (seq_sync_one_flop, the
+key register enabled from the first synchroniser flop, caught by rtl_bench).
 
 The design review of the plan is kept in doc/design_review.rst and the failures met while
 building in doc/failures.rst.
