@@ -239,7 +239,7 @@ def test_core_without_a_key_edge_fails(tmp_path, monkeypatch):
     assert stop.value.code == 1
 
 
-def test_sink_replicas_are_the_sinks():
+def test_replicas_are_the_sinks_and_followers():
     def sizes(path, instance):
         for line in netlist.logical_lines(path):
             words = line.split()
@@ -249,3 +249,4 @@ def test_sink_replicas_are_the_sinks():
 
     for side in "pn":
         assert sizes(ROOT / "benches/burst.sp", f"xreplica{side}") == sizes(ROOT / "ip/bk_buf.sp", f"xsink{side}")
+        assert sizes(ROOT / "benches/burst.sp", f"xfollowreplica{side}") == sizes(ROOT / "ip/bk_buf.sp", f"xfollow{side}")
