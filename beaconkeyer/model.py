@@ -38,15 +38,14 @@ BUFFER_RANGE = (0.0125, 1.25)
 BUFFER_SETTLE = 30e-9
 BUFFER_LEAK = (115e-9, 138e-9)
 
-# fits, as fractions of the steady tank envelope. The output reaches 90% while the tank is at 60%
-# to 75% of its level, so the growth fit spans 20% to 80%.
+# fits, as fractions of the steady envelope: the growth on the output's, the decay on the tank's
 GROWTH = (0.2, 0.8)
 DECAY = (0.8, 0.05)
 # the buffer's gain is taken where its output is below 30% of the largest in the sweep
 SMALL_SIGNAL = 0.3
 
 def growth_fit(t, env, key_rise, level, window=GROWTH):
-    """tau_g and kick level of the logistic through a tank's growth.
+    """tau_g and kick level of the logistic through an envelope's growth.
 
     The logit ln(A / (level - A)) of a logistic is a straight line in time: its slope is 1/tau_g,
     and where it stands at the key edge gives the kick level.

@@ -26,14 +26,6 @@ rref iref 0 1meg
 cref iref 0 0.5p
 """
 
-# the bit clock from 10 ns and EN at 20 ns, so PAT[0] is keyed at the CLK rise at 1510 ns
-CLOCK_AND_ENABLE = """\
-vclk clksrc 0 pulse(0 {vdd} 10n 0.5n 0.5n 249.5n 500n)
-rclk clksrc clk 50
-ven ensrc 0 pwl(0 0 20n 0 20.5n {vdd})
-ren ensrc en 50
-"""
-
 # fails the run on what ngspice reports only in its log
 LOG_FAILURES = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                           r"unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
