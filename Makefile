@@ -31,10 +31,10 @@ $(BUILD)/bk_seq_cells.sp: $(BUILD)/bk_seq_cells.v scripts/cells_to_spice.py
 # the drawn oscillator core and buffer; their plots in doc/ are redrawn with them
 layout: build/layout/bk_osc.gds build/layout/bk_buf.gds
 
-build/layout/bk_osc.gds: layout/bk_osc.py layout/bank.py layout/pcells.py layout/rules.py
+build/layout/bk_osc.gds: layout/bk_osc.py layout/bank.py layout/draw.py layout/pcells.py layout/rules.py
 	python3 layout/bk_osc.py
 
-build/layout/bk_buf.gds: layout/bk_buf.py layout/bk_osc.py layout/pcells.py layout/rules.py
+build/layout/bk_buf.gds: layout/bk_buf.py layout/draw.py layout/pcells.py layout/rules.py
 	python3 layout/bk_buf.py
 
 # the netlists that the rows simulate: the sign-off's own extraction of each drawn cell, with its

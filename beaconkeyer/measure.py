@@ -311,10 +311,20 @@ def main_guard(function):
         sys.exit(1)
 
 
+def saved_name(node, columns):
+    """The record's vector for a node, in its schematic form or the flat form of an extracted cell."""
+    wanted = {f"v({node})"}
+    head, _, rest = node.partition(".")
+    if rest:
+        wanted.add(f"v({head}.{rest.replace('.', '_')})")
+    for key in columns:
+        if key.lower() in wanted:
+            return key
+    return None
+
+
 def node_voltage(columns, node, ground=("0",)):
     """A node's waveform from a record, by its schematic or extracted name; ground is zero."""
-    from beaconkeyer.netlist import saved_name
-
     if node in ground:
         return np.zeros_like(columns["time"], dtype=float)
     key = saved_name(node, columns)

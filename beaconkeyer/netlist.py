@@ -87,15 +87,3 @@ def lv_devices(deck, instances, files=None):
     for instance, (model, nodes) in tops.items():
         devices += [(path, nets, kind) for path, kind, nets in flatten(model, nodes, library, instance) if kind in LV_MOS]
     return devices
-
-
-def saved_name(node, columns):
-    """The record's vector for a node, in its schematic form or the flat form of an extracted cell."""
-    wanted = {f"v({node})"}
-    head, _, rest = node.partition(".")
-    if rest:
-        wanted.add(f"v({head}.{rest.replace('.', '_')})")
-    for key in columns:
-        if key.lower() in wanted:
-            return key
-    return None

@@ -15,14 +15,14 @@ vlogic logic 0 {vdd}
 
 * the leaf cells wired as in bk_tx
 xosc core 0 iref key tune3 tune2 tune1 tune0 tp tn nbias keyd bk_osc
-xbuf buffer 0 tp tn nbias keyd outp outn bk_buf
+xbuf buffer 0 tp tn nbias key outp outn bk_buf
 xcoil tp tn tap bk_coil
 rantenna outp outn 74
 
 * wire loads outside the drawn core, as in bk_tx
 xwp tp 0 cparasitic c=60f
 xwn tn 0 cparasitic c=60f
-xwkey keyd 0 cparasitic c=20f
+xwbufkey key 0 cparasitic c=20f
 xwbias nbias 0 cparasitic c=20f
 xwoutp outp 0 cparasitic c=50f
 xwoutn outn 0 cparasitic c=50f

@@ -29,13 +29,13 @@ rtune0 tunesrc0 tune0 50
 * core and coil, loaded by the buffer and antenna as in bk_tx
 xosc vdda 0 iref key tune3 tune2 tune1 tune0 tp tn nbias keyd bk_osc
 xcoil tp tn vdda bk_coil
-xbuf vdda 0 tp tn nbias keyd outp outn bk_buf
+xbuf vdda 0 tp tn nbias key outp outn bk_buf
 rantenna outp outn 74
 
 * wire loads outside the drawn core, as in bk_tx
 xwp tp 0 cparasitic c=60f
 xwn tn 0 cparasitic c=60f
-xwkey keyd 0 cparasitic c=20f
+xwbufkey key 0 cparasitic c=20f
 xwbias nbias 0 cparasitic c=20f
 
 * test current across the tank, zero at dc, to refer the noise to a differential current

@@ -33,7 +33,7 @@ iref 0 iref 100u
 rref iref 0 1meg
 cref iref 0 0.5p
 
-xtx vdda 0 iref key tune3 tune2 tune1 tune0 outp outn bk_tx
+xtx vdda 0 iref key key tune3 tune2 tune1 tune0 outp outn bk_tx
 rantenna outp outn 74
 
 .save v(key) i(vdda) i(vkeybuf)

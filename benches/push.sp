@@ -12,7 +12,7 @@
 .param tune3=0 tune2=1 tune1=1 tune0=1
 
 vsupply supply 0 {vsup}
-xtx supply 0 iref key tune3 tune2 tune1 tune0 outp outn bk_tx
+xtx supply 0 iref key key tune3 tune2 tune1 tune0 outp outn bk_tx
 
 * key high from 5 ns on
 vkeysrc keysrc 0 pulse(0 {vsup} 5n 0.5n 0.5n 1u 2u)

@@ -22,7 +22,7 @@ rtune2 tunesrc2 tune2 50
 rtune1 tunesrc1 tune1 50
 rtune0 tunesrc0 tune0 50
 
-xtx vdda 0 iref key tune3 tune2 tune1 tune0 outp outn bk_tx
+xtx vdda 0 iref key key tune3 tune2 tune1 tune0 outp outn bk_tx
 rantenna outp outn 74
 
 .save v(outp) v(outn)

@@ -1,14 +1,14 @@
-.subckt bk_tx VDDA VSS IREF KEY TUNE3 TUNE2 TUNE1 TUNE0 OUTP OUTN
+.subckt bk_tx VDDA VSS IREF KEY BUFKEY TUNE3 TUNE2 TUNE1 TUNE0 OUTP OUTN
 
 xosc VDDA VSS IREF KEY TUNE3 TUNE2 TUNE1 TUNE0 tp tn nbias keyd bk_osc
-xbuf VDDA VSS tp tn nbias keyd OUTP OUTN bk_buf
+xbuf VDDA VSS tp tn nbias BUFKEY OUTP OUTN bk_buf
 xcoil tp tn VDDA bk_coil
 
 * estimated wire loads outside the drawn core
-* the tank sides run to the coil pads and the buffer, KEYD and NBIAS across to the buffer
+* the tank sides run to the coil pads and the buffer, BUFKEY from the logic and NBIAS across to the buffer
 xwp tp VSS cparasitic c=60f
 xwn tn VSS cparasitic c=60f
-xwkey keyd VSS cparasitic c=20f
+xwbufkey BUFKEY VSS cparasitic c=20f
 xwbias nbias VSS cparasitic c=20f
 * the outputs run to the pads
 xwoutp OUTP VSS cparasitic c=50f

@@ -8,7 +8,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import pcells  # noqa: E402
-from bk_osc import box, cmim, drop, finish, label, mos, place, snap, span, tap, tie, via, wire  # noqa: E402
+from draw import box, cmim, drop, finish, label, mos, place, snap, span, tap, tie, via, wire  # noqa: E402
 
 GDS = ROOT / "build/layout/bk_buf.gds"
 PLOT = ROOT / "doc/bk_buf_layout.png"
