@@ -388,8 +388,11 @@ deck, their share falls by about 13 minutes; this was not run.
 With the buffer drawn, three more changes followed. Magic writes every finger of a drawn device
 as a device of its own, 578 in the buffer, and a 100 ns burst at tt with the buffer so extracted
 took 120 s against 36 s with the same netlist after scripts/merge_fingers.py grouped the identical
-fingers of each device into one instance with m (the kit's model multiplies the device and
-divides its mismatch spread by the square root of m). The two gave the same output level (445.5
+fingers of each device into one instance with m. The kit's model multiplies the device by m and
+scales its threshold and mobility mismatch with the total area, but not its dW and dL terms, so
+a grouped device draws as much mismatch as its fingers or more (a 64-finger switch 0.72% against
+0.13% over 40 seeds, in the review of the class-AB buffer): the mismatch rows stay pessimistic,
+never optimistic. The two gave the same output level (445.5
 mV), carrier (427.66 MHz), h3 (-45.7 dBc) and start (9.65 ns). burst, power and the model's block
 and compare decks moved to KLU as well: burst at tt with Sparse gave every printed figure to the same digits as with KLU, in
 147 s of CPU against 117 s. The planted

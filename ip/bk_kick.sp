@@ -6,7 +6,7 @@
 * minimum-size logic, with the nor's series pmos at 4x to match its pull-down
 xinvn keyb KEYD VSS VSS sg13_lv_nmos w=1u l=0.13u
 xinvp keyb KEYD VDDA VDDA sg13_lv_pmos w=2u l=0.13u
-* 4.8 kohm and 100 fF aim at a 0.6 ns pulse at tt
+* 4.71 / 5.13 / 4.31 kohm (tt / ss_cold / ff_hot) and 100 fF aim at a 0.6 ns pulse at tt
 * poly and mim track the corners better than gate delays
 xrdelay keyb slow VSS rppd w=0.5u l=9u
 xcdelay slow VSS cap_cmim w=8.11u l=8.11u

@@ -6,7 +6,8 @@
 * 100 uA at gm/ID 10 (16 uA/um at L 0.25u)
 * every NBIAS mirror is built from this 6u/0.25u unit
 xdiode IREF IREF VSS VSS sg13_lv_nmos w=6u l=0.25u ng=2
-* 1 kohm with the decoupling filters reference noise above about 4 MHz
+* 1.10 / 1.19 / 1.00 kohm (tt / ss_cold / ff_hot) with the decoupling filters reference noise
+* above about 4 MHz
 xrbias IREF NBIAS VSS rppd w=1u l=4u
 
 * nbias decoupling

@@ -4,9 +4,11 @@
 Magic writes every finger of a drawn device as a device of its own, so a 640 um switch of 128
 fingers costs ngspice 128 model evaluations at every time point. Fingers that share their four
 nets, model and every size, junction area and perimeter become one instance with m set to their
-count. The kit's MOS subcircuits pass m to the model as its multiplier and divide the mismatch
-spread by sqrt(m w l), so the group simulates as its fingers do, nominally and in a mismatch
-sample. A finger with drain and source exchanged is the same device with its junctions exchanged.
+count. The kit's MOS subcircuits pass m to the model as its multiplier, so the group simulates
+as its fingers do nominally. In a mismatch sample the kit scales the threshold and mobility terms
+with the group's total area but not its dW and dL terms, so a group draws as much mismatch as its
+fingers or more (a 64-finger switch 0.72% against 0.13% over 40 seeds, in the review of the
+class-AB buffer) and the mismatch rows stay pessimistic. A finger with drain and source exchanged is the same device with its junctions exchanged.
 Dummies, with every terminal on one net, carry no current and are dropped. Every other line, the
 wiring capacitances among them, is kept as it is.
 """
