@@ -40,7 +40,7 @@ def subcircuits(paths):
             first = words[0].lower()
             if first == ".subckt":
                 current = words[1].lower()
-                found[current] = {"ports": [word.lower() for word in words[2:]], "instances": []}
+                found[current] = {"ports": [word.lower() for word in words[2:] if "=" not in word], "instances": []}
             elif first == ".ends":
                 current = None
             elif current and first[0] == "x":

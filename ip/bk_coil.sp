@@ -1,10 +1,11 @@
 * lumped model of the off-core coil, so L and R primitives stand in for it
-.subckt bk_coil TP TN CT
+.subckt bk_coil TP TN CT l=60n
 
-* 30 nH a half, q = 10 at 433 MHz
-lp TP sp 30n
-rp sp CT 8.2
-ln TN sn 30n
-rn sn CT 8.2
+* 60 nH by default, q = 10 at 433 MHz
+* the loss of each half scales with its inductance, so a board coil within its 5% keeps q = 10
+lp TP sp {l/2}
+rp sp CT {8.2*l/60n}
+ln TN sn {l/2}
+rn sn CT {8.2*l/60n}
 
 .ends bk_coil
