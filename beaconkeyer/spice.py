@@ -20,6 +20,8 @@ rtune3 tune3src tune3 50
 rtune2 tune2src tune2 50
 rtune1 tune1src tune1 50
 rtune0 tune0src tune0 50
+vcode0 code0src 0 0
+rcode0 code0src code0 50
 
 iref 0 iref 100u
 rref iref 0 1meg

@@ -15,7 +15,7 @@ vlogic logic 0 {vdd}
 
 * the three leaf cells wired as in bk_tx
 * the core's ground and reference pin carry 0 V sources, so the tail current comes from pin currents
-xosc core coreground irefpin key tune3 tune2 tune1 tune0 tp tn nbias keyd bk_osc
+xosc core coreground irefpin key tune3 tune2 tune1 tune0 code0 tp tn nbias keyd bk_osc
 vcoreground coreground 0 0
 virefpin iref irefpin 0
 xbuf buffer 0 tp tn nbias key outp outn bk_buf
@@ -43,6 +43,8 @@ rtune3 tune3src tune3 50
 rtune2 tune2src tune2 50
 rtune1 tune1src tune1 50
 rtune0 tune0src tune0 50
+vcode0 code0src 0 0
+rcode0 code0src code0 50
 
 * reference current
 iref 0 iref 100u
@@ -88,6 +90,7 @@ xfollowreplican followmetern followgaten followsourcen 0 sg13_lv_nmos w=120u l=0
 + v(xosc.xbank.off1) v(xosc.xbank.off2) v(xosc.xbank.off3) v(xosc.xkick.dummymid) v(xosc.xkick.keyb)
 + v(xosc.xkick.kickmid) v(xosc.xkick.late) v(xosc.xkick.pulse) v(xosc.xkick.slow) v(xosc.xkick.stack)
 + v(xosc.xtail.keyb) v(xosc.xtail.mid)
++ v(code0) v(xosc.xbank.a4) v(xosc.xbank.b4) v(xosc.xbank.feed4) v(xosc.xbank.g4) v(xosc.xbank.off4)
 
 .control
 set wr_singlescale
@@ -109,6 +112,7 @@ wrdata stress.txt v(buffer) v(core) v(coreground) v(irefpin) v(key) v(keyd) v(nb
 + v(xosc.xbank.off1) v(xosc.xbank.off2) v(xosc.xbank.off3) v(xosc.xkick.dummymid) v(xosc.xkick.keyb)
 + v(xosc.xkick.kickmid) v(xosc.xkick.late) v(xosc.xkick.pulse) v(xosc.xkick.slow) v(xosc.xkick.stack)
 + v(xosc.xtail.keyb) v(xosc.xtail.mid)
++ v(code0) v(xosc.xbank.a4) v(xosc.xbank.b4) v(xosc.xbank.feed4) v(xosc.xbank.g4) v(xosc.xbank.off4)
 .endc
 
 .end

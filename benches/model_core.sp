@@ -14,7 +14,7 @@ vbuffer buffer 0 {vdd}
 vlogic logic 0 {vdd}
 
 * the leaf cells wired as in bk_tx
-xosc core 0 iref key tune3 tune2 tune1 tune0 tp tn nbias keyd bk_osc
+xosc core 0 iref key tune3 tune2 tune1 tune0 code0 tp tn nbias keyd bk_osc
 xbuf buffer 0 tp tn nbias key outp outn bk_buf
 xcoil tp tn tap bk_coil
 rantenna outp outn 74
@@ -41,6 +41,8 @@ rtune3 tune3src tune3 50
 rtune2 tune2src tune2 50
 rtune1 tune1src tune1 50
 rtune0 tune0src tune0 50
+vcode0 code0src 0 0
+rcode0 code0src code0 50
 
 * reference current
 iref 0 iref 100u

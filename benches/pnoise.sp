@@ -25,9 +25,11 @@ rtune3 tunesrc3 tune3 50
 rtune2 tunesrc2 tune2 50
 rtune1 tunesrc1 tune1 50
 rtune0 tunesrc0 tune0 50
+vcode0 code0src 0 0
+rcode0 code0src code0 50
 
 * core and coil, loaded by the buffer and antenna as in bk_tx
-xosc vdda 0 iref key tune3 tune2 tune1 tune0 tp tn nbias keyd bk_osc
+xosc vdda 0 iref key tune3 tune2 tune1 tune0 code0 tp tn nbias keyd bk_osc
 xcoil tp tn vdda bk_coil
 xbuf vdda 0 tp tn nbias key outp outn bk_buf
 rantenna outp outn 74

@@ -1,8 +1,8 @@
-.subckt bk_tx VDDA VSS IREF KEY BUFKEY TUNE3 TUNE2 TUNE1 TUNE0 OUTP OUTN
+.subckt bk_tx VDDA VSS IREF KEY BUFKEY CODE4 CODE3 CODE2 CODE1 CODE0 OUTP OUTN lcoil=60n
 
-xosc VDDA VSS IREF KEY TUNE3 TUNE2 TUNE1 TUNE0 tp tn nbias keyd bk_osc
+xosc VDDA VSS IREF KEY CODE4 CODE3 CODE2 CODE1 CODE0 tp tn nbias keyd bk_osc
 xbuf VDDA VSS tp tn nbias BUFKEY OUTP OUTN bk_buf
-xcoil tp tn VDDA bk_coil
+xcoil tp tn VDDA bk_coil l={lcoil}
 
 * estimated wire loads outside the drawn core
 * the tank sides run to the coil pads and the buffer, BUFKEY from the logic and NBIAS across to the buffer

@@ -10,14 +10,16 @@ import pcells
 
 # sizes, as in the bk_bank schematic
 L = "0.13u"
-FIXED_CAP = 46.36
+FIXED_CAP = 45.8
 # capacitor side, switch width, switch fingers, and the width of the Metal3 wire from capacitor to switch,
 # which scales with the bit so that it adds about the same share to every switch's resistance
+# (the fine bit's wire is 0.4 um, not 0.3, so that its via pads keep the minimum metal area)
 BITS = {
-    0: (8.11, "6u", 1, 0.6),
-    1: (11.49, "12u", 2, 1.0),
-    2: (16.28, "24u", 4, 2.0),
-    3: (23.04, "48u", 8, 4.0),
+    0: (5.72, "3u", 1, 0.4),
+    1: (8.11, "6u", 1, 0.6),
+    2: (11.49, "12u", 2, 1.0),
+    3: (16.28, "24u", 4, 2.0),
+    4: (23.04, "48u", 8, 4.0),
 }
 RHIGH_W = "0.5u"
 FEED = 68.0
@@ -39,17 +41,17 @@ TOPMETAL1 = 126
 TEXT = 25
 
 # columns as distances from the tank axis (the TP half is drawn at negative x)
-GATE_LANE = {3: -0.9, 2: -0.3, 1: 0.3, 0: 0.9}
+GATE_LANE = {4: -1.2, 3: -0.6, 2: 0.0, 1: 0.6, 0: 1.2}
 BUS = 2.75
 TIE = 4.0
-FEED_LANE = {0: 5.6, 1: 6.2, 2: 6.8, 3: 7.4}
-VDDA_LANE = 7.85
+FEED_LANE = {0: 5.6, 1: 6.2, 2: 6.8, 3: 7.4, 4: 8.0}
+VDDA_LANE = 8.45
 LEG_INNER = 10.0
 STRAP = 29.0
 STRAP_WIDTH = 10.0
 CAP_INNER = 40.0
-LOGIC_X = {3: -24.5, 2: -17.0, 1: 10.5, 0: 18.0}
-LOGIC_HALF_WIDTH = 25.5
+LOGIC_X = {4: -24.5, 3: -17.0, 2: 10.5, 1: 18.0, 0: 25.5}
+LOGIC_HALF_WIDTH = 33.0
 
 # rows
 TOP_SPACE = 1.0
@@ -198,7 +200,7 @@ def draw_half(tops, base, tracks):
         cut(half, VIAS[1], x, base + 7.7)
 
     # divider, one of its two resistors in each half with both ends at the axis
-    mid_y, supply_y = resistor(half, round(DIVIDER / LEG), base + 18.5)
+    mid_y, supply_y = resistor(half, round(DIVIDER / LEG), tracks["top"] + 1.8)
     leg_end(half, mid_y, 3)
     return half, mid_y, supply_y
 
@@ -208,13 +210,15 @@ def switch(cell, bit, y, track_y):
     _, width, fingers, wire = BITS[bit]
     length = FINGER_PITCH * fingers + 0.3
     bottom = y - length / 2
-    device(cell, "nmos", (3.0, bottom), rotation=math.pi / 2, w=width, l=L, ng=fingers)
+    finger = float(width.rstrip("u")) / fingers / 2
+    device(cell, "nmos", (finger, bottom), rotation=math.pi / 2, w=width, l=L, ng=fingers)
 
     # gate fingers joined at both ends and below the device
     top_finger = bottom + 0.47 + FINGER_PITCH * (fingers - 1)
-    for x in (-3.43, 3.18):
+    end = finger + 0.18
+    for x in (-end - 0.25, end):
         box(cell, GATPOLY, x, bottom - 0.6, x + 0.25, top_finger)
-    box(cell, GATPOLY, -3.43, bottom - 0.6, 3.43, bottom - 0.3)
+    box(cell, GATPOLY, -end - 0.25, bottom - 0.6, end + 0.25, bottom - 0.3)
     gate_x, gate_y = GATE_LANE[bit], bottom - 0.45
     poly_contact(cell, gate_x, gate_y)
     cut(cell, VIAS[1], gate_x, gate_y)
@@ -226,6 +230,9 @@ def switch(cell, bit, y, track_y):
         x = -BUS if index % 2 == 0 else BUS
         strip = bottom + STRIP_CENTRE + FINGER_PITCH * index
         box(cell, METALS[1], x - 0.145, strip - 0.105, x + 0.145, strip + 0.105)
+        if finger < BUS:
+            # a finger shorter than the bus spacing reaches its bus on Metal1
+            box(cell, METALS[1], math.copysign(finger - 0.1, x), strip - 0.105, x, strip + 0.105)
         cut(cell, VIAS[1], x, strip)
     for x in (-BUS, BUS):
         box(cell, METALS[2], x - 0.2, min(bottom, y - wire / 2), x + 0.2, max(bottom + length, y + wire / 2))
@@ -233,7 +240,7 @@ def switch(cell, bit, y, track_y):
 
 def logic(cell, x0, y0, edge):
     """One bit's inverter, gate driver, pull-down and hold device, with nmos 1.8 um and pmos 4.6 um above
-    the VSS rail at y0. Returns the x of its TUNE, g, feed and mid lanes.
+    the VSS rail at y0. Returns the x of its CODE, g, feed and mid lanes.
     """
     def at(x, y):
         return x0 + x, y0 + y
@@ -253,7 +260,7 @@ def logic(cell, x0, y0, edge):
     device(cell, "nmos", at(5.6, 1.8), w=LOGIC_N, l=L, ng=1)
     rect(METALS[1], 4.57, 0.9, 4.73, 1.8)
 
-    # TUNE
+    # CODE
     rect(GATPOLY, 0.15, 3.55, 0.97, 3.85)
     poly_contact(cell, *at(0.3, 3.7))
     cut(cell, VIAS[1], *at(0.3, 3.7))
@@ -289,7 +296,7 @@ def draw_bank():
 
     tops = {}
     top = -TOP_SPACE
-    for bit in (0, 1, 2, 3):
+    for bit in sorted(BITS):
         tops[bit] = top
         top -= BITS[bit][0] + ROW_GAP
     base = top - FIXED_CAP
@@ -297,7 +304,7 @@ def draw_bank():
     tracks = {"mid": base + 9.5}
     for bit in BITS:
         tracks["feed", bit] = base + 10.4 + 0.9 * bit
-        tracks["gate", bit] = base + 14.0 + 0.9 * bit
+        tracks["gate", bit] = base + 10.4 + 0.9 * (len(BITS) + bit)
     tracks["top"] = max(tracks.values())
 
     half, mid_y, supply_y = draw_half(tops, base, tracks)
@@ -323,8 +330,8 @@ def draw_bank():
     pins = {}
     mid_x = [-LEG_INNER + 0.28]
     for bit, x0 in LOGIC_X.items():
-        tune_x, gate_x, feed_x, own_mid_x = logic(cell, x0, base, bottom)
-        pins[f"TUNE{bit}"] = (METALS[2], 0, (tune_x - LANE / 2, bottom, tune_x + LANE / 2, base + 1.0))
+        code_x, gate_x, feed_x, own_mid_x = logic(cell, x0, base, bottom)
+        pins[f"CODE{bit}"] = (METALS[2], 0, (code_x - LANE / 2, bottom, code_x + LANE / 2, base + 1.0))
 
         gate_y = tracks["gate", bit]
         lane(cell, gate_x, base + 4.15, gate_y + 0.2)

@@ -352,7 +352,7 @@ def join_bank(cell):
             box(cell, METALS[metal - 1], x0, y1 - 0.5, x1, 0.7)
             wire(cell, METALS[metal - 1], [(x, 0.5), (strap, 0.5)], 0.4)
             via(cell, strap, 0.5, metal, 3)
-    for name in ("TUNE3", "TUNE2", "TUNE1", "TUNE0"):
+    for name in ("CODE4", "CODE3", "CODE2", "CODE1", "CODE0"):
         layer, _, (x0, y0, x1, y1) = pins[name]
         cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer, texttype=25))
 
