@@ -1,4 +1,4 @@
-trim: carrier of bk_tx at each tuning code
+trim: carrier of bk_tx at each tuning code, and at the ends of the five-bit range on three coils
 .include ../ip/bk_tx.sp
 
 * supply and reference
@@ -12,7 +12,7 @@ vkey keysrc 0 pulse(0 {vdd} 2n 0.5n 0.5n 1u 2u)
 rkey keysrc keyin 50
 xkeybuf key keyin vdda 0 sg13g2_buf_4
 
-* tuning pins, set by the loop below
+* tuning pins and the fine bit, set by the loops below
 vtune3 tunesrc3 0 0
 vtune2 tunesrc2 0 0
 vtune1 tunesrc1 0 0
@@ -21,8 +21,13 @@ rtune3 tunesrc3 tune3 50
 rtune2 tunesrc2 tune2 50
 rtune1 tunesrc1 tune1 50
 rtune0 tunesrc0 tune0 50
+vcode0 code0src 0 0
+rcode0 code0src code0 50
 
-xtx vdda 0 iref key key tune3 tune2 tune1 tune0 outp outn bk_tx
+* the board's coil, 60 nH within 5%
+.param lcoil=60n
+
+xtx vdda 0 iref key key tune3 tune2 tune1 tune0 code0 outp outn bk_tx lcoil={lcoil}
 rantenna outp outn 74
 
 .save v(outp) v(outn)
@@ -43,6 +48,25 @@ while code < 16
   tran 10p 50n 33n
   wrdata code{$&code}.txt v(outp) v(outn)
   let code = code + 1
+end
+
+* CODE 0 and CODE 31 on each coil, the fine bit on for CODE 31 (CODE 0 on 60 nH is TUNE 0 above)
+foreach coil 60n 57n 63n
+  alterparam lcoil = $coil
+  reset
+  * reset drops the options set here, and without klu each run takes twice as long
+  option numdgt=7 klu
+  foreach code 0 31
+    if $code = 31 | $coil <> 60n
+      alter vtune0 dc = high * $code / 31
+      alter vtune1 dc = high * $code / 31
+      alter vtune2 dc = high * $code / 31
+      alter vtune3 dc = high * $code / 31
+      alter vcode0 dc = high * $code / 31
+      tran 10p 50n 33n
+      wrdata coil{$coil}_code{$code}.txt v(outp) v(outn)
+    end
+  end
 end
 .endc
 

@@ -9,9 +9,12 @@ from beaconkeyer.measure import MeasureError
 # carriers falling 5 MHz a code from 470 MHz: code 7 gives 435 MHz, the nearest to 433 MHz
 FALLING = [470e6 - 5e6 * code for code in range(16)]
 
+# the five-bit ends by (coil in nH, code): the 63 nH coil gives the lowest top, 57 nH the highest bottom
+ENDS = {(57, 0): 482e6, (60, 0): 470e6, (63, 0): 459e6, (57, 31): 404e6, (60, 31): 393e6, (63, 31): 384e6}
+
 
 def test_trim_best_code_and_ends():
-    result = trim.figures(FALLING)
+    result = trim.figures(FALLING, ENDS)
     assert result["code"] == 7
     assert result["f_err_pct"] == pytest.approx(100 * 2 / 433, rel=1e-6)
     assert result["f_code0_mhz"] == pytest.approx(470)
@@ -20,7 +23,7 @@ def test_trim_best_code_and_ends():
 
 
 def test_trim_rising_carriers_in_the_other_order():
-    result = trim.figures(FALLING[::-1])
+    result = trim.figures(FALLING[::-1], ENDS)
     assert result["code"] == 8
     assert result["f_code0_mhz"] == pytest.approx(395)
     assert result["f_step_pct"] == pytest.approx(100 * 5 / 395, rel=1e-6)
@@ -28,7 +31,39 @@ def test_trim_rising_carriers_in_the_other_order():
 
 def test_trim_needs_every_code():
     with pytest.raises(MeasureError):
-        trim.figures(FALLING[:15])
+        trim.figures(FALLING[:15], ENDS)
+
+
+def test_trim_range_on_three_coils():
+    result = trim.figures(FALLING, ENDS)
+    assert result["f_code0_63nh_mhz"] == pytest.approx(459)
+    assert result["f_code31_57nh_mhz"] == pytest.approx(404)
+    assert result["spare_high_pct"] == pytest.approx(100 * (459 / 433 - 1), rel=1e-9)
+    assert result["spare_low_pct"] == pytest.approx(100 * (433 / 404 - 1), rel=1e-9)
+
+
+def test_trim_range_takes_the_worst_coil_in_either_order():
+    swapped = {(120 - coil, code): value for (coil, code), value in ENDS.items()}
+    result = trim.figures(FALLING, swapped)
+    assert result["spare_high_pct"] == pytest.approx(100 * (459 / 433 - 1), rel=1e-9)
+    assert result["spare_low_pct"] == pytest.approx(100 * (433 / 404 - 1), rel=1e-9)
+    assert result["f_code0_57nh_mhz"] == pytest.approx(459)
+
+
+def test_trim_fine_step_against_the_lsb():
+    # CODE 28, 30 and 31 at 400, 395 and 393 MHz
+    result = trim.figures(FALLING, ENDS)
+    assert result["f_fine_step_pct"] == pytest.approx(100 * 2 / 393, rel=1e-6)
+    ratio = (393e6**-2 - 395e6**-2) / (395e6**-2 - 400e6**-2)
+    assert result["fine_ratio"] == pytest.approx(ratio, rel=1e-9)
+    assert 0.40 < result["fine_ratio"] < 0.42
+
+
+def test_trim_needs_both_ends_on_every_coil():
+    for key in ENDS:
+        partial = {other: value for other, value in ENDS.items() if other != key}
+        with pytest.raises(MeasureError):
+            trim.figures(FALLING, partial)
 
 
 def test_leeson_tank_alone():

@@ -151,10 +151,12 @@ def seconds(value):
 @pytest.mark.parametrize("deck", ["search", "trim"])
 def test_search_and_trim_bench_record_the_window_at_10_ps(deck):
     text = trimsearch.search_deck(DECK, 7) if deck == "search" else (ROOT / "benches" / "trim.sp").read_text()
-    [line] = [line.split() for line in text.splitlines() if line.strip().startswith("tran ")]
-    step, stop, start = (seconds(word) for word in line[1:4])
-    assert len(line) == 4 and step <= 10e-12
-    assert start <= trim.WINDOW[0] < trim.WINDOW[1] <= stop
+    lines = [line.split() for line in text.splitlines() if line.strip().startswith("tran ")]
+    assert len(lines) == (1 if deck == "search" else 2)
+    for line in lines:
+        step, stop, start = (seconds(word) for word in line[1:4])
+        assert len(line) == 4 and step <= 10e-12
+        assert start <= trim.WINDOW[0] < trim.WINDOW[1] <= stop
 
 
 def test_bench_deck_flattens_names_inside_an_extracted_core(tmp_path, monkeypatch):
