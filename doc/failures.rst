@@ -64,6 +64,21 @@ Carrier low on the extracted core
    *Fix:* the fixed capacitor was cut from 47.07 um to 46.36 um square (3.33 pF to 3.23 pF a
    side), so the extracted core trims at codes 7, 3 and 11 at tt, ss_cold and ff_hot.
 
+Loop skipped a run of the coil cases
+   *Symptom:* a trial of the trim deck's coil loop never wrote the CODE 31 record of the 60 nH
+   coil.
+   *Cause:* ``continue`` in the inner ``foreach`` of ngspice's control language went on with the
+   outer loop's next coil, so skipping CODE 0 on 60 nH (TUNE 0 of the main loop) skipped CODE 31
+   as well.
+   *Fix:* the run sits inside an ``if`` on the codes that are wanted.
+
+Coil cases at half speed
+   *Symptom:* in the trim bench at ff_hot, each of the five runs at CODE 0 and 31 on the three
+   coils took 19 to 20 s, against 10 s for each of the 16 codes before them.
+   *Cause:* ``reset``, which ``alterparam`` needs to set the coil, restores the deck's own options
+   and drops the KLU solver chosen in the control block.
+   *Fix:* the options are set again after each ``reset``.
+
 Noise analysis saved nothing
    *Symptom:* "no data saved for Noise analysis" in the pnoise deck.
    *Cause:* a ``.save`` list also limits what ``.noise`` keeps, and after ``noise`` the current
