@@ -100,7 +100,8 @@ def transfer_fit(drive, out, small=SMALL_SIGNAL):
     if gain <= 0:
         raise MeasureError("no buffer gain")
 
-    sats = np.linspace(0.5 * top, 3 * top, 501)[:, None, None]
+    # the class-AB buffer hardly bends over the sweep, so its best level can lie past 3 times the top
+    sats = np.linspace(0.5 * top, 6 * top, 501)[:, None, None]
     knees = np.arange(1, 10.001, 0.05)[None, :, None]
     errors = np.sum((saturation(drive[None, None, :], gain, sats, knees) - out) ** 2, axis=2)
     i, j = np.unravel_index(np.argmin(errors), errors.shape)
