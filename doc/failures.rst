@@ -297,6 +297,16 @@ Compare run no cheaper without its step limit
    *Fix:* the step_bound device (model/step_bound.va) holds the step to 50 ps through
    ``$bound_step`` while the key is high and leaves it free while the key is low.
 
+Buffer fit off its grid after the range moved
+   *Symptom:* with the bank's range lifted, the model bench at tt stopped with "the buffer's
+   saturation lies outside the fitting grid". The searched code stayed 6, its carrier rose from
+   431.85 to 434.93 MHz.
+   *Cause:* the class-AB buffer barely bends over the sweep. Its fitted saturation level was
+   already 1549.7 mV, 2.98 times the largest output, against a grid that ends at 3 times, and the
+   new best fit lies at 3.4 times (1.80 V).
+   *Fix:* the grid runs to 6 times the largest output. A buffer that is linear over the whole
+   sweep still leaves the grid and fails.
+
 Bench run time
 --------------
 
