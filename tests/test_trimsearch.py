@@ -68,6 +68,18 @@ def test_search_holds_for_a_bank_off_its_nominal_step(monkeypatch, code0, capaci
     assert len(runs) == len(set(runs)) <= 16
 
 
+# the extracted core with the fine bit, at tt, ss_cold and ff_hot: the trim bench's carriers at
+# TUNE 0 and 15, with the fine bit off
+@pytest.mark.parametrize("code0, code15, expected", [(465.13e6, 398.89e6, 6), (448.00e6, 382.24e6, 3),
+                                                     (483.43e6, 416.88e6, 11)])
+def test_search_on_the_five_bit_bank(monkeypatch, code0, code15, expected):
+    step = ((code0 / code15) ** 2 - 1) / 15
+    carriers = carriers_of_bank(code0, step)
+    code, _, runs = run_search(monkeypatch, carriers)
+    assert code == nearest(carriers) == expected
+    assert len(runs) == len(set(runs)) <= 3
+
+
 @pytest.mark.parametrize("code0, expected", [(467.8e6, 7), (450.5e6, 3), (486.0e6, 11)])
 def test_search_simulates_both_codes_about_433_mhz(monkeypatch, code0, expected):
     carriers = carriers_of_bank(code0, 0.024)
