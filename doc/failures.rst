@@ -64,6 +64,16 @@ Carrier low on the extracted core
    *Fix:* the fixed capacitor was cut from 47.07 um to 46.36 um square (3.33 pF to 3.23 pF a
    side), so the extracted core trims at codes 7, 3 and 11 at tt, ss_cold and ff_hot.
 
+Bank feeds above 2% of the tank resistance
+   *Symptom:* an AC run of the bank alone at 433 MHz with every bit off gave a differential
+   parallel resistance of 83.3, 106.5 and 57.5 kohm at tt, ss_cold and ff_hot with the fine bit
+   (97.2, 121.3 and 68.4 kohm without it), so the feeds cost 2.0%, 1.5% and 2.8% of the coil's
+   1.63 kohm, where the plan allows 2%.
+   *Cause:* rhigh of 68 um reads 220, 321 and 138 kohm at the three corners, not 200 kohm, and an
+   off bit's node follows the tank whatever its capacitor, so every bit costs the same.
+   *Fix:* none. The loss is largest at code 0, which no corner trims to, and the burst output at
+   ff_hot is 857 mV pp.
+
 Loop skipped a run of the coil cases
    *Symptom:* a trial of the trim deck's coil loop never wrote the CODE 31 record of the 60 nH
    coil.
