@@ -64,6 +64,31 @@ Carrier low on the extracted core
    *Fix:* the fixed capacitor was cut from 47.07 um to 46.36 um square (3.33 pF to 3.23 pF a
    side), so the extracted core trims at codes 7, 3 and 11 at tt, ss_cold and ff_hot.
 
+Bank feeds above 2% of the tank resistance
+   *Symptom:* an AC run of the bank alone at 433 MHz with every bit off gave a differential
+   parallel resistance of 83.3, 106.5 and 57.5 kohm at tt, ss_cold and ff_hot with the fine bit
+   (97.2, 121.3 and 68.4 kohm without it), so the feeds cost 2.0%, 1.5% and 2.8% of the coil's
+   1.63 kohm, where the plan allows 2%.
+   *Cause:* rhigh of 68 um reads 220, 321 and 138 kohm at the three corners, not 200 kohm, and an
+   off bit's node follows the tank whatever its capacitor, so every bit costs the same.
+   *Fix:* none. The loss is largest at code 0, which no corner trims to, and the burst output at
+   ff_hot is 857 mV pp.
+
+Loop skipped a run of the coil cases
+   *Symptom:* a trial of the trim deck's coil loop never wrote the CODE 31 record of the 60 nH
+   coil.
+   *Cause:* ``continue`` in the inner ``foreach`` of ngspice's control language went on with the
+   outer loop's next coil, so skipping CODE 0 on 60 nH (TUNE 0 of the main loop) skipped CODE 31
+   as well.
+   *Fix:* the run sits inside an ``if`` on the codes that are wanted.
+
+Coil cases at half speed
+   *Symptom:* in the trim bench at ff_hot, each of the five runs at CODE 0 and 31 on the three
+   coils took 19 to 20 s, against 10 s for each of the 16 codes before them.
+   *Cause:* ``reset``, which ``alterparam`` needs to set the coil, restores the deck's own options
+   and drops the KLU solver chosen in the control block.
+   *Fix:* the options are set again after each ``reset``.
+
 Noise analysis saved nothing
    *Symptom:* "no data saved for Noise analysis" in the pnoise deck.
    *Cause:* a ``.save`` list also limits what ``.noise`` keeps, and after ``noise`` the current
@@ -281,6 +306,16 @@ Compare run no cheaper without its step limit
    saved time only while the key was low, and ngspice keeps one limit for a whole run.
    *Fix:* the step_bound device (model/step_bound.va) holds the step to 50 ps through
    ``$bound_step`` while the key is high and leaves it free while the key is low.
+
+Buffer fit off its grid after the range moved
+   *Symptom:* with the bank's range lifted, the model bench at tt stopped with "the buffer's
+   saturation lies outside the fitting grid". The searched code stayed 6, its carrier rose from
+   431.85 to 434.93 MHz.
+   *Cause:* the class-AB buffer barely bends over the sweep. Its fitted saturation level was
+   already 1549.7 mV, 2.98 times the largest output, against a grid that ends at 3 times, and the
+   new best fit lies at 3.4 times (1.80 V).
+   *Fix:* the grid runs to 6 times the largest output. A buffer that is linear over the whole
+   sweep still leaves the grid and fails.
 
 Bench run time
 --------------
