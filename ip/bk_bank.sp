@@ -9,7 +9,8 @@ xfixn TN VSS cap_cmim w=45.8u l=45.8u
 
 * mid-supply for off switch nodes
 * an off node swings about 0.45 V either way with the tank, so at VDDA it would put 1.8 V across
-* the switch and at VSS it would forward-bias the junction. 2 x 400 kohm of rhigh draws 1.5 uA.
+* the switch and at VSS it would forward-bias the junction. 2 x 441 kohm of rhigh (641 at ss_cold,
+* 276 at ff_hot) draws 1.4 uA at tt, 0.8 uA at ss_cold and 2.4 uA at ff_hot.
 xmidhigh VDDA mid VSS rhigh w=0.5u l=136u
 xmidlow mid VSS VSS rhigh w=0.5u l=136u
 
