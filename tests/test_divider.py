@@ -1,0 +1,196 @@
+import math
+
+import numpy as np
+import pytest
+
+from beaconkeyer import div, divider, measure
+from beaconkeyer.measure import MeasureError
+
+CARRIER = 433e6
+STEP = 10e-12
+VDD = 1.2
+
+
+def carrier_record(duration=120e-9, amplitude=0.8):
+    t = np.arange(0, duration, STEP)
+    return t, amplitude * np.sin(2 * np.pi * CARRIER * t)
+
+
+def divided_clock(t, removed=(), added=(), delay=0.3e-9):
+    """DIV as a square wave at half the carrier, with whole pulses removed by index or narrow
+    pulses added at given times."""
+    phase = (t - delay) * CARRIER / 2
+    high = (phase % 1.0) < 0.5
+    index = np.floor(phase).astype(int)
+    for pulse in removed:
+        high &= index != pulse
+    for time in added:
+        high |= (t >= time) & (t < time + 0.25e-9)
+    return np.where(high, VDD, 0.0)
+
+
+def count(t, tank, clock, start=10e-9, stop=110e-9):
+    carrier, _ = divider.rises(t, tank, -0.05, 0.05, t[0], t[-1])
+    rises, runts = divider.rises(t, clock, 0.3 * VDD, 0.7 * VDD, start, stop)
+    return divider.divider_errors(carrier, rises, start, stop) + runts
+
+
+def test_right_division_counts_nothing():
+    t, tank = carrier_record()
+    assert count(t, tank, divided_clock(t)) == 0
+
+
+def test_one_pulse_removed_counts_one():
+    t, tank = carrier_record()
+    assert count(t, tank, divided_clock(t, removed=[20])) == 1
+
+
+def test_one_pulse_added_counts_one():
+    t, tank = carrier_record()
+    # half way through a low half period of DIV
+    assert count(t, tank, divided_clock(t, added=[50.3e-9 + 3.5 / CARRIER])) == 1
+
+
+def test_two_separate_misses_count_two():
+    t, tank = carrier_record()
+    assert count(t, tank, divided_clock(t, removed=[8, 18])) == 2
+
+
+def test_clock_at_the_carrier_is_not_divided():
+    t, tank = carrier_record()
+    undivided = np.where(np.sin(2 * np.pi * CARRIER * t) > 0, VDD, 0.0)
+    assert count(t, tank, undivided) > 20
+
+
+def test_divide_by_four_misses_half():
+    t, tank = carrier_record()
+    quarter = np.where((((t - 0.3e-9) * CARRIER / 4) % 1.0) < 0.5, VDD, 0.0)
+    # every gap of four carrier periods lacks one rise
+    assert count(t, tank, quarter) == pytest.approx(11, abs=1)
+
+
+def test_stuck_clock_misses_every_rise():
+    t, tank = carrier_record()
+    assert count(t, tank, np.zeros_like(t)) == pytest.approx(21, abs=2)
+
+
+def test_runt_counts_as_an_error():
+    t, tank = carrier_record()
+    clock = divided_clock(t)
+    clock[(t > 60e-9) & (t < 60.2e-9) & (clock == 0)] = 0.5 * VDD + 0.05
+    assert count(t, tank, clock) == 1
+
+
+def test_rise_is_timed_at_the_midpoint():
+    t = np.linspace(0, 10e-9, 1001)
+    ramp = np.clip((t - 2e-9) / 4e-9, 0, 1) * VDD
+    rises, runts = divider.rises(t, ramp, 0.3 * VDD, 0.7 * VDD, 0, 10e-9)
+    assert rises == pytest.approx([4e-9], abs=0.02e-9)
+    assert runts == 0
+    falling, _ = divider.rises(t, VDD - ramp, 0.3 * VDD, 0.7 * VDD, 0, 10e-9)
+    assert len(falling) == 0
+
+
+def test_too_short_a_window_fails():
+    t, tank = carrier_record()
+    carrier, _ = divider.rises(t, tank, -0.05, 0.05, t[0], t[-1])
+    with pytest.raises(MeasureError):
+        divider.divider_errors(carrier, [], 10e-9, 12e-9)
+
+
+def test_garbled_waveforms_fail():
+    t, tank = carrier_record()
+    with pytest.raises(MeasureError):
+        divider.rises(t[:-1], tank, -0.05, 0.05, t[0], t[-2])
+    broken = tank.copy()
+    broken[100] = np.nan
+    with pytest.raises(MeasureError):
+        divider.rises(t, broken, -0.05, 0.05, t[0], t[-1])
+    with pytest.raises(MeasureError):
+        divider.rises(t, tank, 0.05, -0.05, t[0], t[-1])
+    with pytest.raises(MeasureError):
+        divider.rises(t, tank, -0.05, 0.05, 0, 200e-9)
+
+
+def test_right_from_after_a_slow_start():
+    t, tank = carrier_record()
+    clock = divided_clock(t)
+    clock[t < 20e-9] = 0.0
+    carrier, _ = divider.rises(t, tank, -0.05, 0.05, t[0], t[-1])
+    rises, _ = divider.rises(t, clock, 0.3 * VDD, 0.7 * VDD, t[0], 110e-9)
+    assert divider.right_from(carrier, rises, 110e-9) == pytest.approx(rises[0])
+    assert rises[0] >= 19.9e-9
+    late = divided_clock(t, removed=[5])
+    rises, _ = divider.rises(t, late, 0.3 * VDD, 0.7 * VDD, t[0], 110e-9)
+    assert divider.right_from(carrier, rises, 110e-9) > 5 * 2 / CARRIER
+
+
+def test_tone_level_and_ratio():
+    t = np.arange(0, 100e-9, STEP)
+    on = 0.3 * np.sin(2 * np.pi * CARRIER * t + 0.4)
+    off = 0.003 * np.sin(2 * np.pi * CARRIER * t + 1.1) + 0.01 * np.sin(2 * np.pi * 2.2 * CARRIER * t)
+    reference = abs(divider.phasor(t, on, CARRIER, 10e-9, 90e-9))
+    assert reference == pytest.approx(0.3, rel=0.01)
+    assert divider.level_dbc(t, off, CARRIER, 10e-9, 90e-9, reference) == pytest.approx(-40.0, abs=0.3)
+    with pytest.raises(MeasureError):
+        divider.level_dbc(t, off, CARRIER, 10e-9, 90e-9, 0.0)
+
+
+def test_capacitance_and_its_sign():
+    t = np.arange(0, 60e-9, 1e-12)
+    omega = 2 * np.pi * CARRIER
+    voltage = 1.2 + 0.5 * np.sin(omega * t)
+    # 3 fF and 20 uS in parallel, with a third harmonic current that must not count
+    current = 3e-15 * 0.5 * omega * np.cos(omega * t) + 20e-6 * 0.5 * np.sin(omega * t) + 1e-6 * np.sin(3 * omega * t)
+    assert divider.capacitance(t, voltage, current, CARRIER, 5e-9, 55e-9) == pytest.approx(3e-15, rel=0.01)
+    assert divider.capacitance(t, voltage, -current, CARRIER, 5e-9, 55e-9) == pytest.approx(-3e-15, rel=0.01)
+    with pytest.raises(MeasureError):
+        divider.capacitance(t, np.full_like(t, 1.2), current, CARRIER, 5e-9, 55e-9)
+
+
+def result(missed=0, on_ma=0.05, off_na=10.0, load_ff=3.0, load_delta_ff=0.3, antenna_off_dbc=-45.0):
+    return {"missed": missed, "on_ma": on_ma, "off_na": off_na, "load_ff": load_ff,
+            "load_delta_ff": load_delta_ff, "antenna_off_dbc": antenna_off_dbc}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_combine_takes_the_worst_code_in_either_order(order):
+    low = result(missed=0, on_ma=0.07, off_na=24.0, load_ff=3.2, load_delta_ff=0.5, antenna_off_dbc=-41.0)
+    high = result(missed=2, on_ma=0.05, off_na=25.0, load_ff=3.0, load_delta_ff=0.9, antenna_off_dbc=-47.0)
+    figures = div.combine([low, high][::order])
+    assert figures == {"div_missed": 2, "div_on_ma": 0.07, "div_off_na": 25.0, "div_load_ff": 3.2,
+                       "div_load_delta_ff": 0.9, "antenna_off_dbc": -41.0}
+
+
+def test_combine_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        div.combine([])
+
+
+def test_code_statement_is_most_significant_first():
+    assert div.code_statement(0) == ".param tune3=0 tune2=0 tune1=0 tune0=0"
+    assert div.code_statement(15) == ".param tune3=1 tune2=1 tune1=1 tune0=1"
+    assert div.code_statement(8) == ".param tune3=1 tune2=0 tune1=0 tune0=0"
+    with pytest.raises(MeasureError):
+        div.code_statement(16)
+
+
+def test_periods_are_whole():
+    rises = [k / CARRIER for k in range(40)]
+    first, last, frequency = div.periods(rises, 2.5 / CARRIER, 30.5 / CARRIER)
+    assert (first, last) == (pytest.approx(3 / CARRIER), pytest.approx(30 / CARRIER))
+    assert frequency == pytest.approx(CARRIER)
+    with pytest.raises(MeasureError):
+        div.periods(rises, 0, 2.5 / CARRIER)
+
+
+def test_bench_fails_without_its_record(tmp_path):
+    with pytest.raises(MeasureError):
+        div.measure_code(tmp_path, VDD)
+
+
+def test_phasor_needs_whole_periods():
+    t = np.arange(0, 10e-9, STEP)
+    with pytest.raises(MeasureError):
+        divider.phasor(t, np.sin(2 * np.pi * CARRIER * t), CARRIER, 1e-9, 1e-9 + 3 / CARRIER)
+    assert math.isfinite(abs(divider.phasor(t, np.sin(2 * np.pi * CARRIER * t), CARRIER, 0, 9.9e-9)))
