@@ -81,6 +81,15 @@ test: setup all
 crossings: setup all
 	python3 scripts/crossings.py
 
+# the divider's toggling range and its start-up from forced states, from a stand-in tank at the
+# sign-off corners, outside CI
+.PHONY: div-range
+div-range: setup all
+	for corner in tt ss_cold ff_hot; do \
+		signoff sim signoff/div_range/div_range.toml div_range --corner $$corner --samples 0 \
+			--out build/signoff/div_range_$$corner || exit 1; \
+	done
+
 # the datasheet's curves, redrawn from the last `make test` run
 SIGNOFF_RUN := build/signoff/beaconkeyer
 

@@ -186,6 +186,74 @@ Sink in triode at its own peak at ss_cold
    *Fix:* none. The follower still conducts there, so the output does not clip (h3 -36.7 dBc at
    ss_cold). A lower sink needs a wider follower, which loads the tank.
 
+Divider
+-------
+
+Disabled current over the budget at ff_hot
+   *Symptom:* the first bk_div drew 105 nA from VDDA at ff_hot with DIVEN low, against 50 nA.
+   *Cause:* every static gate leaves one device off, and a short pmos leaks 8.2 nA/um at ff_hot
+   (a 0.2 um one 2.1 nA/um). The output driver's 4 um pmos alone leaked 33 nA.
+   *Fix:* logic at 0.3 um nmos and 0.6 um pmos of length 0.2 um, a 2 um output pmos, and the
+   limiters' headers at length 0.2 um. 25 to 28 nA at ff_hot.
+
+Tank load moved by the enable through the feedback resistor
+   *Symptom:* with each limiter biased by a resistor from its output to its input, the tank load
+   at ff_hot rose from 2.99 fF disabled to 3.96 fF enabled at code 15, against 1 fF allowed.
+   *Cause:* the inverter's gain divides the 203 kohm of rhigh at the input, to about the
+   reactance of the input node at 400 MHz, while a disabled input sees the whole resistor.
+   Widening the limiters for gain made it 1.4 fF, and a longer resistor loaded the limiter
+   output with its own capacitance, so that at ss_cold the first stage had a gain of about 1 at
+   510 MHz.
+   *Fix:* both inputs are biased through rhigh from a shorted replica inverter, which is held at
+   VSS when disabled, so the input sees the same resistor in both states. 0.52 fF at ff_hot, and
+   the limiters toggle from 0.15 V a side at 510 MHz and ss_cold.
+
+Limiter input below VSS against the pmos well
+   *Symptom:* disabled, each limiter input rides the tank's swing about VSS, down to -0.26 V at
+   tt, which put 1.46 V from the limiter pmos gate to its well on VDDA, and would reach about
+   1.6 V at ff_hot.
+   *Cause:* the input is held at VSS through its resistor while the tank keeps running.
+   *Fix:* the limiter and replica pmos wells sit on the header node, which is held at VSS when
+   disabled.
+
+Latch nodes past the rails
+   *Symptom:* the master latch node reached 1.556 V and -0.166 V at ff_hot, the divider's
+   highest device stress.
+   *Cause:* clock charge from the transmission gates' 0.2 um pmos lands on the latch nodes while
+   both gates are switching.
+   *Fix:* the transmission gates' pmos are 0.13 um long. 1.49 V in the stand-in deck and 1.51 V
+   in the div bench at ff_hot.
+
+Slow start from the disabled state
+   *Symptom:* with the replica bias, DIV was right only 18 ns after DIVEN at ss_cold and code
+   15, against a check that started 20 ns after DIVEN.
+   *Cause:* each input charges from VSS to the trip point through 236 kohm with the coupling
+   capacitor on it, and the limiter does not toggle until its input is within the swing.
+   *Fix:* none in the circuit. The check starts 30 ns after DIVEN, and the calibration waits far
+   longer after a code change.
+
+Disabled current read with the tank running
+   *Symptom:* the disabled current read 10.7 nA at tt 15 to 40 ns after DIVEN fell, -0.08 nA in
+   a later run, and 1.5 nA once settled.
+   *Cause:* the tank drives about 0.8 uA peak through the limiters into VDDA, which a window of
+   part periods does not cancel, and an input takes about 40 ns to return to VSS through its
+   resistor after DIVEN falls.
+   *Fix:* the bench reads the divider disabled from the start, over whole carrier periods, and
+   takes the larger of that and a reading before the key, with the tank quiet.
+
+div bench held to a 10 ps step
+   *Symptom:* the first div bench took 153 s of CPU at tt.
+   *Cause:* ``tran 10p 225n`` with no step limit still caps the step at the 10 ps print step.
+   *Fix:* ``tran 100p``, so the truncation error sets the step (about 25 ps while keyed). Edges
+   are counted, not timed, and the loads moved by 0.02 fF. 61 to 87 s at the three corners.
+
+Antenna level with the buffer off
+   *Symptom:* with KEY high and BUFKEY low the antenna carries the carrier at -28.4 to -29.6 dBc
+   of the sent level at every corner, against -40 dBc.
+   *Cause:* the off followers still couple the tank to their sources, and the tied sources reach
+   the antenna through the coupling capacitors. The level is the same with DIVEN high and low.
+   *Fix:* none yet. It belongs to the buffer's off state; the div bench prints it.
+
 Measurements
 ------------
 

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from beaconkeyer import div, divider, measure
+from beaconkeyer import div, div_range, divider
 from beaconkeyer.measure import MeasureError
 
 CARRIER = 433e6
@@ -194,3 +194,29 @@ def test_phasor_needs_whole_periods():
     with pytest.raises(MeasureError):
         divider.phasor(t, np.sin(2 * np.pi * CARRIER * t), CARRIER, 1e-9, 1e-9 + 3 / CARRIER)
     assert math.isfinite(abs(divider.phasor(t, np.sin(2 * np.pi * CARRIER * t), CARRIER, 0, 9.9e-9)))
+
+
+def sweep(failing=()):
+    return {(frequency, swing): (3 if frequency in failing else 0)
+            for frequency in div_range.FREQUENCIES_MHZ for swing in div_range.SWINGS}
+
+
+def test_range_is_the_clean_run_about_the_required_band():
+    assert div_range.toggling_range(sweep()) == (150, 1300)
+    assert div_range.toggling_range(sweep(failing=(150, 1000))) == (250, 700)
+    # a clean frequency beyond a failing one is not in the range
+    assert div_range.toggling_range(sweep(failing=(250, 700))) == (370, 510)
+
+
+def test_range_with_a_miss_inside_the_band_is_none():
+    assert div_range.toggling_range(sweep(failing=(433,))) is None
+    missed = sweep()
+    missed[(510, div_range.SWINGS[-1])] = 1
+    assert div_range.toggling_range(missed) is None
+
+
+def test_range_of_a_partial_sweep_fails():
+    missed = sweep()
+    del missed[(370, div_range.SWINGS[0])]
+    with pytest.raises(MeasureError):
+        div_range.toggling_range(missed)
