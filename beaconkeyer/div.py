@@ -1,8 +1,6 @@
 """Divider bench: bk_div on the keyed core at the lowest and highest carrier, DIV checked edge for
 edge against the carrier's cycles, with its current, its load on the tank and the antenna level."""
 
-import numpy as np
-
 from beaconkeyer import divider, measure, netlist
 from beaconkeyer.measure import MeasureError
 from beaconkeyer.netlist import ROOT
@@ -97,10 +95,12 @@ def measure_code(folder, vdd):
 
     # antenna with the buffer off, against the carrier sent once it is keyed on
     reference = abs(divider.phasor(t, antenna, sent[2], sent[0], sent[1]))
-    antenna_off = [divider.level_dbc(t, antenna, frequency, low, high, reference) for low, high, frequency in (enabled, disabled)]
+    antenna_off = [divider.level_dbc(t, antenna, frequency, low, high, reference)
+                   for low, high, frequency in (enabled, disabled)]
 
     print(f"carrier {enabled[2] / 1e6:.3f} MHz counted, {sent[2] / 1e6:.3f} MHz sent; started "
-          f"{1e9 * (started - key_rise):.1f} ns after KEY; {len(divided)} DIV rises in the check, {missed} missed or extra; "
+          f"{1e9 * (started - key_rise):.1f} ns after KEY; {len(divided)} DIV rises in the check, "
+          f"{missed} missed or extra; "
           f"DIV right from {settled} after DIVEN; {on_ma:.4f} mA on, {off_na:.3f} nA off; "
           + "; ".join(f"{name} {on:.3f} fF on, {off:.3f} fF off" for name, (on, off) in loads.items())
           + f"; antenna {antenna_off[0]:.1f} dBc with DIVEN high, {antenna_off[1]:.1f} dBc low")

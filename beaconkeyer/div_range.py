@@ -1,6 +1,8 @@
 """Divider range bench: bk_div from a stand-in tank over carrier frequency and swing, and its
 start-up from forced states of its limiters and flop."""
 
+import numpy as np
+
 from beaconkeyer import divider, measure
 from beaconkeyer.div import LOGIC_HIGH, LOGIC_LOW, START_UP
 from beaconkeyer.measure import MeasureError
@@ -8,7 +10,7 @@ from beaconkeyer.spice import bench_deck, signoff_files, simulate
 
 # carriers and swings a side; the calibration needs 370 to 510 MHz, and the core gives 0.3 to
 # 0.5 V a side with the buffer off
-FREQUENCIES_MHZ = (150, 250, 370, 433, 510, 700, 1000, 1300)
+FREQUENCIES_MHZ = (250, 300, 370, 433, 510, 700, 1000, 1300)
 SWINGS = (0.25, 0.7)
 REQUIRED_MHZ = (370, 510)
 PERIODS = 40
@@ -26,8 +28,8 @@ ENABLE = 5e-9
 
 
 def run(folder, header, netlist, vdd, name, frequency, swing, enable=ENABLE, state=None):
-    """Missed or extra DIV rises over PERIODS carrier periods from START_UP after DIVEN, and the
-    time after DIVEN from which DIV stays right."""
+    """Missed or extra DIV rises over PERIODS carrier periods from START_UP after DIVEN, the time
+    after DIVEN from which DIV stays right, and DIV's slowest 10 to 90% rise and fall there."""
     stop = enable + START_UP + PERIODS / frequency
     statements = [f".param carrier={frequency:g} swing={swing:g} enable={enable:g}", f"tran 10p {stop:g}"]
     if state is not None:
@@ -51,7 +53,9 @@ def run(folder, header, netlist, vdd, name, frequency, swing, enable=ENABLE, sta
     missed = divider.divider_errors(carrier, rises, start, t[-1]) + runts
     every, _ = divider.rises(t, div, LOGIC_LOW * vdd, LOGIC_HIGH * vdd, enable, t[-1])
     right = divider.right_from(carrier, every, t[-1])
-    return missed, (None if right is None else right - enable)
+    rising, falling = divider.transitions(t, div, 0.1 * vdd, 0.9 * vdd, start, t[-1])
+    slowest = [float(np.max(edges)) if len(edges) else float("nan") for edges in (rising, falling)]
+    return missed, (None if right is None else right - enable), *slowest
 
 
 def toggling_range(missed):
@@ -64,8 +68,7 @@ def toggling_range(missed):
     needed = [frequency for frequency in FREQUENCIES_MHZ if REQUIRED_MHZ[0] <= frequency <= REQUIRED_MHZ[1]]
     if not needed or any(frequency not in clean for frequency in needed):
         return None
-    index = FREQUENCIES_MHZ.index(needed[0])
-    low = index
+    low = FREQUENCIES_MHZ.index(needed[0])
     while low > 0 and FREQUENCIES_MHZ[low - 1] in clean:
         low -= 1
     high = FREQUENCIES_MHZ.index(needed[-1])
@@ -77,29 +80,35 @@ def toggling_range(missed):
 def main():
     folder = measure.run_dir()
     header, netlist, vdd = signoff_files()
-    missed = {}
+    missed, edges = {}, []
     for frequency in FREQUENCIES_MHZ:
         for swing in SWINGS:
-            missed[(frequency, swing)], right = run(folder, header, netlist, vdd, f"f{frequency}_{swing:g}",
-                                                    frequency * 1e6, swing)
+            count, right, rise, fall = run(folder, header, netlist, vdd, f"f{frequency}_{swing:g}",
+                                           frequency * 1e6, swing)
+            missed[(frequency, swing)] = count
+            if REQUIRED_MHZ[0] <= frequency <= REQUIRED_MHZ[1]:
+                edges.append((rise, fall))
             settled = "never" if right is None else f"{1e9 * right:.1f} ns"
-            print(f"{frequency} MHz, {swing:g} V a side: {missed[(frequency, swing)]} missed or extra, right {settled} after DIVEN")
+            print(f"{frequency} MHz, {swing:g} V a side: {count} missed or extra, right {settled} after DIVEN, "
+                  f"slowest DIV rise {1e12 * rise:.0f} ps and fall {1e12 * fall:.0f} ps (10 to 90%)")
     starts = []
     for name, state in STATES.items():
-        _, right = run(folder, header, netlist, vdd, "start_" + name.replace(" ", "_"), STATE_MHZ * 1e6, STATE_SWING,
-                       enable=0.0, state=state)
+        _, right, _, _ = run(folder, header, netlist, vdd, "start_" + name.replace(" ", "_"), STATE_MHZ * 1e6,
+                             STATE_SWING, enable=0.0, state=state)
         if right is None:
             raise MeasureError(f"DIV never divided right from the state {name}")
         starts.append(right)
         print(f"from {name}, at {STATE_MHZ} MHz and {STATE_SWING:g} V a side: right {1e9 * right:.1f} ns after the start")
 
     found = toggling_range(missed)
-    measure.emit("div_range_missed", sum(missed[(frequency, swing)] for frequency in FREQUENCIES_MHZ for swing in SWINGS
+    measure.emit("div_range_missed", sum(count for (frequency, _), count in missed.items()
                                          if REQUIRED_MHZ[0] <= frequency <= REQUIRED_MHZ[1]))
     if found is not None:
         measure.emit("div_range_low_mhz", found[0])
         measure.emit("div_range_high_mhz", found[1])
     measure.emit("div_start_ns", 1e9 * measure.worst(starts, "max"))
+    measure.emit("div_rise_ps", 1e12 * measure.worst([rise for rise, _ in edges], "max"))
+    measure.emit("div_fall_ps", 1e12 * measure.worst([fall for _, fall in edges], "max"))
 
 
 if __name__ == "__main__":

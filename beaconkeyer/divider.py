@@ -60,6 +60,29 @@ def rises(t, y, low, high, start, stop):
     return np.array(found), runts
 
 
+def transitions(t, y, low, high, start, stop):
+    """Rise and fall times between low and high of every whole edge in start to stop."""
+    t, y = _series(t, y)
+    if not low < high:
+        raise MeasureError(f"the low threshold {low:g} is not below the high one {high:g}")
+    mask = _window(t, start, stop)
+    t, y = t[mask], y[mask]
+    times = {"rise": [], "fall": []}
+    left, side = None, None
+    for index in range(1, len(y)):
+        previous, value = y[index - 1], y[index]
+        for level, going in ((low, "rise"), (high, "fall")):
+            if (going == "rise" and previous < level <= value) or (going == "fall" and previous > level >= value):
+                left, side = t[index - 1] + (level - previous) / (value - previous) * (t[index] - t[index - 1]), going
+        for level, going in ((high, "rise"), (low, "fall")):
+            crossed = previous < level <= value if going == "rise" else previous > level >= value
+            if side == going and crossed:
+                arrived = t[index - 1] + (level - previous) / (value - previous) * (t[index] - t[index - 1])
+                times[going].append(arrived - left)
+                side = None
+    return np.array(times["rise"]), np.array(times["fall"])
+
+
 def divider_errors(carrier_rises, divided_rises, start, stop, ratio=2):
     """Divided-clock rises missing or extra against one rise every ratio carrier rises.
 

@@ -1,26 +1,27 @@
 .subckt bk_div VDDA VSS TP TN DIVEN DIV
 
 * junction areas from the model's own calculation (as=ad=0)
-* the logic is 0.3u nmos and 0.6u pmos at l 0.2u, which toggles to 1 GHz at ss_cold; the long
-* pmos leaks a quarter of a short one at ff_hot, where leakage sets the disabled current
+* the logic is 0.3u nmos and 0.6u pmos at l 0.2u: a long pmos leaks a quarter of a short one at
+* ff_hot, where leakage sets the disabled current, and from 0.25 V a side the divider still
+* toggles at 700 MHz at ss_cold
 
 * enable
 xenn divenb DIVEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xenp divenb DIVEN VDDA VDDA sg13_lv_pmos w=0.6u l=0.2u
 
 * limiters
-* the tank sides ride on VDDA with 0.3 to 0.7 V a side, so each limiter takes its side through a
-* small cap_cmim (6.3 fF at tt, 6.9 fF at ss_cold, 5.7 fF at ff_hot, top plate on the tank) onto
-* an inverter whose input is biased at its own trip point through rhigh from a shorted replica.
-* The tank sees the cap in series with the input node, about 3 fF, and the resistor reaches the
-* replica whether enabled or held at VSS, so only the inverter's gate charge moves with the enable.
-* 162 kohm at tt, 236 kohm at ss_cold, 101 kohm at ff_hot: with about 9 fF on the input the high
-* pass sits near 180 MHz at ff_hot, and at ss_cold the inputs have charged from VSS and DIV is
-* right 18 ns after DIVEN
-* 0.3u/0.6u limiters and second stages toggle from 0.25 V a side at 510 MHz and ss_cold, and
-* wider ones move the tank load more with the enable
+* each tank side, at VDDA with 0.3 to 0.7 V a side, reaches an inverter through a cap_cmim with
+* its top plate on the tank, and the inverter's input is biased at its trip point through rhigh
+* from a shorted replica. The resistor meets the replica whether it runs or is held at VSS, so
+* only the inverter's gate charge moves the tank load (about 3 fF) with the enable.
+* 2u square: 6.3 fF at tt, 6.9 fF at ss_cold, 5.7 fF at ff_hot
 xcoupp TP inp cap_cmim w=2u l=2u
+* 162 kohm at tt, 236 kohm at ss_cold, 101 kohm at ff_hot: with about 9 fF on the input the high
+* pass sits near 180 MHz at ff_hot, and from VSS the input charges so that DIV is right within
+* 20 ns of DIVEN at ss_cold
 xfeedp inp bias VSS rhigh w=0.5u l=50u
+* 0.3u/0.6u, and the second stage at the same ratio so that it sits at the same trip point;
+* wider limiters move the tank load more with the enable
 xlimpn limp inp VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xlimpp limp inp head head sg13_lv_pmos w=0.6u l=0.13u
 xholdp limp divenb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -58,7 +59,7 @@ xclkb2p clkb DIVEN VDDA VDDA sg13_lv_pmos w=0.6u l=0.2u
 
 * master latch, open while clk is low
 * the transmission gates' pmos are short, so that less clock charge lands on the latch nodes,
-* which swing 0.2 V past the rails at ff_hot
+* which still swing up to 0.2 V past the rails at ff_hot
 xtgmn m clkb d VSS sg13_lv_nmos w=0.3u l=0.13u
 xtgmp m clk d VDDA sg13_lv_pmos w=0.6u l=0.13u
 xmin mb m VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -86,7 +87,8 @@ xdn d q VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xdp d q VDDA VDDA sg13_lv_pmos w=0.6u l=0.2u
 
 * output
-* 1u/2u drives a few flop clock pins and their wire, about 30 fF, with edges near 0.1 ns
+* 1u/2u drives a few flop clock pins and their wire, about 30 fF, with 10 to 90% edges of 92 to
+* 218 ps over the corners
 xo1n divb q VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xo1p divb q VDDA VDDA sg13_lv_pmos w=0.6u l=0.2u
 xo2n DIV divb VSS VSS sg13_lv_nmos w=1u l=0.13u

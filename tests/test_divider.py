@@ -202,10 +202,10 @@ def sweep(failing=()):
 
 
 def test_range_is_the_clean_run_about_the_required_band():
-    assert div_range.toggling_range(sweep()) == (150, 1300)
-    assert div_range.toggling_range(sweep(failing=(150, 1000))) == (250, 700)
+    assert div_range.toggling_range(sweep()) == (250, 1300)
+    assert div_range.toggling_range(sweep(failing=(250, 1000))) == (300, 700)
     # a clean frequency beyond a failing one is not in the range
-    assert div_range.toggling_range(sweep(failing=(250, 700))) == (370, 510)
+    assert div_range.toggling_range(sweep(failing=(300, 700))) == (370, 510)
 
 
 def test_range_with_a_miss_inside_the_band_is_none():
@@ -220,3 +220,15 @@ def test_range_of_a_partial_sweep_fails():
     del missed[(370, div_range.SWINGS[0])]
     with pytest.raises(MeasureError):
         div_range.toggling_range(missed)
+
+
+def test_transition_times_of_a_trapezoid():
+    t = np.arange(0, 20e-9, 1e-12)
+    # 1 ns rise from 2 ns, 0.5 ns fall from 8 ns, then again
+    wave = np.interp(t, [0, 2e-9, 3e-9, 8e-9, 8.5e-9, 12e-9, 13e-9, 18e-9, 18.5e-9],
+                     [0, 0, VDD, VDD, 0, 0, VDD, VDD, 0])
+    rising, falling = divider.transitions(t, wave, 0.1 * VDD, 0.9 * VDD, 0, 19.9e-9)
+    assert rising == pytest.approx([0.8e-9, 0.8e-9], abs=2e-12)
+    assert falling == pytest.approx([0.4e-9, 0.4e-9], abs=2e-12)
+    with pytest.raises(MeasureError):
+        divider.transitions(t, wave, 0.9 * VDD, 0.1 * VDD, 0, 19.9e-9)
