@@ -1,6 +1,8 @@
 """Divider bench: bk_div on the keyed core at the lowest and highest carrier, DIV checked edge for
 edge against the carrier's cycles, with its current, its load on the tank and the antenna level."""
 
+import numpy as np
+
 from beaconkeyer import divider, measure, netlist
 from beaconkeyer.measure import MeasureError
 from beaconkeyer.netlist import ROOT
@@ -73,13 +75,14 @@ def measure_code(folder, vdd):
     enabled = periods(carrier, start, stop)
     sent = periods(carrier, bufkey_rise + BUFKEY_SETTLE, t[-1])
 
-    # DIV edge for edge while enabled, and never a rise while disabled, before or after
+    # DIV edge for edge while enabled, and held low while disabled, before and after; a disabled
+    # DIV that leaves its low level counts once more than its rises
     logic = (LOGIC_LOW * vdd, LOGIC_HIGH * vdd)
     divided, runts = divider.rises(t, div, *logic, start, stop)
     missed = divider.divider_errors(carrier, divided, start, stop) + runts
     for low, high in ((t[0], diven_rise), (diven_fall + DISABLE, t[-1])):
         extra, runts = divider.rises(t, div, *logic, low, high)
-        missed += len(extra) + runts
+        missed += len(extra) + runts + int(np.max(div[(t >= low) & (t <= high)]) > logic[0])
     first = divider.rises(t, div, *logic, diven_rise, stop)[0]
     right = divider.right_from(carrier, first, stop)
     settled = f"{1e9 * (right - diven_rise):.2f} ns" if right is not None else "never"

@@ -205,8 +205,9 @@ Tank load moved by the enable through the feedback resistor
    output with its own capacitance, so that at ss_cold the first stage had a gain of about 1 at
    510 MHz.
    *Fix:* both inputs are biased through rhigh from a shorted replica inverter, which is held at
-   VSS when disabled, so the input sees the same resistor in both states. 0.52 fF at ff_hot, and
-   the limiters toggle from 0.15 V a side at 510 MHz and ss_cold.
+   VSS when disabled, so the input sees the same resistor in both states. The load moves by 0.52
+   to 0.72 fF over the corners, and the divider toggles from 0.25 V a side at 250 to 700 MHz at
+   ss_cold.
 
 Limiter input below VSS against the pmos well
    *Symptom:* disabled, each limiter input rides the tank's swing about VSS, down to -0.26 V at
@@ -245,7 +246,7 @@ div bench held to a 10 ps step
    *Symptom:* the first div bench took 153 s of CPU at tt.
    *Cause:* ``tran 10p 225n`` with no step limit still caps the step at the 10 ps print step.
    *Fix:* ``tran 100p``, so the truncation error sets the step (about 25 ps while keyed). Edges
-   are counted, not timed, and the loads moved by 0.02 fF. 61 to 87 s at the three corners.
+   are counted, not timed, and the loads moved by 0.02 fF. 72 to 109 s at the three corners.
 
 Antenna level with the buffer off
    *Symptom:* with KEY high and BUFKEY low the antenna carries the carrier at -28.4 to -29.6 dBc

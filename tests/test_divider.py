@@ -232,3 +232,50 @@ def test_transition_times_of_a_trapezoid():
     assert falling == pytest.approx([0.4e-9, 0.4e-9], abs=2e-12)
     with pytest.raises(MeasureError):
         divider.transitions(t, wave, 0.9 * VDD, 0.1 * VDD, 0, 19.9e-9)
+
+
+def bench_record(folder, removed=(), high_while_disabled=False, off_level=0.003):
+    """A synthetic div.txt on the bench's timing: carrier from KEY, DIV divided while DIVEN is
+    high, 3 fF on each pin enabled and 2.5 fF disabled, 40 uA enabled and 20 nA disabled."""
+    t = np.arange(0, 210e-9, STEP)
+    omega = 2 * np.pi * CARRIER
+
+    def step(edge):
+        return VDD / (1 + np.exp(np.clip(-(t - edge) / 0.1e-9, -50, 50)))
+
+    key, diven, bufkey = step(10e-9), step(45e-9) - step(175e-9), step(175e-9)
+    grow = np.clip((t - 10e-9) / 5e-9, 0, 1)
+    side = 0.4 * grow * np.sin(omega * (t - 10e-9))
+    slope = 0.4 * grow * omega * np.cos(omega * (t - 10e-9))
+    enabled = (t > 45e-9) & (t < 175e-9)
+    clock = np.where(enabled, divided_clock(t - 10e-9 - 0.3e-9, removed=removed), 0.0)
+    if high_while_disabled:
+        clock[t > 180e-9] = VDD
+    load = np.where(enabled, 3e-15, 2.5e-15)
+    antenna = np.where(t > 175e-9, 0.3, off_level) * grow * np.sin(omega * t)
+    columns = {"time": t, "v(key)": key, "v(diven)": diven, "v(bufkey)": bufkey, "v(tp)": VDD + side, "v(tn)": VDD - side,
+               "v(div)": clock, "v(outp)": antenna / 2, "v(outn)": -antenna / 2,
+               "i(vdivider)": -np.where(enabled, 40e-6, 20e-9), "i(vdivp)": load * slope, "i(vdivn)": -load * slope}
+    with open(folder / "div.txt", "w") as record:
+        record.write(" ".join(columns) + "\n")
+        for row in zip(*columns.values()):
+            record.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_bench_figures_of_a_known_record(tmp_path, capsys):
+    bench_record(tmp_path)
+    figures = div.measure_code(tmp_path, VDD)
+    assert figures["missed"] == 0
+    assert figures["on_ma"] == pytest.approx(0.04, rel=0.01)
+    assert figures["off_na"] == pytest.approx(20, rel=0.05)
+    assert figures["load_ff"] == pytest.approx(3.0, rel=0.02)
+    assert figures["load_delta_ff"] == pytest.approx(0.5, abs=0.05)
+    assert figures["antenna_off_dbc"] == pytest.approx(-40.0, abs=0.5)
+
+
+def test_bench_counts_a_missing_pulse_and_a_high_disabled_div(tmp_path):
+    bench_record(tmp_path, removed=[20])
+    assert div.measure_code(tmp_path, VDD)["missed"] == 1
+    # a rise after DIVEN falls, and the high level it leaves
+    bench_record(tmp_path, high_while_disabled=True)
+    assert div.measure_code(tmp_path, VDD)["missed"] == 2
