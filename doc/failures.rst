@@ -246,7 +246,7 @@ div bench held to a 10 ps step
    *Symptom:* the first div bench took 153 s of CPU at tt.
    *Cause:* ``tran 10p 225n`` with no step limit still caps the step at the 10 ps print step.
    *Fix:* ``tran 100p``, so the truncation error sets the step (about 25 ps while keyed). Edges
-   are counted, not timed, and the loads moved by 0.02 fF. 72 to 109 s at the three corners.
+   are counted, not timed, and the loads moved by 0.02 fF. 77 to 113 s at the three corners.
 
 Antenna level with the buffer off
    *Symptom:* with KEY high and BUFKEY low the antenna carries the carrier at -28.4 to -29.6 dBc
