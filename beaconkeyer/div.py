@@ -8,10 +8,10 @@ from beaconkeyer.measure import MeasureError
 from beaconkeyer.netlist import ROOT
 from beaconkeyer.spice import bench_deck, signoff_files, simulate
 
-# bank code: the deck's code pins from the most significant down, and the two codes run (the
-# highest and the lowest carrier). With the fine bit, code0 joins the pins and the codes are 0 and 31.
-CODE_PINS = ("tune3", "tune2", "tune1", "tune0")
-CODES = (0, 15)
+# five-bit code: the deck's code pins from the most significant down (TUNE[3:0] on CODE[4:1] and
+# the fine bit), and the two codes run, the highest and the lowest carrier
+CODE_PINS = ("tune3", "tune2", "tune1", "tune0", "code0")
+CODES = (0, 31)
 
 # the deck's timing: KEY rises at 10 ns, DIVEN at 45 ns, and DIVEN falls at 175 ns as BUFKEY
 # rises. The check starts 30 ns after DIVEN, which covers the limiters' inputs charging to their

@@ -22,6 +22,8 @@ rtune1 tune1src tune1 50
 rtune0 tune0src tune0 50
 vcode0 code0src 0 0
 rcode0 code0src code0 50
+vdiven divensrc 0 0
+rdiven divensrc diven 50
 
 iref 0 iref 100u
 rref iref 0 1meg
@@ -68,7 +70,7 @@ def defined_cells(netlist):
     return {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.I | re.M)}
 
 
-def leaf_includes(netlist, cells=("bk_osc", "bk_buf", "bk_coil")):
+def leaf_includes(netlist, cells=("bk_osc", "bk_buf", "bk_coil", "bk_div")):
     """Include lines for the leaf cells that signoff's netlist does not hold (the buffer and coil
     where only the core is a cell)."""
     held = defined_cells(netlist)

@@ -25,7 +25,7 @@ rkeysrc keysrc keyin 50
 xkeybuf key keyin vdda 0 sg13g2_buf_4
 
 {tune_and_reference}
-xtx vdda 0 iref key key tune3 tune2 tune1 tune0 code0 outp outn bk_tx
+xtx vdda 0 iref key key tune3 tune2 tune1 tune0 code0 diven div outp outn bk_tx
 rantenna outp outn 74
 
 .end

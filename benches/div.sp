@@ -6,7 +6,7 @@
 .include ../ip/bk_div.sp
 
 * bank code, replaced by the bench for each run
-.param tune3=0 tune2=0 tune1=0 tune0=0
+.param tune3=0 tune2=0 tune1=0 tune0=0 code0=0
 
 * the divider has its own supply so that its current can be read
 vcore core 0 {vdd}
@@ -16,7 +16,7 @@ vlogic logic 0 {vdd}
 * the leaf cells wired as in bk_tx, with the divider on the tank
 * each divider input is metered on the divider's side of its wire load, so the load figures are
 * the divider's own
-xosc core 0 iref key tune3 tune2 tune1 tune0 tp tn nbias keyd bk_osc
+xosc core 0 iref key tune3 tune2 tune1 tune0 code0 tp tn nbias keyd bk_osc
 xbuf core 0 tp tn nbias bufkey outp outn bk_buf
 xcoil tp tn core bk_coil
 vdivp tp divp 0
@@ -54,7 +54,7 @@ vbufkeysrc bufkeysrc 0 pulse(0 {vdd} 175n 0.5n 0.5n 1u 2u)
 rbufkeysrc bufkeysrc bufkeyin 50
 xbufkeybuf bufkey bufkeyin logic 0 sg13g2_buf_4
 
-* static trim pins
+* static code pins
 vtune3 tune3src 0 {tune3*vdd}
 vtune2 tune2src 0 {tune2*vdd}
 vtune1 tune1src 0 {tune1*vdd}
@@ -63,6 +63,8 @@ rtune3 tune3src tune3 50
 rtune2 tune2src tune2 50
 rtune1 tune1src tune1 50
 rtune0 tune0src tune0 50
+vcode0 code0src 0 {code0*vdd}
+rcode0 code0src code0 50
 
 * reference current
 iref 0 iref 100u

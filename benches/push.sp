@@ -12,7 +12,7 @@
 .param tune3=0 tune2=1 tune1=1 tune0=1
 
 vsupply supply 0 {vsup}
-xtx supply 0 iref key key tune3 tune2 tune1 tune0 code0 outp outn bk_tx
+xtx supply 0 iref key key tune3 tune2 tune1 tune0 code0 diven div outp outn bk_tx
 
 * key high from 5 ns on
 vkeysrc keysrc 0 pulse(0 {vsup} 5n 0.5n 0.5n 1u 2u)
@@ -30,6 +30,8 @@ rtune1 tune1src tune1 50
 rtune0 tune0src tune0 50
 vcode0 code0src 0 0
 rcode0 code0src code0 50
+vdiven divensrc 0 0
+rdiven divensrc diven 50
 
 * reference current
 iref 0 iref 100u

@@ -23,11 +23,13 @@ rtune1 tunesrc1 tune1 50
 rtune0 tunesrc0 tune0 50
 vcode0 code0src 0 0
 rcode0 code0src code0 50
+vdiven divensrc 0 0
+rdiven divensrc diven 50
 
 * the board's coil, 60 nH within 5%
 .param lcoil=60n
 
-xtx vdda 0 iref key key tune3 tune2 tune1 tune0 code0 outp outn bk_tx lcoil={lcoil}
+xtx vdda 0 iref key key tune3 tune2 tune1 tune0 code0 diven div outp outn bk_tx lcoil={lcoil}
 rantenna outp outn 74
 
 .save v(outp) v(outn)

@@ -60,13 +60,15 @@ rtune1 tune1src tune1 50
 rtune0 tune0src tune0 50
 vcode0 code0src 0 0
 rcode0 code0src code0 50
+vdiven divensrc 0 0
+rdiven divensrc diven 50
 
 * reference current
 iref 0 iref 100u
 rref iref 0 1meg
 cref iref 0 0.5p
 
-xtx vdda 0 iref key key tune3 tune2 tune1 tune0 code0 outp outn bk_tx
+xtx vdda 0 iref key key tune3 tune2 tune1 tune0 code0 diven div outp outn bk_tx
 
 * antenna
 rantenna outp outn 74

@@ -168,11 +168,12 @@ def test_combine_of_nothing_fails():
 
 
 def test_code_statement_is_most_significant_first():
-    assert div.code_statement(0) == ".param tune3=0 tune2=0 tune1=0 tune0=0"
-    assert div.code_statement(15) == ".param tune3=1 tune2=1 tune1=1 tune0=1"
-    assert div.code_statement(8) == ".param tune3=1 tune2=0 tune1=0 tune0=0"
+    assert div.code_statement(0) == ".param tune3=0 tune2=0 tune1=0 tune0=0 code0=0"
+    assert div.code_statement(31) == ".param tune3=1 tune2=1 tune1=1 tune0=1 code0=1"
+    assert div.code_statement(16) == ".param tune3=1 tune2=0 tune1=0 tune0=0 code0=0"
+    assert div.code_statement(1) == ".param tune3=0 tune2=0 tune1=0 tune0=0 code0=1"
     with pytest.raises(MeasureError):
-        div.code_statement(16)
+        div.code_statement(32)
 
 
 def test_periods_are_whole():
