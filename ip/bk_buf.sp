@@ -9,11 +9,12 @@ xin2n key keyn VSS VSS sg13_lv_nmos w=2u l=0.13u
 xin2p key keyn VDDA VDDA sg13_lv_pmos w=4u l=0.13u
 
 * key delayed for the drains
-* about 0.2 ns through the two 0.4u stages, so the ties open before the drains close
-xdelay1n delayn key VSS VSS sg13_lv_nmos w=0.5u l=0.4u
-xdelay1p delayn key VDDA VDDA sg13_lv_pmos w=1u l=0.4u
-xdelay2n late delayn VSS VSS sg13_lv_nmos w=0.5u l=0.4u
-xdelay2p late delayn VDDA VDDA sg13_lv_pmos w=1u l=0.4u
+* two short stages, so the drains open 20 to 130 ps after the sinks at key-off; in between only the
+* followers conduct, and their push is left on the coupling capacitors and so on hold
+xdelay1n delayn key VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xdelay1p delayn key VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+xdelay2n late delayn VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xdelay2p late delayn VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 
 * sink switch gates: keyon = key and drains closed
 * keyon falls with the key and rises only once keyb is low, so the sinks are the last on and the first off
@@ -25,15 +26,16 @@ xsdrvn keyon sinknand VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6
 xsdrvp keyon sinknand VDDA VDDA sg13_lv_pmos w=48u l=0.13u ng=12
 
 * drain switch gates: keyb = not late key
-* keyb rises 0.2 ns and one stage after keyon falls, so no sink pulls a source below ground at key-off
+* keyb rises 20 to 130 ps after keyon falls, so no sink pulls a source below ground at key-off
 xdinv1n drainpre late VSS VSS sg13_lv_nmos w=1u l=0.13u
 xdinv1p drainpre late VDDA VDDA sg13_lv_pmos w=2u l=0.13u
 xdinv2n drainor drainpre VSS VSS sg13_lv_nmos w=4u l=0.13u
 xdinv2p drainor drainpre VDDA VDDA sg13_lv_pmos w=8u l=0.13u
 xddrvn keyb drainor VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
 xddrvp keyb drainor VDDA VDDA sg13_lv_pmos w=32u l=0.13u ng=8
-xdsensen drainon keyb VSS VSS sg13_lv_nmos w=1u l=0.13u
-xdsensep drainon keyb VDDA VDDA sg13_lv_pmos w=2u l=0.13u
+* skewed to switch high, so the sinks follow the drains sooner
+xdsensen drainon keyb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xdsensep drainon keyb VDDA VDDA sg13_lv_pmos w=6u l=0.13u
 
 * tie gates: holdon = not key and drains open
 xhnor1n holdon key VSS VSS sg13_lv_nmos w=1u l=0.13u
@@ -63,18 +65,22 @@ xswitchn sourcen keyon sinkn VSS sg13_lv_nmos w=640u l=0.13u ng=128
 * sinks
 * 18 units of the 6u/0.25u reference diode for 1.8 mA at rest
 * each gate takes the opposite tank side through 0.25 pF, so the sink pulls the load's negative
-* half wave while the follower keeps conducting; 20 kohm of rhigh holds the gate's mean at NBIAS
+* half wave while the follower keeps conducting
+* the bias rhigh reads 6.8 / 9.8 / 4.3 kohm at tt / ss_cold / ff_hot, so the step that the sink
+* drain puts on the gate at key-on is gone within 20 ns (0.5 kohm of gate impedance at the carrier)
 xsinkp sinkp gatep VSS VSS sg13_lv_nmos w=108u l=0.25u ng=36
 xsinkn sinkn gaten VSS VSS sg13_lv_nmos w=108u l=0.25u ng=36
 xcrossp TN gatep cap_cmim w=13u l=13u
 xcrossn TP gaten cap_cmim w=13u l=13u
-xbiasp NBIAS gatep VSS rhigh w=0.5u l=13.6u
-xbiasn NBIAS gaten VSS rhigh w=0.5u l=13.6u
+xbiasp NBIAS gatep VSS rhigh w=0.5u l=2u
+xbiasn NBIAS gaten VSS rhigh w=0.5u l=2u
 
 * source ties while keyed off
 * the two sources are tied to hold, a unit follower with its gate at the tank's rest level, so
 * every burst starts from equal sources at their operating level
-xreplica VDDA VDDA hold VSS sg13_lv_nmos w=0.3u l=0.25u
+* 0.35u puts hold 11 / 22 / 40 mV under the burst's mean source level after an idle (tt / ss_cold
+* / ff_hot); a higher hold raises the output common-mode step at key-on, where the sources start low
+xreplica VDDA VDDA hold VSS sg13_lv_nmos w=0.35u l=0.25u
 xreplicasink hold NBIAS VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 xtiepn sourcep holdon hold VSS sg13_lv_nmos w=10u l=0.13u ng=2
 xtiepp sourcep holdoff hold VDDA sg13_lv_pmos w=20u l=0.13u ng=4
@@ -91,6 +97,15 @@ xcoupn1 sourcen OUTN cap_cmim w=57.7u l=57.7u
 xcoupn2 sourcen OUTN cap_cmim w=57.7u l=57.7u
 xcoupn3 sourcen OUTN cap_cmim w=57.7u l=57.7u
 xcoupn4 sourcen OUTN cap_cmim w=57.7u l=57.7u
+
+* output clamps while the key is low
+* the followers' push while the sinks are off and the drains still closed lands on the coupling
+* capacitors instead of the outputs; the clamps open with the rising key, before the drains close,
+* because a push left on the capacitors there becomes an output step when they open
+xoffn keyoff key VSS VSS sg13_lv_nmos w=4u l=0.13u
+xoffp keyoff key VDDA VDDA sg13_lv_pmos w=8u l=0.13u
+xclampp OUTP keyoff VSS VSS sg13_lv_nmos w=32u l=0.13u ng=4
+xclampn OUTN keyoff VSS VSS sg13_lv_nmos w=32u l=0.13u ng=4
 
 * bleeds, about 2 kohm
 xbleedp OUTP VSS VSS rppd w=1u l=7.6u

@@ -19,21 +19,23 @@ SWITCH = (160, 0.13, 32)         # xswitchp and xswitchn, four groups each
 SINK = (54, 0.25, 18)            # xsinkp and xsinkn, two groups each
 DRAIN = (160, 0.13, 32)          # xdrainp and xdrainn, two groups each
 CROSS = 13.0                     # cap_cmim side
-RBIAS = (0.5, 13.6)              # rhigh w, l
+RBIAS = (0.5, 2.0)               # rhigh w, l
 RBLEED = (1, 7.6)                # rppd w, l
 # each 20 pF capacitor is four devices, because rule MIM.g allows at most 5625 um2 in one
 COUPLING = 57.7
+CLAMP = (32, 0.13, 4)            # xclampp and xclampn, in the gap between the capacitor blocks
 
 # logic: (kind, size, net on the even stripes, gate, net on the odd stripes)
 INVERTERS = [
     ("KEYD", "keyn", (1, 0.13, 1), (2, 0.13, 1)),
     ("keyn", "key", (2, 0.13, 1), (4, 0.13, 1)),
-    ("key", "delayn", (0.5, 0.4, 1), (1, 0.4, 1)),
-    ("delayn", "late", (0.5, 0.4, 1), (1, 0.4, 1)),
+    ("key", "delayn", (0.5, 0.13, 1), (1, 0.13, 1)),
+    ("delayn", "late", (0.5, 0.13, 1), (1, 0.13, 1)),
     ("late", "drainpre", (1, 0.13, 1), (2, 0.13, 1)),
     ("drainpre", "drainor", (4, 0.13, 1), (8, 0.13, 1)),
     ("drainor", "keyb", (16, 0.13, 4), (32, 0.13, 8)),
-    ("keyb", "drainon", (1, 0.13, 1), (2, 0.13, 1)),
+    ("keyb", "drainon", (0.5, 0.13, 1), (6, 0.13, 1)),
+    ("key", "keyoff", (4, 0.13, 1), (8, 0.13, 1)),
 ]
 KEY_CHAIN = [[(("nmos", size_n, "VSS", source, net), ("pmos", size_p, "VDDA", source, net))]
              for source, net, size_n, size_p in INVERTERS]
@@ -47,7 +49,7 @@ GATE_LOGIC = [
      (("nmos", (1, 0.13, 1), "VSS", "drainon", "holdon"), ("pmos", (4, 0.13, 1), "holdstack", "drainon", "holdon"))],
     [(("nmos", (1, 0.13, 1), "VSS", "holdon", "holdoff"), ("pmos", (2, 0.13, 1), "VDDA", "holdon", "holdoff"))],
     # replica follower for the hold level
-    [(("nmos", (0.3, 0.25, 1), "hold", "VDDA", "VDDA"), None),
+    [(("nmos", (0.35, 0.25, 1), "hold", "VDDA", "VDDA"), None),
      (("nmos", (0.3, 0.5, 1), "VSS", "NBIAS", "hold"), None)],
 ]
 TIE_N = (10, 0.13, 2)            # xtiepn and xtienn
@@ -80,7 +82,7 @@ WING_Y = NTAP_Y + 0.5
 P_EDGE = 9.3                     # channel side of the pmos row, below the well tie
 TRACK = P_EDGE + 1.8
 TRACK_PITCH = 0.8
-TRACKS = 12                      # in each wing's channel
+TRACKS = 13                      # in each wing's channel
 
 # columns in um from the tank axis
 GAP = 1.4                        # between the actives of two finger groups, with a tie in the middle
@@ -96,6 +98,12 @@ NBIAS_X = 4.5                    # clear of every tie column in the rows it cros
 WING_X = 86.5
 EXIT_X = (82.8, 84.0, 85.3)      # wing exits: down or to a pin, up, and the Metal4 crossings
 STRAP_WIDTH = 5.0
+
+# output clamps below the bleeds, their gate line along the top of the capacitor blocks
+CLAMP_X = 1.6                    # inner edge of each clamp's active
+CLAMP_Y = -22.0
+CLAMP_LINE = -0.6
+CLAMP_EXIT_X = 81.6              # keyoff leaves the left wing here
 
 
 def extend(extents, key, *xs):
@@ -326,7 +334,7 @@ def draw_wing(name, columns, order, side, source, exits, crossings):
         x += step
 
     for net, exit_x, target in exits:
-        channel.add(net, exit_x, WING_Y - target, "m3", land=target != TOP)
+        channel.add(net, exit_x, WING_Y - target, "m3", land=target not in (TOP, CLAMP_LINE))
     for net in crossings:
         channel.add(net, side * EXIT_X[2], channel.track(net), "m3")
         via(cell, side * EXIT_X[2], channel.track(net), 3, 4)
@@ -395,13 +403,13 @@ def draw_logic(cell):
     """The key and drain gate chain on the left, the sink and tie gates on the right, crossing on Metal4."""
     crossings = ["holdoff", "holdon", "hold", "key", "drainon"]
     left_order = ["holdoff", "KEYD", "holdon", "hold", "key", "drainon", "keyn", "delayn", "late", "drainpre",
-                  "drainor", "keyb"]
+                  "drainor", "keyb", "keyoff"]
     # where an nmos and a pmos pin share a column, the pmos net's track must lie nearer the pmos row
     right_order = ["holdoff", "holdstack", "holdon", "hold", "key", "drainon", "sinknand", "sinkstack", "keyon",
                    "VDDA", "NBIAS"]
     left, left_channel, left_ends = draw_wing(
         "bk_buf_key_logic", KEY_CHAIN, left_order, -1, "sourcep",
-        [("KEYD", -EXIT_X[0], TOP), ("keyb", -EXIT_X[1], DRAIN_GATE)], crossings)
+        [("KEYD", -EXIT_X[0], TOP), ("keyb", -EXIT_X[1], DRAIN_GATE), ("keyoff", -CLAMP_EXIT_X, CLAMP_LINE)], crossings)
     right, right_channel, right_ends = draw_wing(
         "bk_buf_gate_logic", GATE_LOGIC, right_order, 1, "sourcen",
         [("keyon", EXIT_X[0], SWITCH_GATE), ("VDDA", EXIT_X[1], VDDA_BUS[0] + 1.0)], crossings + ["NBIAS"])
@@ -468,11 +476,54 @@ def draw_cross(cell):
     wire(cell, "m4", [(-RBIAS_X - 0.25, 3.22), (RBIAS_X + 0.25, 3.22)], 0.5)
 
 
+def draw_clamps(cell):
+    """A clamp on each side of a substrate tie on the axis, drains up to their plates, sources to VSS."""
+    width, length, fingers = CLAMP
+    height = width / fingers
+    top = CLAMP_Y + height
+    gate_y = top + 0.38
+    drain_y = top + 1.2
+    for side in (-1, 1):
+        x = CLAMP_X if side > 0 else -CLAMP_X - span(CLAMP)
+        device = mos(cell, "nmos", CLAMP, x, CLAMP_Y, gate="top", contact="left" if side > 0 else "right")
+        sources, drains = device["stripes"][0::2], device["stripes"][1::2]
+
+        # sources along the bottom to the tie column
+        drop(cell, sources, CLAMP_Y, CLAMP_Y - 0.75)
+        outer = max(sources, key=abs)
+        box(cell, "m1", min(outer, 0) - 0.08, CLAMP_Y - 0.9, max(outer, 0) + 0.08, CLAMP_Y - 0.6)
+
+        # drains over the gate bar to a Metal2 bar, then up to the block's Metal5 plate
+        drop(cell, drains, top, drain_y)
+        edge = side * (CAP_GAP / 2 - 1.0)
+        tap(cell, drains, drain_y, reach=[edge])
+        via(cell, edge, drain_y, 2, 5)
+        box(cell, "m5", min(edge, side * (CAP_GAP / 2 - 0.4)), drain_y - 0.3, max(edge, side * (CAP_GAP / 2 - 0.4)),
+            drain_y + 0.3)
+
+        cx, cy = device["gate"]
+        via(cell, cx, cy, 1, 2)
+
+    # substrate tie between the clamps, taken up to the VSS tie row on Metal1
+    place(cell, pcells.pcell("ptap1", w="0.5u", l=f"{height}u"), -0.25, CLAMP_Y)
+    wire(cell, "m1", [(0, CLAMP_Y - 0.9), (0, VSS_TIE_Y + 0.5)], 0.5)
+
+    # keyoff from the left wing along the top of the capacitor blocks, and down the axis to the gates
+    contact = CLAMP_X - 0.6
+    wire(cell, "m2", [(-contact, gate_y), (contact, gate_y)], 0.38)
+    wire(cell, "m4", [(-CLAMP_EXIT_X, CLAMP_LINE), (CLAMP_EXIT_X, CLAMP_LINE)], 0.3)
+    via(cell, -CLAMP_EXIT_X, CLAMP_LINE, 3, 4)
+    wire(cell, "m3", [(0, CLAMP_LINE), (0, gate_y)], 0.3)
+    via(cell, 0, CLAMP_LINE, 3, 4)
+    via(cell, 0, gate_y, 2, 3)
+
+
 def draw(cell):
     draw_devices(cell)
     draw_logic(cell)
     draw_cross(cell)
     draw_coupling(cell)
+    draw_clamps(cell)
 
     for side in (-1, 1):
         # tank straps from the top edge to the cross capacitors, source straps down to the capacitor blocks
