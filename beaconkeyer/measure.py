@@ -282,6 +282,42 @@ def mean(t, y, start, stop):
     return float(np.trapezoid(np.interp(grid, t, y), grid) / (stop - start))
 
 
+def running_mean(t, y, window, times):
+    """Mean of y over the window that ends at each of times, from the record's own steps."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if window <= 0:
+        raise MeasureError("the averaging window must be positive")
+    if len(t) != len(y) or len(t) < 2:
+        raise MeasureError("running_mean needs two equal vectors")
+    if len(times) == 0 or times.min() - window < t[0] or times.max() > t[-1]:
+        raise MeasureError("an averaging window lies outside the record")
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(t))])
+    return (np.interp(times, t, area) - np.interp(times - window, t, area)) / window
+
+
+def departure(t, y, edge, window, span, step=20e-12):
+    """Largest change of y's running mean over span after edge, against its mean just before edge.
+
+    The mean is taken over window (one carrier period, so a ripple at its harmonics drops out).
+    Returns the signed change of largest size.
+    """
+    times = edge + np.arange(0.0, span + step / 2, step)
+    averaged = running_mean(t, y, window, times)
+    change = averaged - averaged[0]
+    return float(change[np.argmax(np.abs(change))])
+
+
+def overshoot_pct(t_env, env, start, stop, level):
+    """Largest envelope from start to stop, as a percentage over level."""
+    if level <= 0:
+        raise MeasureError("no level to take an overshoot against")
+    t_env = np.asarray(t_env, dtype=float)
+    inside = np.asarray(env, dtype=float)[_window(t_env, start, stop)]
+    return float(100 * (np.max(inside) / level - 1))
+
+
 def worst(values, pick):
     values = [float(value) for value in values]
     if not values:

@@ -30,6 +30,8 @@ xwoutp outp 0 cparasitic c=50f
 xwoutn outn 0 cparasitic c=50f
 
 * key high from 20 to 420 ns, and again from 720 ns after 300 ns off
+* the run starts from the operating point with the key low, which stands for an idle of unbounded
+* length, so the state before the first edge is the state after a long idle
 vkeysrc keysrc 0 pulse(0 {vdd} 20n 0.5n 0.5n 400n 700n)
 rkeysrc keysrc keyin 50
 xkeybuf key keyin logic 0 sg13g2_buf_4
@@ -73,14 +75,14 @@ efsourcen followsourcen 0 xbuf.sourcen 0 1
 vfollown followdrainn followmetern 0
 xfollowreplican followmetern followgaten followsourcen 0 sg13_lv_nmos w=120u l=0.25u ng=24
 
-.save v(key) v(outp) v(outn) v(tp) v(tn) v(xbuf.sourcep) v(xbuf.sourcen) v(xbuf.sinkp) v(xbuf.sinkn)
+.save i(vbuffer) v(key) v(outp) v(outn) v(tp) v(tn) v(xbuf.sourcep) v(xbuf.sourcen) v(xbuf.sinkp) v(xbuf.sinkn)
 + i(vcoreground) i(vcore) i(virefpin) @n.xreplicap.nsg13_lv_nmos[vdss] @n.xreplican.nsg13_lv_nmos[vdss]
 + i(vfollowp) i(vfollown)
 * every node of a thin-oxide device in the core and buffer, for the stress figures
-.save v(buffer) v(core) v(coreground) v(irefpin) v(key) v(keyd) v(nbias) v(tn) v(tp) v(tune0) v(tune1)
-+ v(tune2) v(tune3) v(xbuf.delayn) v(xbuf.drainn) v(xbuf.drainon) v(xbuf.drainor) v(xbuf.drainp)
+.save v(buffer) v(core) v(coreground) v(irefpin) v(key) v(keyd) v(nbias) v(outn) v(outp) v(tn) v(tp) v(tune0)
++ v(tune1) v(tune2) v(tune3) v(xbuf.delayn) v(xbuf.drainn) v(xbuf.drainon) v(xbuf.drainor) v(xbuf.drainp)
 + v(xbuf.drainpre) v(xbuf.gaten) v(xbuf.gatep) v(xbuf.hold) v(xbuf.holdoff) v(xbuf.holdon) v(xbuf.holdstack)
-+ v(xbuf.key) v(xbuf.keyb) v(xbuf.keyn) v(xbuf.keyon) v(xbuf.late) v(xbuf.sinkn) v(xbuf.sinknand)
++ v(xbuf.key) v(xbuf.keyb) v(xbuf.keyn) v(xbuf.keyoff) v(xbuf.keyon) v(xbuf.late) v(xbuf.sinkn) v(xbuf.sinknand)
 + v(xbuf.sinkp) v(xbuf.sinkstack) v(xbuf.sourcen) v(xbuf.sourcep) v(xosc.tail) v(xosc.xbank.a0)
 + v(xosc.xbank.a1) v(xosc.xbank.a2) v(xosc.xbank.a3) v(xosc.xbank.b0) v(xosc.xbank.b1) v(xosc.xbank.b2)
 + v(xosc.xbank.b3) v(xosc.xbank.feed0) v(xosc.xbank.feed1) v(xosc.xbank.feed2) v(xosc.xbank.feed3)
@@ -93,15 +95,15 @@ xfollowreplican followmetern followgaten followsourcen 0 sg13_lv_nmos w=120u l=0
 set wr_singlescale
 set wr_vecnames
 option numdgt=7 klu
-tran 10p 740n 0 20p
-wrdata burst.txt v(key) v(outp) v(outn) v(tp) v(tn) v(xbuf.sourcep) v(xbuf.sourcen) v(xbuf.sinkp)
+tran 10p 745n 0 20p
+wrdata burst.txt i(vbuffer) v(key) v(outp) v(outn) v(tp) v(tn) v(xbuf.sourcep) v(xbuf.sourcen) v(xbuf.sinkp)
 + v(xbuf.sinkn) i(vcoreground) i(vcore) i(virefpin) @n.xreplicap.nsg13_lv_nmos[vdss]
 + @n.xreplican.nsg13_lv_nmos[vdss]
 + i(vfollowp) i(vfollown)
-wrdata stress.txt v(buffer) v(core) v(coreground) v(irefpin) v(key) v(keyd) v(nbias) v(tn) v(tp) v(tune0)
-+ v(tune1) v(tune2) v(tune3) v(xbuf.delayn) v(xbuf.drainn) v(xbuf.drainon) v(xbuf.drainor) v(xbuf.drainp)
+wrdata stress.txt v(buffer) v(core) v(coreground) v(irefpin) v(key) v(keyd) v(nbias) v(outn) v(outp) v(tn) v(tp)
++ v(tune0) v(tune1) v(tune2) v(tune3) v(xbuf.delayn) v(xbuf.drainn) v(xbuf.drainon) v(xbuf.drainor) v(xbuf.drainp)
 + v(xbuf.drainpre) v(xbuf.gaten) v(xbuf.gatep) v(xbuf.hold) v(xbuf.holdoff) v(xbuf.holdon) v(xbuf.holdstack)
-+ v(xbuf.key) v(xbuf.keyb) v(xbuf.keyn) v(xbuf.keyon) v(xbuf.late) v(xbuf.sinkn) v(xbuf.sinknand)
++ v(xbuf.key) v(xbuf.keyb) v(xbuf.keyn) v(xbuf.keyoff) v(xbuf.keyon) v(xbuf.late) v(xbuf.sinkn) v(xbuf.sinknand)
 + v(xbuf.sinkp) v(xbuf.sinkstack) v(xbuf.sourcen) v(xbuf.sourcep) v(xosc.tail) v(xosc.xbank.a0)
 + v(xosc.xbank.a1) v(xosc.xbank.a2) v(xosc.xbank.a3) v(xosc.xbank.b0) v(xosc.xbank.b1) v(xosc.xbank.b2)
 + v(xosc.xbank.b3) v(xosc.xbank.feed0) v(xosc.xbank.feed1) v(xosc.xbank.feed2) v(xosc.xbank.feed3)

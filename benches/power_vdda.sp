@@ -14,6 +14,8 @@ vkeybuf keysupply 0 {vdd}
 * The key source stands in for the sequencer, so the bit clock of this deck is the key's own
 * timing: the 1 bit runs from 20 to 520 ns and the 0 bit to 1020 ns. The key buffer runs from its
 * own source because it belongs to VDDD, where its current is added.
+* The run starts from the operating point with the key low, which stands for an idle of unbounded
+* length, so the 20 ns before the key rises give the keyed-off current after a long idle.
 vkeysrc keysrc 0 pulse(0 {vdd} 20n 0.5n 0.5n 499.5n 2u)
 rkeysrc keysrc keyin 50
 xkeybuf key keyin keysupply 0 sg13g2_buf_4

@@ -54,3 +54,40 @@ def test_power_window_mean():
     assert measure.mean(t, y, 1.5, 3.0) == pytest.approx(2.0)
     with pytest.raises(MeasureError):
         measure.mean(t, y, 2.0, 4.0)
+
+
+def power_records(idle=5e-6, after=4e-6, on=6e-3, drift=0.0):
+    """VDDA keyed from 20 to 520 ns after an idle from the start, VDDD clocked at 2 MHz from 10 ns
+    and keyed at its fourth and fifth clock rise."""
+    step = 0.1e-9
+    t = np.arange(0.0, 1030e-9 + step / 2, step)
+    rise, fall = 20e-9, 520e-9
+    key = np.where((t >= rise) & (t < fall), 1.2, 0.0)
+    # the idle current, then on, then a 1 mA stop over the first 90 ns after the key, then after
+    current = np.where(t < rise, idle * (1 + drift * t / rise), np.where(t < fall, on, np.where(t < fall + 90e-9, 1e-3, after)))
+    analog = {"time": t, "v(key)": key, "i(vdda)": -current, "i(vkeybuf)": np.full_like(t, -1e-9)}
+    t = np.arange(0.0, 2520e-9 + step / 2, step)
+    clock = np.where(((t - 10e-9) % 500e-9 < 250e-9) & (t >= 10e-9), 1.2, 0.0)
+    key = np.where((t >= 1512e-9) & (t < 2012e-9), 1.2, 0.0)
+    logic = {"time": t, "v(clk)": clock, "v(key)": key, "i(vddd)": np.full_like(t, -0.5e-6)}
+    return analog, logic
+
+
+@pytest.mark.parametrize("idle, after", [(5e-6, 4e-6), (4e-6, 5e-6)])
+def test_power_keyed_off_is_the_larger_of_idle_and_after_a_burst(idle, after):
+    result = power.figures(*power_records(idle, after), 1.2)
+    assert result["i_off_ua"] == pytest.approx(5.5, rel=1e-3)
+    assert result["i_off_idle_ua"] == pytest.approx(1e6 * idle + 0.5, rel=1e-3)
+    assert result["i_off_burst_ua"] == pytest.approx(1e6 * after + 0.5, rel=1e-3)
+    assert result["i_off_vdda_ua"] == pytest.approx(5.0, rel=1e-3)
+
+
+def test_power_on_over_the_whole_bit():
+    result = power.figures(*power_records(on=6e-3), 1.2)
+    assert result["p_on_vdda_mw"] == pytest.approx(7.2, rel=1e-3)
+    assert result["p_on_mw"] == pytest.approx(7.2 + 0.6e-3, rel=1e-3)
+
+
+def test_power_idle_still_moving_fails():
+    with pytest.raises(MeasureError, match="idle"):
+        power.figures(*power_records(drift=0.2), 1.2)

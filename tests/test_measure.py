@@ -198,3 +198,68 @@ def test_stress_missing_node_fails():
     t = np.linspace(0, 1e-9, 11)
     with pytest.raises(MeasureError, match="nowhere"):
         measure.stress({"time": t, "v(a)": t}, [("only", ["a", "nowhere", "0", "0"])])
+
+
+PERIOD = 1 / 433e6
+
+
+def common_mode(step, at):
+    """A 2f ripple of 55 mV pp about zero, with a step of the given size at the given time."""
+    t = np.arange(0.0, 60e-9, 5e-12)
+    return t, 0.0275 * np.sin(2 * np.pi * 2 * 433e6 * t) + np.where(t >= at, step, 0.0)
+
+
+def test_running_mean_drops_the_ripple_and_keeps_the_level():
+    t, y = common_mode(0.1, 30e-9)
+    means = measure.running_mean(t, y, PERIOD, [20e-9, 25e-9, 40e-9, 55e-9])
+    assert means == pytest.approx([0.0, 0.0, 0.1, 0.1], abs=1e-3)
+
+
+def test_running_mean_outside_the_record_fails():
+    t, y = common_mode(0.1, 30e-9)
+    with pytest.raises(MeasureError):
+        measure.running_mean(t, y, PERIOD, [0.5 * PERIOD])
+    with pytest.raises(MeasureError):
+        measure.running_mean(t, y, PERIOD, [61e-9])
+    with pytest.raises(MeasureError):
+        measure.running_mean(t, y, 0.0, [20e-9])
+
+
+@pytest.mark.parametrize("step", [0.1, -0.05])
+def test_departure_size_and_sign(step):
+    t, y = common_mode(step, 30e-9)
+    assert measure.departure(t, y, 25e-9, PERIOD, 20e-9) == pytest.approx(step, abs=2e-3)
+
+
+def test_departure_before_the_step_sees_nothing():
+    t, y = common_mode(0.1, 50e-9)
+    assert measure.departure(t, y, 20e-9, PERIOD, 20e-9) == pytest.approx(0.0, abs=2e-3)
+
+
+def test_departure_of_a_short_pulse_is_its_share_of_a_period():
+    t = np.arange(0.0, 60e-9, 1e-12)
+    y = np.where((t >= 30e-9) & (t < 30e-9 + PERIOD / 4), 0.4, 0.0)
+    assert measure.departure(t, y, 25e-9, PERIOD, 20e-9) == pytest.approx(0.1, rel=0.02)
+
+
+def test_departure_past_the_record_fails():
+    t, y = common_mode(0.1, 30e-9)
+    with pytest.raises(MeasureError):
+        measure.departure(t, y, 45e-9, PERIOD, 20e-9)
+
+
+def test_overshoot_against_the_level():
+    t = np.arange(0.0, 200e-9, 2e-9)
+    env = 1.0 + 0.06 * np.exp(-((t - 50e-9) / 10e-9) ** 2)
+    assert measure.overshoot_pct(t, env, 20e-9, 190e-9, 1.0) == pytest.approx(6.0, rel=1e-3)
+    assert measure.overshoot_pct(t, env, 100e-9, 190e-9, 1.0) == pytest.approx(0.0, abs=1e-3)
+    assert measure.overshoot_pct(t, env, 20e-9, 190e-9, 0.5) == pytest.approx(112.0, rel=1e-3)
+
+
+def test_overshoot_without_a_level_or_a_window_fails():
+    t = np.arange(0.0, 200e-9, 2e-9)
+    env = np.ones_like(t)
+    with pytest.raises(MeasureError):
+        measure.overshoot_pct(t, env, 20e-9, 190e-9, 0.0)
+    with pytest.raises(MeasureError):
+        measure.overshoot_pct(t, env, 150e-9, 250e-9, 1.0)

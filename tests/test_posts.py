@@ -9,7 +9,7 @@ STEP = 20e-12
 KEY_RISE = 20e-9
 KEY_FALL = 420e-9
 KEY_AGAIN = 720e-9
-END = 740e-9
+END = 745e-9
 
 
 def write(path, columns):
@@ -21,7 +21,8 @@ def write(path, columns):
 
 
 def burst_record(folder, decay=7e-9, sink_low=(0.25, 0.22), stress_nodes=None, third=0.0, sources=(0.6, 0.6),
-                 follower_low=(0.5e-3, 0.3e-3)):
+                 follower_low=(0.5e-3, 0.3e-3), buffer_bump=0.1, hold=(0.6, 0.6), common=(0.0, 0.0, 0.0), early_third=0.0,
+                 early_sink_low=None, overshoot=0.0):
     t = np.arange(0, END + STEP / 2, STEP)
     phase = 2 * np.pi * CARRIER * t
 
@@ -35,21 +36,35 @@ def burst_record(folder, decay=7e-9, sink_low=(0.25, 0.22), stress_nodes=None, t
         fade = at_fall * np.exp(-np.clip(t - KEY_FALL, 0, None) / decay)
     else:
         fade = np.zeros_like(t)
-    shape = np.where(t < KEY_RISE, 0.0, np.where(t < KEY_FALL, grow, fade))
-    output = 0.3 * shape * (np.sin(phase) + third * np.sin(3 * phase))
-    tank = 0.8 * shape * np.sin(phase)
-    # 0.8 mA tail with a 20% bump at the key edge, a 2f ripple and a 1 mA kick in the first ns
     after = np.clip(t - KEY_RISE, 0, None)
     keyed = (t >= KEY_RISE) & (t < KEY_FALL)
+    # an envelope bump of the given fraction 50 ns after the key, and a third harmonic in the first 150 ns
+    bump = 1 + overshoot * np.exp(-(((after - 50e-9) / 15e-9) ** 2))
+    shape = np.where(t < KEY_RISE, 0.0, np.where(t < KEY_FALL, grow * bump, fade))
+    early = keyed & (after < 150e-9)
+    output = 0.3 * shape * (np.sin(phase) + third * np.sin(3 * phase) + early_third * early * np.sin(3 * phase))
+    tank = 0.8 * shape * np.sin(phase)
+    # 0.8 mA tail with a 20% bump at the key edge, a 2f ripple and a 1 mA kick in the first ns
     tail = np.where(keyed, 0.8e-3 * (1 + 0.2 * np.exp(-after / 8e-9)) * (1 + 0.3 * np.sin(2 * phase)), 0.0)
     kick = np.where(keyed & (after < 1e-9), 1e-3, 0.0)
     supply = 50e-6 + 20e-6 * np.sin(7 * phase)
     reference = np.full_like(t, 99.5e-6)
     drains = [0.45 - (0.45 - low) * shape * np.sin(phase) for low in sink_low]
+    if early_sink_low is not None:
+        drains = [np.where(early, 0.45 - (0.45 - low) * shape * np.sin(phase), drain)
+                  for low, drain in zip(early_sink_low, drains)]
+    # 5 mA of buffer current with a bump that decays over 8 ns from the key edge
+    buffer = np.where(keyed, 5e-3 * (1 + buffer_bump * np.exp(-after / 8e-9)) * (1 + 0.2 * np.sin(2 * phase)), 2e-6)
+    # output common mode: a 2f ripple of 55 mV pp at the steady level, and a step that decays over 10 ns after
+    # each key edge (rise, fall, second rise)
+    common_mode = 0.0275 * shape ** 2 * np.sin(2 * phase)
+    for edge, size in zip((KEY_RISE, KEY_FALL, KEY_AGAIN), common):
+        common_mode += np.where(t > edge, size * np.exp(-np.clip(t - edge, 0, None) / 10e-9), 0.0)
     # the sources follow the output while keyed and sit at their own levels after it
     source_levels = [np.where(t < KEY_FALL + 50e-9, 0.6, level) for level in sources]
     write(folder / "burst.txt", {
-        "time": t, "v(key)": key, "v(outp)": output / 2, "v(outn)": -output / 2,
+        "time": t, "i(vbuffer)": -buffer, "v(key)": key, "v(outp)": common_mode + output / 2,
+        "v(outn)": common_mode - output / 2,
         "v(tp)": 1.2 + tank / 2, "v(tn)": 1.2 - tank / 2,
         "v(xbuf.sourcep)": source_levels[0] + output / 2, "v(xbuf.sourcen)": source_levels[1] - output / 2,
         "v(xbuf.sinkp)": drains[0], "v(xbuf.sinkn)": drains[1],
@@ -66,7 +81,11 @@ def burst_record(folder, decay=7e-9, sink_low=(0.25, 0.22), stress_nodes=None, t
     nodes.update({"core": 1.2, "buffer": 1.2})
     nodes.update(stress_nodes or {})
     nodes.pop("0", None)
-    write(folder / "stress.txt", {"time": t[::50], **{f"v({node})": np.full(len(t[::50]), value) for node, value in nodes.items()}})
+    sparse = t[::50]
+    columns = {f"v({node})": np.full(len(sparse), value) for node, value in nodes.items()}
+    # hold at its idle level, at the sources' level while keyed, and at its own level after the burst
+    columns["v(xbuf.hold)"] = np.where(sparse < KEY_RISE, hold[0], np.where(sparse < KEY_FALL + 50e-9, 0.6, hold[1]))
+    write(folder / "stress.txt", {"time": sparse, **columns})
 
 
 def figures(text):
@@ -101,6 +120,74 @@ def test_burst_figures(tmp_path, monkeypatch, capsys):
     assert result["source_offset_mv"] == pytest.approx(0, abs=0.01)
     # the supplies on the p devices' drains and sources are their own bulk
     assert result["forward_v"] == pytest.approx(0, abs=1e-9)
+    assert result["buffer_ma"] == pytest.approx(5, rel=0.01)
+    # the bump averaged from 20 to 30 ns after the edge
+    span = round(10e-9 * CARRIER) / CARRIER
+    assert result["buffer_step_pct"] == pytest.approx(10 * 8e-9 / span * (np.exp(-20 / 8) - np.exp(-(20e-9 + span) / 8e-9)),
+                                                      abs=0.1)
+    assert abs(result["overshoot_pct"]) < 0.5
+    assert result["hold_error_mv"] == pytest.approx(0, abs=0.1)
+    assert result["cm_step_mv"] == pytest.approx(0, abs=2)
+
+
+@pytest.mark.parametrize("bump", [0.1, 0.2])
+def test_buffer_step_scales_with_the_bump(tmp_path, monkeypatch, capsys, bump):
+    burst_record(tmp_path, buffer_bump=bump)
+    span = round(10e-9 * CARRIER) / CARRIER
+    expected = 100 * bump * 8e-9 / span * (np.exp(-20 / 8) - np.exp(-(20e-9 + span) / 8e-9))
+    assert run_burst(tmp_path, monkeypatch, capsys)["buffer_step_pct"] == pytest.approx(expected, abs=0.1)
+
+
+def test_envelope_overshoot(tmp_path, monkeypatch, capsys):
+    burst_record(tmp_path, overshoot=0.05)
+    assert run_burst(tmp_path, monkeypatch, capsys)["overshoot_pct"] == pytest.approx(5, abs=0.3)
+
+
+@pytest.mark.parametrize("hold", [(0.58, 0.61), (0.61, 0.58)])
+def test_hold_error_is_the_larger_of_idle_and_burst(tmp_path, monkeypatch, capsys, hold):
+    burst_record(tmp_path, hold=hold)
+    assert run_burst(tmp_path, monkeypatch, capsys)["hold_error_mv"] == pytest.approx(20, abs=0.1)
+
+
+@pytest.mark.parametrize("common", [(0.01, 0.04, -0.025), (-0.04, 0.01, 0.025), (0.0, -0.025, 0.04)])
+def test_common_mode_step_at_the_worst_edge(tmp_path, monkeypatch, capsys, common):
+    # a step decaying over 10 ns, averaged over one period from its edge: 40 mV at most, less the
+    # decay over the first period
+    burst_record(tmp_path, common=common)
+    period = 1 / CARRIER
+    largest = 40 * 10e-9 / period * (1 - np.exp(-period / 10e-9))
+    assert run_burst(tmp_path, monkeypatch, capsys)["cm_step_mv"] == pytest.approx(largest, abs=1)
+
+
+def test_third_harmonic_early_in_the_bit(tmp_path, monkeypatch, capsys):
+    # a third at 1/20 of the carrier from the key to 150 ns after it only
+    burst_record(tmp_path, early_third=0.05)
+    assert run_burst(tmp_path, monkeypatch, capsys)["h3_dbc"] == pytest.approx(-26.02, abs=0.5)
+
+
+def test_sink_margin_early_in_the_bit(tmp_path, monkeypatch, capsys):
+    burst_record(tmp_path, early_sink_low=(0.2, 0.25))
+    assert run_burst(tmp_path, monkeypatch, capsys)["sink_margin_mv"] == pytest.approx(20, abs=2)
+
+
+def test_common_mode_without_the_span_after_the_last_edge_fails(tmp_path, monkeypatch):
+    burst_record(tmp_path)
+    record = tmp_path / "burst.txt"
+    lines = record.read_text().splitlines()
+    kept = [line for line in lines[1:] if float(line.split()[0]) < KEY_AGAIN + 15e-9]
+    record.write_text("\n".join([lines[0]] + kept) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(burst.MeasureError, match="span"):
+        burst.measure_burst()
+
+
+def test_missing_buffer_current_fails(tmp_path, monkeypatch):
+    burst_record(tmp_path)
+    record = tmp_path / "burst.txt"
+    record.write_text(record.read_text().replace("i(vbuffer)", "i(vbuf)", 1))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(burst.MeasureError, match="vbuffer"):
+        burst.measure_burst()
 
 
 def test_follower_least_current_in_either_order(tmp_path, monkeypatch, capsys):
