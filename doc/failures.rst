@@ -124,10 +124,10 @@ NBIAS step at key-on
    decoupling through the gate-drain overlap and channel charge.
    *Fix:* 120 fF of cap_cmim from the inverted key to NBIAS takes the same charge back out. The
    remaining step in the mirror is 1.2% at tt and 3.3% at ff_hot.
-   The class-AB buffer's sink gates sit behind 20 kohm from NBIAS, so the drains' step now lands
-   on the gates and no longer on NBIAS, and the compensation capacitor was taken out. The tail step
-   (burst ``tail_step_pct``, schematic buffer) is then -1.7%, 4.2% and 1.2% at tt, ss_cold and
-   ff_hot.
+   The class-AB buffer's sink gates sit behind their bias rhigh from NBIAS, so the drains' step now
+   lands on the gates and no longer on NBIAS, and the compensation capacitor was taken out. The
+   tail step (burst ``tail_step_pct``, schematic buffer) is then -1.7%, 4.2% and 1.2% at tt,
+   ss_cold and ff_hot.
 
 Buffer clipping at the class-A ceiling
    *Symptom:* the class-A buffer's output sat at 656 mV pp at tt, against 2 x 4.5 mA x 74 ohm =
@@ -135,8 +135,9 @@ Buffer clipping at the class-A ceiling
    ss_cold and ff_hot.
    *Cause:* a follower only sources current, so the sinking side cut off at every negative peak.
    *Fix:* a class-AB follower. Each sink gate takes the opposite tank side through cap_cmim and
-   its mean from NBIAS through 20 kohm of rhigh, so the sink pulls harder on the half cycle that
-   needs it.
+   its mean from NBIAS through rhigh, so the sink pulls harder on the half cycle that needs it.
+   That rhigh (w 0.5 um, l 13.6 um) was taken as 20 kohm, but the kit's model reads 44 kohm at
+   tt, 64 kohm at ss_cold and 28 kohm at ff_hot (see "Sink gates slow to recover").
 
 Class-AB sink drive out of balance
    *Symptom:* with 2 mA sinks, 20 pF couplings and 0.94 pF cross capacitors, the output rose to
@@ -185,6 +186,58 @@ Sink in triode at its own peak at ss_cold
    highest exactly where the source is lowest.
    *Fix:* none. The follower still conducts there, so the output does not clip (h3 -36.7 dBc at
    ss_cold). A lower sink needs a wider follower, which loads the tank.
+
+Sink gates slow to recover
+   *Symptom:* at key-on both sink gates jumped 43 to 68 mV above NBIAS and took about 28 ns (tt)
+   to recover. On the drawn buffer at ff_hot the buffer current 20 ns after the key was 11.7% above
+   its steady value and the envelope overshot by 6.2% (burst ``buffer_step_pct`` and
+   ``overshoot_pct``).
+   *Cause:* the sink drains step from 0 to about 0.6 V through the gate-drain capacitance, and the
+   gate recovers through its bias rhigh, which is 44 kohm at tt, 64 kohm at ss_cold and 28 kohm at
+   ff_hot rather than the 20 kohm once assumed.
+   *Fix:* an rhigh of l = 2 um (6.8, 9.8 and 4.3 kohm at tt, ss_cold and ff_hot). The gate is
+   within 1.5 mV of NBIAS 20 ns after the key, the buffer current within 2.6%, and h3 over the
+   whole bit stays at or under -37.5 dBc. The envelope still overshoots 1.7% to 2.8%, of which
+   the tank itself gives 1.4% to 2.1%.
+
+Output common-mode pulse at key-off
+   *Symptom:* the output common mode, averaged over one carrier period, stepped 233 mV at tt,
+   258 mV at ss_cold and 208 mV at ff_hot at a falling key (burst ``cm_step_mv``).
+   *Cause:* between the sinks letting go and the drains opening only the followers conduct. The
+   sources then see only their own capacitance and that of the outputs, because the coupling
+   capacitors float in common mode, so they rose to 0.8 to 1.2 V, and nothing pulled them back
+   for tens of nanoseconds.
+   *Fix:* a 32 um clamp from each output to VSS, closed while the key is low, and the two drain
+   delay stages at l = 0.13 um instead of 0.4 um, so the drains open 20 to 130 ps after the sinks
+   instead of 0.18 to 0.29 ns. The step at a falling key is now 2 to 9 mV.
+
+Output clamps keyed from the sinks
+   *Symptom:* with the clamps driven from the inverse of the sink gate, the output common mode
+   stepped 44 mV at the first rising key and 54 mV at the second at tt on the drawn buffer.
+   *Cause:* the clamps were still closed while the followers alone conducted after the drains
+   closed (0.3 to 0.4 ns at tt), so the followers' push charged the coupling capacitors by about
+   27 mV, and that charge appeared on the outputs when the clamps opened, on top of the sources
+   starting each burst about 16 mV under their level at rest.
+   *Fix:* the clamps follow the key itself and open before the drains close. The followers then
+   lift only the light common-mode node and cut off, and the steps at a rising key are 26 to 39 mV.
+   A clamp gate taken from the tie gate was tried as well and left a 67 mV step at a falling key
+   at ss_cold in a run of the schematic buffer, because the ties close about 0.6 ns after the
+   drains open.
+
+Hold below the burst's source level
+   *Symptom:* hold sat 25, 36 and 56 mV below the burst's mean source level at tt, ss_cold and
+   ff_hot after a long idle (burst ``hold_error_mv``), and 300 ns after a burst it sat 33 mV (tt)
+   and 42 mV (ss_cold) above its level after an idle.
+   *Cause:* the replica sets the level of a follower at rest, while the class-AB current swing
+   lifts the follower's mean source by about 12 mV at tt and 27 mV at ss_cold. At ff_hot the
+   leakage of the off sink switches pulls hold 43 mV down through the replica's 3 uA. After a
+   burst the followers' push between the sinks and the drains (above) is left on the coupling
+   capacitors, which the replica takes microseconds to remove.
+   *Fix:* a 0.35 um replica follower instead of 0.3 um, and the shorter drain delay above. Hold is
+   now 10.8, 22.2 and 39.9 mV below the burst's level after an idle and within 2.2, 9.1 and 17.7
+   mV of it after a burst (tt, ss_cold, ff_hot). A wider replica narrows the gap at ss_cold and
+   ff_hot but widens the common-mode step at a rising key at tt, where the margin is smallest. A
+   replica that also carries the switch leakage was not tried.
 
 Measurements
 ------------
