@@ -22,7 +22,7 @@ def write(path, columns):
 
 def burst_record(folder, decay=7e-9, sink_low=(0.25, 0.22), stress_nodes=None, third=0.0, sources=(0.6, 0.6),
                  follower_low=(0.5e-3, 0.3e-3), buffer_bump=0.1, hold=(0.6, 0.6), common=(0.0, 0.0, 0.0), early_third=0.0,
-                 early_sink_low=None, overshoot=0.0):
+                 early_sink_low=None, overshoot=0.0, steady_third=0.0):
     t = np.arange(0, END + STEP / 2, STEP)
     phase = 2 * np.pi * CARRIER * t
 
@@ -42,7 +42,8 @@ def burst_record(folder, decay=7e-9, sink_low=(0.25, 0.22), stress_nodes=None, t
     bump = 1 + overshoot * np.exp(-(((after - 50e-9) / 15e-9) ** 2))
     shape = np.where(t < KEY_RISE, 0.0, np.where(t < KEY_FALL, grow * bump, fade))
     early = keyed & (after < 150e-9)
-    output = 0.3 * shape * (np.sin(phase) + third * np.sin(3 * phase) + early_third * early * np.sin(3 * phase))
+    thirds = third + early_third * early + steady_third * (keyed & ~early)
+    output = 0.3 * shape * (np.sin(phase) + thirds * np.sin(3 * phase))
     tank = 0.8 * shape * np.sin(phase)
     # 0.8 mA tail with a 20% bump at the key edge, a 2f ripple and a 1 mA kick in the first ns
     tail = np.where(keyed, 0.8e-3 * (1 + 0.2 * np.exp(-after / 8e-9)) * (1 + 0.3 * np.sin(2 * phase)), 0.0)
@@ -159,15 +160,18 @@ def test_common_mode_step_at_the_worst_edge(tmp_path, monkeypatch, capsys, commo
     assert run_burst(tmp_path, monkeypatch, capsys)["cm_step_mv"] == pytest.approx(largest, abs=1)
 
 
-def test_third_harmonic_early_in_the_bit(tmp_path, monkeypatch, capsys):
-    # a third at 1/20 of the carrier from the key to 150 ns after it only
-    burst_record(tmp_path, early_third=0.05)
+@pytest.mark.parametrize("early, steady", [(0.05, 0.0), (0.05, 0.02), (0.02, 0.05)])
+def test_third_harmonic_worst_part_of_the_bit(tmp_path, monkeypatch, capsys, early, steady):
+    # a third at 1/20 of the carrier, in the first 150 ns after the key or after them
+    burst_record(tmp_path, early_third=early, steady_third=steady)
     assert run_burst(tmp_path, monkeypatch, capsys)["h3_dbc"] == pytest.approx(-26.02, abs=0.5)
 
 
-def test_sink_margin_early_in_the_bit(tmp_path, monkeypatch, capsys):
-    burst_record(tmp_path, early_sink_low=(0.2, 0.25))
-    assert run_burst(tmp_path, monkeypatch, capsys)["sink_margin_mv"] == pytest.approx(20, abs=2)
+@pytest.mark.parametrize("early, margin", [((0.2, 0.25), 20), ((0.3, 0.3), 40)])
+def test_sink_margin_worst_part_of_the_bit(tmp_path, monkeypatch, capsys, early, margin):
+    # the steady sink drains reach 0.25 and 0.22 V against a 0.18 V saturation voltage
+    burst_record(tmp_path, early_sink_low=early)
+    assert run_burst(tmp_path, monkeypatch, capsys)["sink_margin_mv"] == pytest.approx(margin, abs=2)
 
 
 def test_common_mode_without_the_span_after_the_last_edge_fails(tmp_path, monkeypatch):
