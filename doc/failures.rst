@@ -219,7 +219,7 @@ Output clamps keyed from the sinks
    27 mV, and that charge appeared on the outputs when the clamps opened, on top of the sources
    starting each burst about 16 mV under their level at rest.
    *Fix:* the clamps follow the key itself and open before the drains close. The followers then
-   lift only the light common-mode node and cut off, and the steps at a rising key are 26 to 39 mV.
+   lift only the light common-mode node and cut off, and the steps at a rising key are 28 to 39 mV.
    A clamp gate taken from the tie gate was tried as well and left a 67 mV step at a falling key
    at ss_cold in a run of the schematic buffer, because the ties close about 0.6 ns after the
    drains open.
@@ -233,8 +233,8 @@ Hold below the burst's source level
    leakage of the off sink switches pulls hold 43 mV down through the replica's 3 uA. After a
    burst the followers' push between the sinks and the drains (above) is left on the coupling
    capacitors, which the replica takes microseconds to remove.
-   *Fix:* a 0.35 um replica follower instead of 0.3 um, and the shorter drain delay above. Hold is
-   now 10.8, 22.2 and 39.9 mV below the burst's level after an idle and within 2.2, 9.1 and 17.7
+   *Fix:* a 0.36 um replica follower instead of 0.3 um, and the shorter drain delay above. Hold is
+   now 8.6, 20.0 and 37.5 mV below the burst's level after an idle and within 2.8, 9.5 and 16.9
    mV of it after a burst (tt, ss_cold, ff_hot). A wider replica narrows the gap at ss_cold and
    ff_hot but widens the common-mode step at a rising key at tt, where the margin is smallest. A
    replica that also carries the switch leakage was not tried.

@@ -78,9 +78,9 @@ xbiasn NBIAS gaten VSS rhigh w=0.5u l=2u
 * source ties while keyed off
 * the two sources are tied to hold, a unit follower with its gate at the tank's rest level, so
 * every burst starts from equal sources at their operating level
-* 0.35u puts hold 11 / 22 / 40 mV under the burst's mean source level after an idle (tt / ss_cold
+* 0.36u puts hold 9 / 20 / 38 mV under the burst's mean source level after an idle (tt / ss_cold
 * / ff_hot); a higher hold raises the output common-mode step at key-on, where the sources start low
-xreplica VDDA VDDA hold VSS sg13_lv_nmos w=0.35u l=0.25u
+xreplica VDDA VDDA hold VSS sg13_lv_nmos w=0.36u l=0.25u
 xreplicasink hold NBIAS VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 xtiepn sourcep holdon hold VSS sg13_lv_nmos w=10u l=0.13u ng=2
 xtiepp sourcep holdoff hold VDDA sg13_lv_pmos w=20u l=0.13u ng=4

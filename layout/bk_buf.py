@@ -49,7 +49,7 @@ GATE_LOGIC = [
      (("nmos", (1, 0.13, 1), "VSS", "drainon", "holdon"), ("pmos", (4, 0.13, 1), "holdstack", "drainon", "holdon"))],
     [(("nmos", (1, 0.13, 1), "VSS", "holdon", "holdoff"), ("pmos", (2, 0.13, 1), "VDDA", "holdon", "holdoff"))],
     # replica follower for the hold level
-    [(("nmos", (0.35, 0.25, 1), "hold", "VDDA", "VDDA"), None),
+    [(("nmos", (0.36, 0.25, 1), "hold", "VDDA", "VDDA"), None),
      (("nmos", (0.3, 0.5, 1), "VSS", "NBIAS", "hold"), None)],
 ]
 TIE_N = (10, 0.13, 2)            # xtiepn and xtienn
