@@ -239,6 +239,19 @@ Hold below the burst's source level
    ff_hot but widens the common-mode step at a rising key at tt, where the margin is smallest. A
    replica that also carries the switch leakage was not tried.
 
+Output common-mode step under mismatch
+   *Symptom:* in three fixed-seed mismatch samples at tt the output common mode stepped 42 to
+   54 mV at a rising key, against 38 mV without mismatch, and hold sat between 7 mV under and
+   17 mV over the burst's mean source level.
+   *Cause:* hold comes from a replica follower of 0.36 um by 0.25 um over a 0.3 um by 0.5 um
+   sink, whose own threshold mismatch moves hold by tens of millivolts, and the step at a rising
+   key follows hold almost one for one.
+   *Fix:* none yet. The cm_step row is judged at the three corners without mismatch. A replica
+   of larger area at the same levels needs longer devices, which track the corners differently:
+   in operating-point sweeps a 0.45 um by 0.5 um follower over a 0.6 um by 1 um sink gave hold
+   within 5 mV of today's at the three corners for 1.6 uA more, but it was not simulated in a
+   burst.
+
 Measurements
 ------------
 
