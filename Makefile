@@ -76,7 +76,7 @@ test: setup all
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-# the crossings outside CI: burst and trim at the corners of signoff/crossings/crossings.toml
+# the crossings outside CI: burst, trim and div at the corners of signoff/crossings/crossings.toml
 .PHONY: crossings
 crossings: setup all
 	python3 scripts/crossings.py

@@ -39,7 +39,9 @@ BUFFER_SETTLE = 30e-9
 BUFFER_LEAK = (115e-9, 138e-9)
 
 # fits, as fractions of the steady envelope: the growth on the output's, the decay on the tank's
-GROWTH = (0.2, 0.8)
+# the growth runs to 90%, where the start is read, because the class-AB output rises fast to about
+# 70% behind the kick and the buffer's turn-on, and then grows with the tank
+GROWTH = (0.2, 0.9)
 DECAY = (0.8, 0.05)
 # the buffer's gain is taken where its output is below 30% of the largest in the sweep
 SMALL_SIGNAL = 0.3

@@ -55,7 +55,8 @@ Pins
    * - TUNE[3:0]
      - input
      - bk_tx
-     - Carrier trim code, static. A higher code adds tank capacitance and lowers the carrier.
+     - Carrier trim code, static, on CODE[4:1] of bk_tx with CODE[0] low. A higher code adds tank
+       capacitance and lowers the carrier.
    * - OUTP, OUTN
      - output
      - bk_tx
@@ -66,7 +67,34 @@ Pins
      - Tank nodes of bk_osc, to the off-core 60 nH centre-tapped coil (Q of 10 at 433 MHz),
        whose tap goes to VDDA. bk_tx holds a lumped model of the coil for simulation.
 
-KEY runs from bk_seq to bk_tx inside the macro. With EN rising between CLK rises e0 and e1, the
+KEY runs from bk_seq to bk_tx inside the macro. bk_tx has four more pins inside the macro, for
+the frequency-locked calibration whose logic is not built yet. Until it is, BUFKEY is tied to KEY,
+CODE[4:1] carry TUNE[3:0], and CODE[0] and DIVEN are held low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Pin of bk_tx
+     - Direction
+     - Function
+   * - BUFKEY
+     - input
+     - Keys the buffer alone, through its own key driver and in the same order as KEY. With KEY
+       high and BUFKEY low the core runs and the antenna stays at least 40 dB below the carrier.
+   * - CODE[4:0]
+     - input
+     - Five-bit bank code. CODE[4:1] are the four binary bits that TUNE[3:0] drives (800, 400, 200
+       and 100 fF a side) and CODE[0] is a fine bit of 50 fF a side, half the LSB, used only by
+       the calibration.
+   * - DIVEN
+     - input
+     - Enables bk_div. Low, it draws under 50 nA and holds DIV low.
+   * - DIV
+     - output
+     - The carrier divided by two, rail to rail on VDDA, for the calibration's counter.
+
+With EN rising between CLK rises e0 and e1, the
 synchroniser is through at e2 and bit k of the pattern is keyed from CLK rise e(3+k) to e(4+k).
 
 Operating conditions

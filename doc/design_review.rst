@@ -203,7 +203,8 @@ which bears on the buffer's off state.
        saw it, since the differential h2 cancels even orders.
      - breaks the spectrum, hides a clipping buffer
      - A class-AB follower. Each sink gate takes the opposite tank side through 0.25 pF of
-       cap_cmim and its mean from NBIAS through 20 kohm of rhigh, so the sink current rises on
+       cap_cmim and its mean from NBIAS through rhigh (44, 64 and 28 kohm at tt, ss_cold and
+       ff_hot, where 20 kohm was assumed; R24), so the sink current rises on
        the half cycle that needs it. 1.8 mA at rest a side instead of 4.5 mA.
      - burst: ``h3_dbc`` at every corner and in the ten mismatch samples (rows h3 and
        h3_mismatch), ``follower_min_ma``, and ``sink_margin_mv`` at the sink's own peak current
@@ -233,3 +234,55 @@ which bears on the buffer's off state.
        VDDA, the tank's rest level, which closes only once the drain switches are open.
      - burst: ``source_offset_mv`` over the 50 ns before a second burst, row source_offset at
        every corner
+
+A reading of the class-AB buffer as landed, with the key held on for 1 us, off for 0.5 us and on
+again, found its steady state sound and its edges not (R24, R25). A reading of the calibration
+plan against the built core found the bank's range and step short for the board's coil (C3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - At key-on both sink gates jumped 43 to 68 mV above NBIAS and recovered through their bias
+       rhigh (44 kohm at tt), so the buffer current ran 16 to 30% high 5 ns after the key and the
+       envelope overshot by 5.4 to 6.8%, settling over 150 to 200 ns. Every figure was read from
+       150 ns after the key, and h3 over the first 150 ns was -35.9 dBc at ss_cold.
+     - hides the worst part of every bit from h3, the sink margin and p_on
+     - Bias rhigh of l = 2 um (6.8, 9.8 and 4.3 kohm at tt, ss_cold and ff_hot), so the gate
+       settles within 20 ns; the gate's own impedance at the carrier is about 0.5 kohm.
+     - burst: ``overshoot_pct`` and ``buffer_step_pct``; ``h3_dbc`` and ``sink_margin_mv`` over
+       the whole bit from 20 ns after the key (rows h3 and h3_mismatch); power: ``p_on_mw`` from
+       key edge to key edge
+   * - R25
+     - The hold level sat 25 to 56 mV below the burst's mean source level and was dragged up by
+       each burst, recovering over microseconds, so the off state after a burst was not the one
+       after an idle. Between the drain and sink switches only the followers conducted and lifted
+       both sources, a 224 to 403 mV common-mode pulse on OUTP and OUTN at every key edge. The
+       source_offset row compared two nodes that the ties short.
+     - the off state that a calibration counts in depends on history; a wideband pulse at every
+       edge; i_off read low
+     - The outputs are clamped to VSS while the sinks are off, so the followers' push lands on
+       the coupling capacitors; the drains open 20 to 130 ps after the sinks; a wider hold
+       replica; the benches start from the operating point with the key low, an idle of
+       unbounded length.
+     - burst: ``cm_step_mv`` (rows cm_step and cm_step_mismatch) and ``hold_error_mv``; power:
+       ``i_off_ua`` as the larger of after a burst and after the idle; div: ``antenna_off_dbc``
+       (row antenna_off)
+   * - C3
+     - The largest four-bit step is 1.19 to 1.23%, so half a step, one count and the counted
+       against sent residual add up to more than 1% after a calibration; and with the square-root
+       law a 63 nH coil left ss_cold's highest carrier at 433.3 MHz and a 57 nH coil ff_hot's
+       lowest at 425.1 MHz.
+     - breaks the 1% after calibration on the board's coil
+     - A fine bit CODE0 of half the LSB (50 fF a side), searched only by the calibration, and a
+       fixed capacitor 0.08 pF smaller a side, which lifts the range by 0.9%. TUNE[3:0] keeps
+       the four upper bits with the fine bit off.
+     - trim: the carrier at CODE 0 and 31 with 57, 60 and 63 nH coils, ``spare_high_pct`` and
+       ``spare_low_pct`` (rows range_high and range_low), ``f_fine_step_pct``; ``f_err_pct``
+       (row carrier_trimmed)

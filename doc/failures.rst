@@ -452,6 +452,17 @@ Buffer fit off its grid after the range moved
    *Fix:* the grid runs to 6 times the largest output. A buffer that is linear over the whole
    sweep still leaves the grid and fails.
 
+Model early once the buffer's edges were mended
+   *Symptom:* with the sink gate bias recovering within 20 ns and the outputs clamped while off,
+   the model bench at ff_hot read start_err_pct 24.3%: the model reached 90% at 8.86 ns and the
+   transistors at 11.67 ns. The core bench and the compare deck started alike (11.63 and 11.69 ns),
+   so the fit, not the circuit, was off.
+   *Cause:* the output now rises to about 70% within 5 ns behind the kick and the buffer's turn-on
+   and then grows with the tank. A logistic fitted from 20% to 80% followed the fast part (tau_g
+   2.84 ns) and missed the slow approach to 90%.
+   *Fix:* the growth is fitted from 20% to 90%, where the start is read. On the same core record
+   at ff_hot the fit gives tau_g 3.74 ns and a logistic that crosses 90% at 10.7 ns.
+
 Bench run time
 --------------
 

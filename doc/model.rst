@@ -142,10 +142,12 @@ The steady levels are read from 150 ns after the key edge, as in the compare dec
 class-AB buffer's output starts about 6% above its steady level and settles over that time.
 The tank and output envelopes are the peaks of TP - TN and OUTP - OUTN in each half carrier
 period. The logistic is fitted to the output, as a straight line through the logit
-:math:`\ln(E/(E_{ss} - E))` over 20% to 80% of the output's steady level, and its value at the key
+:math:`\ln(E/(E_{ss} - E))` over 20% to 90% of the output's steady level, and its value at the key
 edge, as a fraction of that level, is carried to the tank level as the kick. The class-AB buffer's
 output reaches 90% while the tank is near 80% of its own level, so a fit on the tank would start
-the model late (doc/failures.rst). The ring-down is fitted to the tank through :math:`\ln A` from
+the model late (doc/failures.rst). The fit runs up to 90%, where the start is read, because the
+output rises fast to about 70% behind the kick and the buffer's turn-on and then grows with the
+tank, so a fit that stopped at 80% followed the fast part and started the model early. The ring-down is fitted to the tank through :math:`\ln A` from
 80% down to 5%. The core's supply current is the sum of its VDDA and coil tap currents, on in the
 steady window and off before the key edge.
 

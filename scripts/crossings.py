@@ -16,7 +16,7 @@ CASES = {
     "tt_cold": "tt devices, 1.2 V, -40 C, typical passives",
     "tt_hot": "tt devices, 1.2 V, 105 C, typical passives",
 }
-BENCHES = ["burst", "trim"]
+BENCHES = ["burst", "trim", "div"]
 WORKERS = 4
 
 
@@ -55,12 +55,14 @@ def main():
     misses = [result for result in results if result["failure"] or any(not status.startswith("met") for _, status, _ in result["rows"])]
     lines = ["Crossings", "=========", "",
              "The shortest bench of each block (burst for the oscillator and buffer, trim for the capacitor",
-             "bank) at the crossings of the specification's supply, temperature and passive ranges that the",
+             "bank, div for the divider) at the crossings of the specification's supply, temperature and",
+             "passive ranges that the",
              "sign-off corners leave out. These runs are made by ``make crossings`` outside CI, with the",
              "corners of signoff/crossings/crossings.toml, and each figure below is signoff's own. bk_osc and",
              "bk_buf are simulated as extracted from their layouts and the coil as schematic, which is why",
              "signoff calls each row \"met on the schematic\".",
-             "burst runs at the code that its own search finds, and trim at every code.",
+             "burst runs at the code that its own search finds, trim at every code, and div at the lowest and",
+             "highest five-bit codes.",
              f"The figures below are from one run of ``make crossings`` on {source}.", ""]
     for case, words in CASES.items():
         lines += [case, "-" * len(case), "", words[0].upper() + words[1:] + ".", ""]
