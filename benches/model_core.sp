@@ -3,7 +3,6 @@ model, core: bk_osc on bk_coil, loaded by bk_buf and the antenna, keyed on once
 .include ../ip/bk_osc.sp
 .include ../ip/bk_coil.sp
 .include ../ip/bk_buf.sp
-.include ../ip/bk_div.sp
 
 * trim code, replaced by the corner's own code from the search
 .param tune3=0 tune2=1 tune1=1 tune0=1
@@ -18,7 +17,6 @@ vlogic logic 0 {vdd}
 xosc core 0 iref key tune3 tune2 tune1 tune0 code0 tp tn nbias keyd bk_osc
 xbuf buffer 0 tp tn nbias key outp outn bk_buf
 xcoil tp tn tap bk_coil
-xdiv core 0 tp tn diven div bk_div
 rantenna outp outn 74
 
 * wire loads outside the drawn core, as in bk_tx
@@ -26,10 +24,6 @@ xwp tp 0 cparasitic c=60f
 xwn tn 0 cparasitic c=60f
 xwbufkey key 0 cparasitic c=20f
 xwbias nbias 0 cparasitic c=20f
-xwdivp tp 0 cparasitic c=10f
-xwdivn tn 0 cparasitic c=10f
-xwdiven diven 0 cparasitic c=10f
-xwdiv div 0 cparasitic c=20f
 xwoutp outp 0 cparasitic c=50f
 xwoutn outn 0 cparasitic c=50f
 
@@ -49,8 +43,6 @@ rtune1 tune1src tune1 50
 rtune0 tune0src tune0 50
 vcode0 code0src 0 0
 rcode0 code0src code0 50
-vdiven divensrc 0 0
-rdiven divensrc diven 50
 
 * reference current
 iref 0 iref 100u

@@ -27,13 +27,10 @@ rtune1 tunesrc1 tune1 50
 rtune0 tunesrc0 tune0 50
 vcode0 code0src 0 0
 rcode0 code0src code0 50
-vdiven divensrc 0 0
-rdiven divensrc diven 50
 
 * core and coil, loaded by the buffer and antenna as in bk_tx
 xosc vdda 0 iref key tune3 tune2 tune1 tune0 code0 tp tn nbias keyd bk_osc
 xcoil tp tn vdda bk_coil
-xdiv vdda 0 tp tn diven div bk_div
 xbuf vdda 0 tp tn nbias key outp outn bk_buf
 rantenna outp outn 74
 
@@ -42,10 +39,6 @@ xwp tp 0 cparasitic c=60f
 xwn tn 0 cparasitic c=60f
 xwbufkey key 0 cparasitic c=20f
 xwbias nbias 0 cparasitic c=20f
-xwdivp tp 0 cparasitic c=10f
-xwdivn tn 0 cparasitic c=10f
-xwdiven diven 0 cparasitic c=10f
-xwdiv div 0 cparasitic c=20f
 
 * test current across the tank, zero at dc, to refer the noise to a differential current
 itest tp tn dc 0 ac 1
