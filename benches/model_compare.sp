@@ -1,4 +1,4 @@
-model, compare: bk_tx and the envelope model keyed 0 0 1 1 0 1 at 2 Mb/s from one kit buffer
+model, compare: bk_tx and the envelope model keyed 0 0 1 1 0 1 at 2 Mb/s from one key source
 
 .include ../ip/bk_osc.sp
 .include ../ip/bk_coil.sp
@@ -17,6 +17,8 @@ vlogic logic 0 {vdd}
 vkeysrc keysrc 0 pwl(0 0 1020n 0 1020.5n {vdd} 2020n {vdd} 2020.5n 0 2520n 0 2520.5n {vdd})
 rkeysrc keysrc keyin 50
 xkeybuf key keyin logic 0 sg13g2_buf_4
+* BUFKEY follows KEY through a kit buffer of its own, as the logic drives the two pins
+xbufkeybuf bufkey keyin logic 0 sg13g2_buf_4
 
 * static trim pins
 vtune3 tune3src 0 {tune3*vdd}
@@ -37,7 +39,7 @@ iref 0 iref 100u
 rref iref 0 1meg
 cref iref 0 0.5p
 
-xtx vdda 0 iref key key tune3 tune2 tune1 tune0 code0 diven div outp outn bk_tx
+xtx vdda 0 iref key bufkey tune3 tune2 tune1 tune0 code0 diven div outp outn bk_tx
 rantenna outp outn 74
 
 * envelope model on its own supply and the same key, replaced by the corner's fit

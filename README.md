@@ -5,27 +5,32 @@ sequencer reads a static 32-bit beacon pattern at a 2 Mb/s bit clock and keys a 
 NMOS LC oscillator, which runs for a 1 and is silent for a 0. A keyed source-follower buffer
 drives a 74 ohm antenna through cap_cmim coupling capacitors. A one-sided kick on the rising key
 edge starts every burst from a known amplitude, and a 4-bit switched capacitor bank trims the
-carrier.
+carrier. For a frequency-locked calibration of the code, whose logic is not built yet, the bank
+has a fifth, fine bit, the buffer has its own key, and a divider gives the carrier halved as a
+logic clock.
 
 ```
-             PAT[31:0]  EN                  TUNE[3:0]
+             PAT[31:0]  EN                  TUNE[3:0] -> CODE[4:1], CODE[0] fine bit
                   |      |                      |
-  CLK 2 MHz ---> bk_seq (SystemVerilog) --KEY-->+
-                                                v
-  IREF 100 uA -> bk_tail --TAIL--> bk_pair <--> TP/TN <--> bk_bank
-                   |  |                           ^  \
-                   |  +--KEYD--> bk_kick ---------+   bk_coil, 60 nH, Q 10 (off core, tap at VDDA)
-                   |                                     |
-                   +--NBIAS, KEYD--> bk_buf <------------+
-                                       |
-                                  20 pF cap_cmim
-                                       |
-                                 OUTP/OUTN, 74 ohm antenna
+  CLK 2 MHz ---> bk_seq (SystemVerilog) --KEY-->+-----------------------------+
+                                                v                             | BUFKEY
+  IREF 100 uA -> bk_tail --TAIL--> bk_pair <--> TP/TN <--> bk_bank            |
+                   |  |                           ^  \                        |
+                   |  +--KEYD--> bk_kick ---------+   bk_coil, 60 nH, Q 10    |
+                   |                              |   (off core, tap at VDDA) |
+                   |                              +--> bk_div --DIV           |
+                   |                                   (DIVEN)                |
+                   +--NBIAS--> bk_buf <---------------------------------------+
+                                 |
+                            20 pF cap_cmim
+                                 |
+                           OUTP/OUTN, 74 ohm antenna
 ```
 
 The oscillator core bk_osc contains bk_tail, bk_pair, bk_kick and bk_bank. It and the buffer bk_buf
-are the drawn blocks. The analog macro bk_tx adds the coil model and runs on VDDA. bk_seq runs on
-VDDD.
+are the drawn blocks. The analog macro bk_tx adds the coil model and the divider bk_div (schematic,
+not drawn yet) and runs on VDDA. bk_seq runs on VDDD. Until the calibration logic exists, BUFKEY
+is tied to KEY, TUNE[3:0] drives CODE[4:1], and CODE[0] and DIVEN are held low.
 
 ## Results
 
@@ -197,12 +202,13 @@ packages and runs `make test`.
 |---|---|---|
 | bk_tail | ip/bk_tail.sp | VDDA VSS IREF KEY TAIL NBIAS KEYD |
 | bk_pair | ip/bk_pair.sp | TP TN TAIL VSS |
-| bk_bank | ip/bk_bank.sp | VDDA VSS TP TN TUNE3 TUNE2 TUNE1 TUNE0 |
+| bk_bank | ip/bk_bank.sp | VDDA VSS TP TN CODE4 CODE3 CODE2 CODE1 CODE0 |
 | bk_kick | ip/bk_kick.sp | VDDA VSS KEYD TP TN |
-| bk_osc | ip/bk_osc.sp | VDDA VSS IREF KEY TUNE3 TUNE2 TUNE1 TUNE0 TP TN NBIAS KEYD |
-| bk_coil | ip/bk_coil.sp | TP TN CT (a lumped model of the off-core coil) |
-| bk_buf | ip/bk_buf.sp | VDDA VSS TP TN NBIAS KEYD OUTP OUTN |
-| bk_tx | ip/bk_tx.sp | VDDA VSS IREF KEY TUNE3 TUNE2 TUNE1 TUNE0 OUTP OUTN |
+| bk_osc | ip/bk_osc.sp | VDDA VSS IREF KEY CODE4 CODE3 CODE2 CODE1 CODE0 TP TN NBIAS KEYD |
+| bk_coil | ip/bk_coil.sp | TP TN CT, parameter l (60 nH; a lumped model of the off-core coil, Q 10) |
+| bk_buf | ip/bk_buf.sp | VDDA VSS TP TN NBIAS KEYD OUTP OUTN (KEYD is BUFKEY in bk_tx) |
+| bk_div | ip/bk_div.sp | VDDA VSS TP TN DIVEN DIV |
+| bk_tx | ip/bk_tx.sp | VDDA VSS IREF KEY BUFKEY CODE4 CODE3 CODE2 CODE1 CODE0 DIVEN DIV OUTP OUTN, parameter lcoil |
 | bk_seq | rtl/bk_seq.sv | CLK EN PAT[31:0] KEY |
 | envelope model of bk_tx | model/bk_tx.va | KEY VDDA VSS ENV OUT |
 
@@ -218,10 +224,11 @@ sequencer at once.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| burst | command: the code search, then bk_osc, bk_buf and bk_coil on separate supplies, keyed for 400 ns, off for 300 ns and on again | code, f_code_mhz, vout_pp_mv, t_start_ns, t_stop_ns, t_ring_ns, f_mhz, h2_dbc, h3_dbc, amp_tank_mv, tail_ma, tail_step_pct, sink_margin_mv, follower_min_ma, stress_v, junction_v, gate_bulk_v, forward_v, source_offset_mv |
-| trim | bk_tx at each of the 16 codes | f_err_pct, code, f_code0_mhz, f_code15_mhz, f_step_pct |
+| burst | command: the code search, then bk_osc, bk_buf, bk_coil and the disabled bk_div on separate supplies, from the operating point with the key low (an idle of unbounded length), keyed for 400 ns, off for 300 ns and on again | code, f_code_mhz, vout_pp_mv, t_start_ns, t_stop_ns, t_ring_ns, f_mhz, h2_dbc, h3_dbc (whole bit from 20 ns after the key), overshoot_pct, amp_tank_mv, tail_ma, tail_step_pct, buffer_ma, buffer_step_pct, sink_margin_mv (whole bit), follower_min_ma, stress_v, junction_v, gate_bulk_v, forward_v, source_offset_mv, hold_error_mv, cm_step_mv |
+| trim | bk_tx at each of the 16 TUNE codes, and at CODE 0 and 31 with 57, 60 and 63 nH coils | f_err_pct, code, f_code0_mhz, f_code15_mhz, f_step_pct, f_fine_step_pct, fine_ratio, the end carriers on each coil, spare_high_pct, spare_low_pct |
 | push | bk_tx at code 7 at 1.08, 1.2 and 1.32 V | push_pct |
-| power | command: bk_tx keyed 1 then 0 on VDDA, bk_seq as kit cells on VDDD, summed | p_on_mw, i_off_ua and their parts |
+| div | command: the extracted core and buffer with bk_div, KEY high and BUFKEY low, DIVEN raised after the carrier starts, then BUFKEY raised, at CODE 0 and 31 | div_missed, div_on_ma, div_off_na, div_load_ff, div_load_delta_ff, div_stress_v, antenna_off_dbc |
+| power | command: bk_tx from the operating point with the key low, keyed 1 then 0 on VDDA, bk_seq as kit cells on VDDD, summed | p_on_mw (key edge to key edge), i_off_ua (the larger of after a burst and after the idle) and their parts |
 | tx | command: the code search, then bk_seq through d_cosim keying bk_tx with 1 0 1 1 1 0 at 2 Mb/s | code, f_code_mhz, bit_errors (by the slot rule), vout_pp_mv, t_start_ns, t_stop_ns |
 | pnoise | .noise of the core, loaded by bk_buf, at its keyed-on operating point, Leeson estimate with tail noise taken at the core's tail net; a transient started by the key edge and kick gives the amplitude | pn_1m_dbc (an estimate) |
 | model | command: the code search, core and buffer block benches that fit the envelope model, a bk_tx run keyed 0 0 1 1 0 1 against the model (a burst after a run of zeros and one after a run of ones), and the model keyed by bk_seq with 32 bits | start_err_pct, pattern_errors, the fitted constants, both supply currents |
@@ -247,9 +254,11 @@ from 40 ns after its edge, besides the decision from the middle of the slot. The
 patches in tests/faults/ that the sign-off applies to a copy of the project. Three are in the macro
 netlist ip/bk_tx.sp, since the core and the buffer are drawn and a slip in their schematics alone
 would only fail LVS: buffer_bias_unkeyed (the buffer's key input on VDDA) fails i_off,
-sink_bias_on_supply (the buffer's NBIAS pin on VDDA) fails p_on, and key_load_slip (the KEYD wire
-load written 20p instead of 20f, so every burst of bk_tx starts late) fails the model's
-model_start. Two are in the layouts: pair_cross_coupling (the pair's gates both drawn to the TP
+sink_bias_on_supply (the buffer's NBIAS pin on VDDA) fails p_on, and key_load_slip (the BUFKEY
+wire load written 20p instead of 20f, so every burst of bk_tx reaches the antenna late) fails the
+model's model_start. One is in the divider's schematic: div_coupling_small (its input coupling
+capacitors drawn 0.6 um square instead of 2 um) misses edges at ss_cold and fails div_edges. Two
+are in the layouts: pair_cross_coupling (the pair's gates both drawn to the TP
 drain) is caught by LVS of bk_osc, and bk_buf_coupling_one_plate (a coupling capacitor drawn as one
 115.4 um plate again) by DRC of bk_buf (rule MIM.g). One is in the logic (seq_sync_one_flop, the
 key register enabled from the first synchroniser flop, caught by rtl_bench).
