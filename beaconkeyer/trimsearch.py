@@ -47,7 +47,7 @@ wrdata code{code}.txt v(outp) v(outn)
 
 def search_deck(text, code):
     """The bench's own deck, so that a mismatch sample draws the same devices, keyed on from 2 ns
-    as in the trim bench and run for its window only. Its logic and saves are dropped."""
+    as in the trim bench and run for its window only. Its logic, step bounds and saves are dropped."""
     lines, dropping, control = [], False, False
     for line in with_code(text, code).splitlines():
         if control or line.lower().startswith(".control"):
@@ -59,8 +59,9 @@ def search_deck(text, code):
             continue
         words = line.split()
         head = words[0].lower() if words else ""
-        dropping = (head.startswith("a") or head == "vkeysrc" or head in (".save", ".end")
-                    or head == ".model" and len(words) > 2 and words[2].lower() in ("d_cosim", "adc_bridge", "dac_bridge"))
+        dropping = (head.startswith(("a", "n")) or head == "vkeysrc" or head in (".save", ".end")
+                    or head == ".model" and len(words) > 2
+                    and words[2].lower() in ("d_cosim", "adc_bridge", "dac_bridge", "step_bound"))
         if not dropping:
             lines.append(line)
     return "\n".join(lines) + "\n" + KEY + "\n" + CONTROL.format(code=code) + ".end\n"

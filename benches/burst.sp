@@ -94,11 +94,19 @@ xfollowreplican followmetern followgaten followsourcen 0 sg13_lv_nmos w=120u l=0
 + v(xosc.xtail.keyb) v(xosc.xtail.mid)
 + v(code0) v(xosc.xbank.a4) v(xosc.xbank.b4) v(xosc.xbank.feed4) v(xosc.xbank.g4) v(xosc.xbank.off4)
 
+* The step is held to 20 ps from 10 ns before the first key edge to 50 ns after the falling one, and
+* from 20 ns before the second rising edge, and left to the truncation error up to 1 ns in between,
+* where the tank has rung down and only the slow hold and source levels are read.
+vstepwindow stepwindow 0 pwl(0 0 10n 0 10.1n 1 470n 1 470.1n 0 700n 0 700.1n 1)
+.model stepmod step_bound step=20p threshold=0.5
+nstep stepwindow 0 stepmod
+
 .control
+pre_osdi $ROOT/build/va/step_bound.osdi
 set wr_singlescale
 set wr_vecnames
 option numdgt=7 klu
-tran 10p 745n 0 20p
+tran 10p 745n 0 1n
 wrdata burst.txt i(vbuffer) v(key) v(outp) v(outn) v(tp) v(tn) v(xbuf.sourcep) v(xbuf.sourcen) v(xbuf.sinkp)
 + v(xbuf.sinkn) i(vcoreground) i(vcore) i(virefpin) @n.xreplicap.nsg13_lv_nmos[vdss]
 + @n.xreplican.nsg13_lv_nmos[vdss]
