@@ -3,10 +3,11 @@
 * junction areas from the model's own calculation (as=ad=0)
 
 * key input
-xin1n keyn KEYD VSS VSS sg13_lv_nmos w=1u l=0.13u
-xin1p keyn KEYD VDDA VDDA sg13_lv_pmos w=2u l=0.13u
-xin2n key keyn VSS VSS sg13_lv_nmos w=2u l=0.13u
-xin2p key keyn VDDA VDDA sg13_lv_pmos w=4u l=0.13u
+* sized for the keyoff driver behind it
+xin1n keyn KEYD VSS VSS sg13_lv_nmos w=4u l=0.13u
+xin1p keyn KEYD VDDA VDDA sg13_lv_pmos w=8u l=0.13u
+xin2n key keyn VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+xin2p key keyn VDDA VDDA sg13_lv_pmos w=16u l=0.13u ng=2
 
 * key delayed for the drains
 * two short stages, so the drains open 20 to 130 ps after the sinks at key-off; in between only the
@@ -74,14 +75,22 @@ xcrossp TN gatep cap_cmim w=13u l=13u
 xcrossn TP gaten cap_cmim w=13u l=13u
 xbiasp NBIAS gatep VSS rhigh w=0.5u l=2u
 xbiasn NBIAS gaten VSS rhigh w=0.5u l=2u
+* charge compensation at key-on
+* the sink drains step up as the sinks are keyed on and lift the gates by about 65 mV through the
+* gate-drain capacitance, so the sinks pull the sources down for a few ns. keyoff falls half a ns
+* earlier and takes about half of that charge back out; the rest of the pull offsets the followers'
+* push before the sinks close, and the output common-mode step at tt falls from 42 to 24 mV
+xcompp keyoff gatep cap_cmim w=3.2u l=3.2u
+xcompn keyoff gaten cap_cmim w=3.2u l=3.2u
 
 * source ties while keyed off
-* the two sources are tied to hold, a unit follower with its gate at the tank's rest level, so
-* every burst starts from equal sources at their operating level
-* 0.36u puts hold 9 / 20 / 38 mV under the burst's mean source level after an idle (tt / ss_cold
-* / ff_hot); a higher hold raises the output common-mode step at key-on, where the sources start low
-xreplica VDDA VDDA hold VSS sg13_lv_nmos w=0.36u l=0.25u
-xreplicasink hold NBIAS VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+* the two sources are tied to hold, a follower with its gate at the tank's rest level, so every
+* burst starts from equal sources at their operating level
+* the output common-mode step at key-on follows hold one for one, so the replica is long for a
+* small threshold mismatch; 0.55u/0.5u over 0.6u/1u puts hold 7 mV over the burst's mean source
+* level after an idle at tt and 24 mV under it at ff_hot, where the off sink switches leak
+xreplica VDDA VDDA hold VSS sg13_lv_nmos w=0.55u l=0.5u
+xreplicasink hold NBIAS VSS VSS sg13_lv_nmos w=0.6u l=1u
 xtiepn sourcep holdon hold VSS sg13_lv_nmos w=10u l=0.13u ng=2
 xtiepp sourcep holdoff hold VDDA sg13_lv_pmos w=20u l=0.13u ng=4
 xtienn sourcen holdon hold VSS sg13_lv_nmos w=10u l=0.13u ng=2
@@ -102,10 +111,13 @@ xcoupn4 sourcen OUTN cap_cmim w=57.7u l=57.7u
 * the followers' push while the sinks are off and the drains still closed lands on the coupling
 * capacitors instead of the outputs; the clamps open with the rising key, before the drains close,
 * because a push left on the capacitors there becomes an output step when they open
-xoffn keyoff key VSS VSS sg13_lv_nmos w=4u l=0.13u
-xoffp keyoff key VDDA VDDA sg13_lv_pmos w=8u l=0.13u
-xclampp OUTP keyoff VSS VSS sg13_lv_nmos w=32u l=0.13u ng=4
-xclampn OUTN keyoff VSS VSS sg13_lv_nmos w=32u l=0.13u ng=4
+* the off followers pass the tank to their sources through their gate capacitance, and the
+* sources reach the outputs through the couplings; 256u (about 5 ohm) puts the antenna about 50 dB
+* under the sent carrier with the buffer off
+xoffn keyoff key VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8
+xoffp keyoff key VDDA VDDA sg13_lv_pmos w=64u l=0.13u ng=8
+xclampp OUTP keyoff VSS VSS sg13_lv_nmos w=256u l=0.13u ng=4
+xclampn OUTN keyoff VSS VSS sg13_lv_nmos w=256u l=0.13u ng=4
 
 * bleeds, about 2 kohm
 xbleedp OUTP VSS VSS rppd w=1u l=7.6u

@@ -19,23 +19,24 @@ SWITCH = (160, 0.13, 32)         # xswitchp and xswitchn, four groups each
 SINK = (54, 0.25, 18)            # xsinkp and xsinkn, two groups each
 DRAIN = (160, 0.13, 32)          # xdrainp and xdrainn, two groups each
 CROSS = 13.0                     # cap_cmim side
+COMP = 3.2                       # xcompp and xcompn, cap_cmim side
 RBIAS = (0.5, 2.0)               # rhigh w, l
 RBLEED = (1, 7.6)                # rppd w, l
 # each 20 pF capacitor is four devices, because rule MIM.g allows at most 5625 um2 in one
 COUPLING = 57.7
-CLAMP = (32, 0.13, 4)            # xclampp and xclampn, in the gap between the capacitor blocks
+CLAMP = (256, 0.13, 4)           # xclampp and xclampn, in the gap between the capacitor blocks
 
 # logic: (kind, size, net on the even stripes, gate, net on the odd stripes)
 INVERTERS = [
-    ("KEYD", "keyn", (1, 0.13, 1), (2, 0.13, 1)),
-    ("keyn", "key", (2, 0.13, 1), (4, 0.13, 1)),
+    ("KEYD", "keyn", (4, 0.13, 1), (8, 0.13, 1)),
+    ("keyn", "key", (8, 0.13, 2), (16, 0.13, 2)),
     ("key", "delayn", (0.5, 0.13, 1), (1, 0.13, 1)),
     ("delayn", "late", (0.5, 0.13, 1), (1, 0.13, 1)),
     ("late", "drainpre", (1, 0.13, 1), (2, 0.13, 1)),
     ("drainpre", "drainor", (4, 0.13, 1), (8, 0.13, 1)),
     ("drainor", "keyb", (16, 0.13, 4), (32, 0.13, 8)),
     ("keyb", "drainon", (0.5, 0.13, 1), (6, 0.13, 1)),
-    ("key", "keyoff", (4, 0.13, 1), (8, 0.13, 1)),
+    ("key", "keyoff", (32, 0.13, 8), (64, 0.13, 8)),
 ]
 KEY_CHAIN = [[(("nmos", size_n, "VSS", source, net), ("pmos", size_p, "VDDA", source, net))]
              for source, net, size_n, size_p in INVERTERS]
@@ -49,8 +50,8 @@ GATE_LOGIC = [
      (("nmos", (1, 0.13, 1), "VSS", "drainon", "holdon"), ("pmos", (4, 0.13, 1), "holdstack", "drainon", "holdon"))],
     [(("nmos", (1, 0.13, 1), "VSS", "holdon", "holdoff"), ("pmos", (2, 0.13, 1), "VDDA", "holdon", "holdoff"))],
     # replica follower for the hold level
-    [(("nmos", (0.36, 0.25, 1), "hold", "VDDA", "VDDA"), None),
-     (("nmos", (0.3, 0.5, 1), "VSS", "NBIAS", "hold"), None)],
+    [(("nmos", (0.55, 0.5, 1), "hold", "VDDA", "VDDA"), None),
+     (("nmos", (0.6, 1.0, 1), "VSS", "NBIAS", "hold"), None)],
 ]
 TIE_N = (10, 0.13, 2)            # xtiepn and xtienn
 TIE_P = (20, 0.13, 4)            # xtiepp and xtienp
@@ -93,6 +94,9 @@ EDGE_X = CAP_GAP / 2 + 2 * COUPLING + CAP_SPACE + 0.6
 TANK_X = 90.5                    # TP and TN straps on TopMetal1
 CROSS_X = 84.0
 RBIAS_X = 100.0
+COMP_X = 99.5                    # inner edge of each charge compensation capacitor
+COMP_Y = 8.0
+KEYOFF_X = 106.0                 # keyoff rises to the compensation capacitors here
 VSS_X = 79.0
 NBIAS_X = 4.5                    # clear of every tie column in the rows it crosses
 WING_X = 86.5
@@ -101,7 +105,7 @@ STRAP_WIDTH = 5.0
 
 # output clamps below the bleeds, their gate line along the top of the capacitor blocks
 CLAMP_X = 1.6                    # inner edge of each clamp's active
-CLAMP_Y = -22.0
+CLAMP_Y = -78.0
 CLAMP_LINE = -0.6
 CLAMP_EXIT_X = 81.6              # keyoff leaves the left wing here
 
@@ -458,7 +462,8 @@ def draw_coupling(cell):
 
 
 def draw_cross(cell):
-    """Cross capacitor under each tank strap, its bias resistor outside it, the bias line along the bottom."""
+    """Cross capacitor under each tank strap, its bias resistor and compensation capacitor outside it, the
+    bias line along the bottom."""
     for side in (-1, 1):
         y = 4.5
         cmim(cell, CROSS, side * CROSS_X - (CROSS if side < 0 else 0), y)
@@ -473,6 +478,12 @@ def draw_cross(cell):
         via(cell, cx, 3.5 + RBIAS[1] + 0.28, 1, 5)
         plate_edge = side * (CROSS_X + CROSS + 0.6)
         box(cell, "m5", plate_edge - side * 0.6, 3.5 + RBIAS[1] - 0.12, cx, 3.5 + RBIAS[1] + 0.68)
+
+        # compensation capacitor above the resistor, its plate joined to the gate's, keyoff on top
+        cmim(cell, COMP, side * COMP_X - (COMP if side < 0 else 0), COMP_Y)
+        box(cell, "m5", min(cx, cx + side), 3.5 + RBIAS[1] + 0.1, max(cx, cx + side), COMP_Y + 0.2)
+        wire(cell, "tm1", [(side * (COMP_X + COMP - 1.0), COMP_Y + COMP / 2), (side * KEYOFF_X, COMP_Y + COMP / 2)], 1.64)
+        via(cell, side * KEYOFF_X, COMP_Y + COMP / 2, 4, 6)
     wire(cell, "m4", [(-RBIAS_X - 0.25, 3.22), (RBIAS_X + 0.25, 3.22)], 0.5)
 
 
@@ -511,7 +522,8 @@ def draw_clamps(cell):
     # keyoff from the left wing along the top of the capacitor blocks, and down the axis to the gates
     contact = CLAMP_X - 0.6
     wire(cell, "m2", [(-contact, gate_y), (contact, gate_y)], 0.38)
-    wire(cell, "m4", [(-CLAMP_EXIT_X, CLAMP_LINE), (CLAMP_EXIT_X, CLAMP_LINE)], 0.3)
+    rise = COMP_Y + COMP / 2
+    wire(cell, "m4", [(-KEYOFF_X, rise), (-KEYOFF_X, CLAMP_LINE), (KEYOFF_X, CLAMP_LINE), (KEYOFF_X, rise)], 0.3)
     via(cell, -CLAMP_EXIT_X, CLAMP_LINE, 3, 4)
     wire(cell, "m3", [(0, CLAMP_LINE), (0, gate_y)], 0.3)
     via(cell, 0, CLAMP_LINE, 3, 4)
