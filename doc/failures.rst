@@ -271,11 +271,39 @@ Output common-mode step under mismatch
    *Cause:* hold comes from a replica follower of 0.36 um by 0.25 um over a 0.3 um by 0.5 um
    sink, whose own threshold mismatch moves hold by tens of millivolts, and the step at a rising
    key follows hold almost one for one.
-   *Fix:* none yet. The cm_step row is judged at the three corners without mismatch. A replica
-   of larger area at the same levels needs longer devices, which track the corners differently:
-   in operating-point sweeps a 0.45 um by 0.5 um follower over a 0.6 um by 1 um sink gave hold
-   within 5 mV of today's at the three corners for 1.6 uA more, but it was not simulated in a
-   burst.
+   *Fix:* a replica follower of 0.55 um by 0.5 um over a 0.6 um by 1 um sink, and the charge
+   compensation of the sink gates below. The step at tt is 27.9 mV, with hold 6.7 mV over the
+   burst's level after an idle. Between the followers' push and the sinks' pull the step spans
+   about 31 mV at tt and 44 mV at ss_cold, so no hold level suits every corner: a 0.45 um
+   follower gave 23.6 mV at tt but 54.9 mV at ss_cold (hold 28 mV under), and a 0.6 um one
+   31.0 mV at ss_cold but 35.3 mV at tt (hold 15 mV over).
+
+Sink pull at key-on
+   *Symptom:* at a rising key the sources fell about 40 mV under hold within 2 ns of the sinks
+   closing, and the output common mode with them (-42 mV at tt), although hold sat only 9 mV
+   under the burst's level.
+   *Cause:* the sink drains step from 0 to about 0.6 V as the sinks close and lift both sink
+   gates by about 65 mV through the gate-drain capacitance (see "Sink gates slow to recover"),
+   so the sinks pull harder than at rest until their gates recover.
+   *Fix:* a 3.2 um cap_cmim from keyoff to each sink gate, beside its bias resistor. keyoff falls
+   about 0.5 ns before the sinks close and takes about half of that charge back out. A 4.5 um
+   capacitor took all of it out (the pull went from -42 to +4 mV at tt) but left the followers'
+   push between the drains and the sinks closing, +41 mV, so half the charge is taken, and the
+   push and the pull cancel in part. The capacitor adds to the gate's load and so lowers the
+   class-AB drive: h3 at ff_hot went from -37.7 to about -36.5 dBc.
+
+Antenna level with the buffer off
+   *Symptom:* with the core keyed and the buffer off, the antenna carried -37.3 dBc of the sent
+   carrier at tt (div ``antenna_off_dbc``), against at least 40 dB under it.
+   *Cause:* each off follower passes its tank side to its held source through its gate
+   capacitance. The source reaches its output through the 20 pF coupling, about 18 ohm at
+   433 MHz, so that current flows into the 32 um clamp, about 40 ohm, and the output level
+   scales with the clamp's resistance. The source ties do not help, because a transmission gate
+   at about 0.6 V has hundreds of ohms.
+   *Fix:* 256 um clamps (about 5 ohm), four 64 um fingers each in the gap between the capacitor
+   blocks, with a 32 um by 64 um keyoff driver and the key input inverters four times as wide.
+   128 um clamps gave -46.5, -46.8 and -44.6 dBc at tt, ss_cold and ff_hot, and 256 um -49.5 dBc
+   at ff_hot in a design run.
 
 Divider
 -------
