@@ -272,8 +272,9 @@ Output common-mode step under mismatch
    sink, whose own threshold mismatch moves hold by tens of millivolts, and the step at a rising
    key follows hold almost one for one.
    *Fix:* a replica follower of 0.55 um by 0.5 um over a 0.6 um by 1 um sink, and the charge
-   compensation of the sink gates below. The step at tt is 27.9 mV, with hold 6.7 mV over the
-   burst's level after an idle. Between the followers' push and the sinks' pull the step spans
+   compensation of the sink gates below. The step is 27.9, 36.8 and 28.0 mV at tt, ss_cold and
+   ff_hot, and 25.6 to 44.7 mV over ten mismatch samples at tt, where hold still moves by up to
+   25 mV. Between the followers' push and the sinks' pull the step spans
    about 31 mV at tt and 44 mV at ss_cold, so no hold level suits every corner: a 0.45 um
    follower gave 23.6 mV at tt but 54.9 mV at ss_cold (hold 28 mV under), and a 0.6 um one
    31.0 mV at ss_cold but 35.3 mV at tt (hold 15 mV over).
@@ -290,7 +291,7 @@ Sink pull at key-on
    capacitor took all of it out (the pull went from -42 to +4 mV at tt) but left the followers'
    push between the drains and the sinks closing, +41 mV, so half the charge is taken, and the
    push and the pull cancel in part. The capacitor adds to the gate's load and so lowers the
-   class-AB drive: h3 at ff_hot went from -37.7 to about -36.5 dBc.
+   class-AB drive, and with the wider clamps below h3 at ff_hot went from -37.7 to -36.4 dBc.
 
 Antenna level with the buffer off
    *Symptom:* with the core keyed and the buffer off, the antenna carried -37.3 dBc of the sent

@@ -87,8 +87,9 @@ xcompn keyoff gaten cap_cmim w=3.2u l=3.2u
 * the two sources are tied to hold, a follower with its gate at the tank's rest level, so every
 * burst starts from equal sources at their operating level
 * the output common-mode step at key-on follows hold one for one, so the replica is long for a
-* small threshold mismatch; 0.55u/0.5u over 0.6u/1u puts hold 7 mV over the burst's mean source
-* level after an idle at tt and 24 mV under it at ff_hot, where the off sink switches leak
+* small threshold mismatch; 0.55u/0.5u over 0.6u/1u puts hold 7 mV over, 8 mV under and 24 mV
+* under the burst's mean source level after an idle at tt, ss_cold and ff_hot (the off sink
+* switches leak at ff_hot)
 xreplica VDDA VDDA hold VSS sg13_lv_nmos w=0.55u l=0.5u
 xreplicasink hold NBIAS VSS VSS sg13_lv_nmos w=0.6u l=1u
 xtiepn sourcep holdon hold VSS sg13_lv_nmos w=10u l=0.13u ng=2
