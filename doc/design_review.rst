@@ -267,10 +267,13 @@ plan against the built core found the bank's range and step short for the board'
        source_offset row compared two nodes that the ties short.
      - the off state that a calibration counts in depends on history; a wideband pulse at every
        edge; i_off read low
-     - The outputs are clamped to VSS while the sinks are off, so the followers' push lands on
-       the coupling capacitors; the drains open 20 to 130 ps after the sinks; a wider hold
-       replica; the benches start from the operating point with the key low, an idle of
-       unbounded length.
+     - The outputs are clamped to VSS by 256 um switches while the key is low, so the followers'
+       push at a key edge lands on the coupling capacitors and the off followers' leak of the
+       carrier is shorted; the drains open 41 to 108 ps after the sinks; a 3.2 um cap_cmim from
+       the clamp drive to each sink gate takes back about half of the charge that the sink drains
+       put on the gates at key-on; a longer hold replica (0.55u/0.5u over 0.6u/1u) for a smaller
+       threshold mismatch. The benches start from the operating point with the key low, an idle
+       of unbounded length, and read the after-burst state 300 ns after the key falls.
      - burst: ``cm_step_mv`` (rows cm_step and cm_step_mismatch) and ``hold_error_mv``; power:
        ``i_off_ua`` as the larger of after a burst and after the idle; div: ``antenna_off_dbc``
        (row antenna_off)

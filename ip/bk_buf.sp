@@ -120,7 +120,7 @@ xoffp keyoff key VDDA VDDA sg13_lv_pmos w=64u l=0.13u ng=8
 xclampp OUTP keyoff VSS VSS sg13_lv_nmos w=256u l=0.13u ng=4
 xclampn OUTN keyoff VSS VSS sg13_lv_nmos w=256u l=0.13u ng=4
 
-* bleeds, about 2 kohm
+* bleeds, 2.02 / 2.20 / 1.85 kohm (tt / ss_cold / ff_hot)
 xbleedp OUTP VSS VSS rppd w=1u l=7.6u
 xbleedn OUTN VSS VSS rppd w=1u l=7.6u
 
