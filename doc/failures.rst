@@ -272,9 +272,11 @@ Output common-mode step under mismatch
    sink, whose own threshold mismatch moves hold by tens of millivolts, and the step at a rising
    key follows hold almost one for one.
    *Fix:* a replica follower of 0.55 um by 0.5 um over a 0.6 um by 1 um sink, and the charge
-   compensation of the sink gates below. The step is 27.9, 36.8 and 28.0 mV at tt, ss_cold and
-   ff_hot, and 25.6 to 44.7 mV over ten mismatch samples at tt, where hold still moves by up to
-   25 mV. Between the followers' push and the sinks' pull the step spans
+   compensation of the sink gates below. In the buffer's design runs the step was
+   27.9, 36.8 and 28.0 mV at tt, ss_cold and ff_hot, and 25.6 to 44.7 mV over ten mismatch
+   samples at tt, where hold still moves by up to 25 mV. On the drawn buffer, in the clean-clone
+   run at 585baa0, it is 40.9, 36.8 and 28.4 mV, and 27.1 to 48.4 mV over the ten samples; the
+   step at tt is the second rising key's (see "Hold after a burst"). Between the followers' push and the sinks' pull the step spans
    about 31 mV at tt and 44 mV at ss_cold, so no hold level suits every corner: a 0.45 um
    follower gave 23.6 mV at tt but 54.9 mV at ss_cold (hold 28 mV under), and a 0.6 um one
    31.0 mV at ss_cold but 35.3 mV at tt (hold 15 mV over).
@@ -305,6 +307,40 @@ Antenna level with the buffer off
    blocks, with a 32 um by 64 um keyoff driver and the key input inverters four times as wide.
    128 um clamps gave -46.5, -46.8 and -44.6 dBc at tt, ss_cold and ff_hot, and 256 um -49.5 dBc
    at ff_hot in a design run.
+
+Hold after a burst
+   *Symptom:* in the clean-clone run at 585baa0, on the drawn buffer, hold sat 6.7 mV over, 7.9
+   mV under and 23.7 mV under the burst's mean source level after an idle at tt, ss_cold and
+   ff_hot, and 21.0 mV over, 14.5 mV over and 21.9 mV under it 280 ns after a burst (burst
+   ``hold_error_mv`` 21.0, 14.5 and 23.7 mV, against the aim of 10 mV), and 4.8 to 29.4 mV over
+   ten mismatch samples at tt. The output common-mode step at the second rising key follows it:
+   -40.9 mV at tt against -27.8 mV at the first.
+   *Cause:* at key-off the ties close onto sources that the followers' push has lifted, and hold
+   jumps by about 24 mV (0.650 to 0.674 V at tt). The replica then pulls hold, both sources and
+   the 20 pF couplings back with a few microamps, about 37 mV/us at tt, so hold is still 21 mV
+   high when the key rises 300 ns later. The jump depends on where the key falls in the
+   carrier's cycle, it seems: of the ten mismatch samples, the two that ran at code 7 (430.8 MHz)
+   were 4.8 and 5.3 mV off, the eight at code 6 (435 MHz) 14.7 to 29.4 mV; this was not run
+   apart. At ff_hot the off sink switches' leakage (below) sets
+   hold rather than the replica, so it sits 22 to 24 mV under after a burst and after an idle
+   alike.
+   *Fix:* none that stands. A stiffer replica costs keyed-off current, which is over its aim at
+   ff_hot already; the replica sizes tried are under "Output common-mode step under mismatch".
+   The common-mode step that hold sets stays within its 50 mV row (40.9 mV at tt, 48.4 mV in the
+   worst mismatch sample).
+
+Keyed-off current at ff_hot
+   *Symptom:* power at ff_hot, run outside CI at 585baa0 (``signoff sim signoff/beaconkeyer.toml
+   power --corner ss_cold,ff_hot --samples 0``), read 16.1 uA after an idle and 16.5 uA after a
+   burst, against the aim of 10 uA at every corner; the i_off row judges tt (8.04 uA), and
+   ss_cold read 7.85 uA.
+   *Cause:* an operating point at ff_hot of the schematic buffer on the extracted core, code 11,
+   key low: the buffer draws 11.7 uA and the core 2.7 uA. The hold replica's sink, a mirror of
+   NBIAS, takes 5.6 uA, and each off 640 um sink switch leaks 2.5 uA at 105 C, fed by hold
+   through the ties and by the followers (1.2 uA each) through the off drain switches.
+   *Fix:* none yet. A longer or stacked sink switch cuts the leakage but adds to its drop at the
+   sink's peak current, where ss_cold's margin is already -17 mV, and a smaller replica sink
+   slows hold further (above).
 
 Divider
 -------
@@ -373,7 +409,9 @@ Antenna level with the buffer off
    of the sent level at every corner, against -40 dBc.
    *Cause:* the off followers still couple the tank to their sources, and the tied sources reach
    the antenna through the coupling capacitors. The level is the same with DIVEN high and low.
-   *Fix:* none yet. It belongs to the buffer's off state; the div bench prints it.
+   *Fix:* in the buffer, wider output clamps (see "Antenna level with the buffer off" under
+   Buffer). The clean-clone run at 585baa0 read -52.8, -52.7 and -50.1 dBc at tt, ss_cold and
+   ff_hot.
 
 Measurements
 ------------
@@ -725,6 +763,31 @@ printed digit, except core's ``t_start_ns`` at ss_cold, which moved from 16.0542
 
 tx was not run at ff_hot, model not at ff_hot, and push not at ss_cold, before or after. No
 mismatch sample, planted fault or whole ``make test`` was run for these figures.
+
+The calibration's analog parts added the div bench at three corners, its planted fault, two
+more runs a corner in trim (CODE 0 and 31 on three coils) and bk_div's 49 devices in every deck
+of bk_tx. A clean-clone ``.ci/run`` at 719c188, on 8 cores shared with other jobs, took 168 CPU
+minutes for signoff/beaconkeyer.toml alone: about 41 minutes in burst, 38 in tx, 21 in trim, 10.5
+in model, 7 in div, and 41 in the faults, of which 22 in key_load_slip, whose patch then missed
+its row and so ran the model bench to its end at each corner. Three changes followed:
+
+* bk_div, disabled, is left out of the burst, core, model core and pnoise decks. Its load of
+  about 3 fF a side moves the carrier by well under 0.1%, and the decks of bk_tx (trim, push,
+  power, tx, model compare and div) keep it. A quiet burst run at tt took 150 s of CPU without it
+  against 176 s with it.
+* burst holds its 20 ps step only where the carrier or an edge is read, from 10 ns before the
+  first rising key to 50 ns after the falling one and from 20 ns before the second rising key,
+  through a Verilog-A step bound (model/step_bound.va) driven by a window source, and caps the
+  step at 1 ns between. At tt, the run with the window and one with the 20 ps cap throughout gave
+  every printed figure in every digit. The three corners took 332 s of CPU together.
+* key_load_slip's patch was mended so that the model's row catches it, and the model's compare
+  deck drives BUFKEY from a kit buffer of its own. The clean-clone run below read the fault's
+  start error as 21.9% at tt, 47.6% at ss_cold and 6.4% at ff_hot, its three corners taking
+  515 s of wall time together.
+
+The clean-clone ``.ci/run`` at 585baa0 then took 105 CPU minutes (6255 s user and 59 s system)
+and 22.8 minutes on 8 cores, with two power runs outside CI on the same machine during its
+faults.
 
 Carrier read at a coarser step
    *Symptom:* the search's carrier at tt, code 7, over 50 to 100 ns, read 432.855 MHz with a

@@ -215,15 +215,15 @@ the tx bench (measure.keyed_slots, with the same 75 mV threshold).
      - 0
 
 The planted fault key_load_slip (tests/faults/key_load_slip.patch) writes the estimated wire load
-on KEYD in bk_tx as 20 pF instead of 20 fF. The block benches, which wire the cells themselves,
-fit the model as before, while every burst of bk_tx in the compare deck starts late, and
-model_start is missed.
+on BUFKEY in bk_tx as 20 pF instead of 20 fF. The block benches, which wire the cells themselves,
+fit the model as before, while the buffer of bk_tx in the compare deck turns on late, which
+moves the start of every burst, and model_start is missed.
 
 Results
 -------
 
 The figures below are from the model bench of the clean-clone run of ``.ci/run`` at commit
-599e6d9, once for each corner. The core and the buffer are extracted and the coil is schematic.
+585baa0, once for each corner. The core and the buffer are extracted and the coil is schematic.
 Envelopes are differential peaks.
 
 .. list-table::
@@ -234,82 +234,85 @@ Envelopes are differential peaks.
      - ss_cold
      - ff_hot
    * - Trimmed code, carrier at the search (code, f_code_mhz)
-     - 6, 431.85 MHz
-     - 2, 433.73 MHz
-     - 10, 432.96 MHz
+     - 6, 434.45 MHz
+     - 3, 431.77 MHz
+     - 11, 431.41 MHz
    * - Carrier in the core bench (f_mhz)
-     - 431.65 MHz
-     - 433.52 MHz
-     - 432.80 MHz
+     - 434.76 MHz
+     - 432.14 MHz
+     - 431.69 MHz
    * - Steady tank envelope (amp_mv)
-     - 856 mV
-     - 766 mV
-     - 947 mV
+     - 845 mV
+     - 744 mV
+     - 910 mV
    * - Kick level (kick_mv)
-     - 299 mV
-     - 230 mV
-     - 363 mV
+     - 342 mV
+     - 255 mV
+     - 394 mV
    * - Growth constant (tau_g_ns)
-     - 3.25 ns
-     - 3.61 ns
-     - 3.15 ns
+     - 4.94 ns
+     - 4.96 ns
+     - 4.85 ns
    * - Ring-down constant (tau_d_ns)
-     - 6.90 ns
-     - 6.93 ns
-     - 6.84 ns
+     - 6.74 ns
+     - 6.92 ns
+     - 6.77 ns
    * - Buffer gain, saturation, knee (gain, sat_mv, knee)
-     - 0.519, 1550 mV, 2.15
-     - 0.550, 976 mV, 2.65
-     - 0.475, 1091 mV, 2.25
+     - 0.508, 1251 mV, 2.70
+     - 0.535, 1037 mV, 2.85
+     - 0.466, 932 mV, 2.50
    * - Leak gain, switching constant (leak, tau_b_ns)
-     - 0.0266, 0.37 ns
-     - 0.0302, 0.52 ns
-     - 0.0234, 0.29 ns
+     - 0.00161, 0.28 ns
+     - 0.00156, 0.43 ns
+     - 0.00182, 0.21 ns
    * - Steady output level, transistors and model
-     - 433.3, 430.9 mV
-     - 406.6, 405.4 mV
-     - 428.2, 424.9 mV
+     - 418.9, 421.0 mV
+     - 387.1, 389.3 mV
+     - 402.9, 402.2 mV
    * - Output start after the run of zeros, transistors and model
-     - 9.28, 9.16 ns (1.32%)
-     - 11.36, 10.84 ns (4.55%)
-     - 7.33, 8.24 ns (12.35%)
+     - 11.95, 12.71 ns (6.36%)
+     - 14.50, 14.07 ns (2.97%)
+     - 12.03, 11.61 ns (3.52%)
    * - Output start after the run of ones, transistors and model
-     - 9.28, 9.16 ns (1.29%)
-     - 11.32, 10.84 ns (4.21%)
-     - 7.33, 8.24 ns (12.31%)
+     - 11.95, 12.71 ns (6.38%)
+     - 14.47, 14.07 ns (2.81%)
+     - 12.00, 11.61 ns (3.28%)
    * - Worst start error (start_err_pct), at most 20%
-     - 1.32%
-     - 4.55%
-     - 12.35%
+     - 6.38%
+     - 2.97%
+     - 3.52%
    * - Slots keyed wrongly by the model (pattern_errors), 0
      - 0
      - 0
      - 0
    * - VDDA current keyed on, model and transistors (i_on_model_ma, i_on_tx_ma)
-     - 6.85, 6.29 mA
-     - 6.33, 5.71 mA
-     - 6.92, 6.58 mA
+     - 6.23, 6.13 mA
+     - 5.59, 5.52 mA
+     - 6.43, 6.36 mA
    * - VDDA current keyed off, model and transistors (i_off_model_ua, i_off_tx_ua)
-     - 4.65, 4.62 uA
-     - 3.80, 2.86 uA
-     - 10.37, 10.90 uA
+     - 6.76, 7.10 uA
+     - 4.72, 6.83 uA
+     - 14.84, 14.44 uA
 
-At ff_hot the model starts 0.91 ns late. With its steady window from 60 ns, the core bench read
-the output level before it had settled and the model was 15.8% late there. Reading it from 150 ns
-brought that to 12.3% (runs at ff_hot and tt, and this run). A core bench keyed after 1 us of idle gave the same
-fit to four digits as one keyed after 10 ns (one run at ff_hot, not kept), so the rest does not
-come from the idle state before the burst. Its cause was not found.
+At tt the model starts 0.76 ns late, the most of any corner, and at ss_cold and ff_hot about
+0.4 ns early. At 599e6d9, before the buffer's edges were mended and with the growth fitted up to
+80%, the model was 12.3% late at ff_hot; doc/failures.rst (Model late with a growth fit up to
+90%, Model early once the buffer's edges were mended) gives the steps between. A core bench keyed
+after 1 us of idle gave the same fit to four digits as one keyed after 10 ns (one run at ff_hot
+at an earlier commit, not kept), so the idle state before a burst does not move the fit.
 
 The model's on current is the sum of the core's and the buffer's from their own benches, which
-is why it differs from that of bk_tx by up to 11% (ss_cold).
+is why it differs from that of bk_tx, by up to 1.6% (tt). Its off current is the core's and the
+buffer's with the key low, which at ss_cold is 2.1 uA under that of bk_tx.
 
-The transistors start within 0.35 ns of each other after a run of zeros and after a run of ones,
-and neither is the earlier at every corner. The model has no memory of the pattern beyond the
-tank envelope, which has rung down after one 500 ns slot, so it starts both bursts alike.
+The transistors start within 0.03 ns of each other after a run of zeros and after a run of ones.
+The model has no memory of the pattern beyond the tank envelope, which has rung down after one
+500 ns slot, so it starts both bursts alike.
 
-In the same run, the planted fault key_load_slip (the KEYD wire load of bk_tx written 20 pF)
-left the block benches' fits as they were and made the bursts of bk_tx start late: start_err_pct
-was 31.4% to 53.4% over the three corners, and model_start was missed at each.
+In the same run, the planted fault key_load_slip (the BUFKEY wire load of bk_tx written 20 pF)
+left the block benches' fits as they were and made the bursts of bk_tx start late at tt and
+ss_cold: start_err_pct was 21.9% at tt, 47.6% at ss_cold and 6.4% at ff_hot, and model_start
+was missed.
 
 scripts/plot_model.py draws the output envelope of the transistors and of the model about each
 rising key edge from the start.txt that the bench writes in its run folder. The plot below is from
