@@ -6,11 +6,14 @@ sequencer reads a static 32-bit beacon pattern at a 2 Mb/s bit clock and keys a 
 NMOS LC oscillator, which runs for a 1 and is silent for a 0. A keyed source-follower buffer drives
 a 74 ohm antenna through cap_cmim coupling capacitors. A short kick on each rising key edge starts
 every burst from a known amplitude, and a 4-bit switched capacitor bank trims the carrier to
-within 1% of 433 MHz at every corner.
+within 1% of 433 MHz at every corner. For a frequency-locked calibration of the code, whose logic
+is not built yet, the bank has a fifth, fine bit and a range for a coil within 5% of 60 nH, the
+buffer has its own key, and a divider gives the carrier halved as a logic clock.
 
 The macro has two parts. bk_tx is the analog transmitter on VDDA: the drawn oscillator core
-bk_osc (tail, pair, kick and trim bank), the keyed buffer bk_buf and the off-core coil. bk_seq is
-the synthesisable sequencer on VDDD, built from the kit's standard cells.
+bk_osc (tail, pair, kick and trim bank), the keyed buffer bk_buf, the divider bk_div (schematic)
+and the off-core coil. bk_seq is the synthesisable sequencer on VDDD, built from the kit's
+standard cells.
 
 Pins
 ----
@@ -140,14 +143,18 @@ passives at bcs).
 Results
 -------
 
-Every figure below comes from one run of ``.ci/run`` (``make test``) on a clean clone at commit
-599e6d9, in 17.6 minutes on 8 cores and 87 CPU minutes. The source column says what was
-simulated. "Extracted" means that bk_osc and bk_buf are both simulated as extracted from their
-layouts (capacitance only), while the coil model, the key buffer and the sequencer are schematic
-transistors with estimated wire loads. The sign-off tool labels those rows "met on the schematic"
-because part of the circuit stays schematic. burst, tx, core and model run at the code that their
-own search finds at each corner (6, 2 and 10), and push runs at code 7 as its row asks for a
-fixed code.
+Every figure below comes from one run of ``.ci/run`` (``make test``) on a clean clone with an
+empty HOME at commit 585baa0, in 22.8 minutes on 8 cores and 105 CPU minutes; it ended in SIGNOFF
+PASS for all three configurations. The figures marked "outside CI" come from one run of
+``signoff sim signoff/beaconkeyer.toml power --corner ss_cold,ff_hot --samples 0`` at the same
+commit, because the power rows judge tt only. The source column says what was simulated.
+"Extracted" means that bk_osc and bk_buf are both simulated as extracted from their layouts
+(capacitance only), while the coil model, the divider, the key buffer and the sequencer are
+schematic transistors with estimated wire loads. The sign-off tool labels those rows "met on the
+schematic" because part of the circuit stays schematic. burst, tx, core and model run at the code
+that their own search finds at each corner (6, 3 and 11; core 7 at tt, where its own deck puts
+433 MHz nearer code 7), and push runs at code 7 as its row asks for a fixed code. A limit marked
+"own row" is the project's own; an "aim" is a target without a row.
 
 .. list-table::
    :header-rows: 1
@@ -159,101 +166,167 @@ fixed code.
      - ss_cold
      - ff_hot
      - Source
-   * - Carrier error after trim (trim ``f_err_pct``)
+   * - Carrier error after trim, four bits, 60 nH (trim ``f_err_pct``)
      - at most 1%
-     - 0.27%, code 6
-     - 0.17%, code 2
-     - 0.01%, code 10
+     - 0.34%, code 6
+     - 0.28%, code 3
+     - 0.37%, code 11
      - extracted
-   * - Carrier at codes 0 and 15 (trim)
+   * - Carrier at TUNE 0 and 15, 60 nH (trim ``f_code0_mhz``, ``f_code15_mhz``)
      -
-     - 461.2, 396.3 MHz
-     - 444.0, 379.7 MHz
-     - 479.5, 414.3 MHz
+     - 464.4, 398.3 MHz
+     - 447.2, 381.6 MHz
+     - 482.7, 416.3 MHz
+     - extracted
+   * - Largest four-bit step, fine-bit step (trim ``f_step_pct``, ``f_fine_step_pct``)
+     -
+     - 1.16%, 0.41%
+     - 1.20%, 0.42%
+     - 1.12%, 0.39%
+     - extracted
+   * - Carrier at CODE 0 and 31 with a 57 nH coil (trim)
+     -
+     - 476.6, 407.1 MHz
+     - 458.9, 390.0 MHz
+     - 495.3, 425.6 MHz
+     - extracted
+   * - Carrier at CODE 0 and 31 with a 60 nH coil (trim)
+     -
+     - 464.4, 396.7 MHz
+     - 447.2, 380.0 MHz
+     - 482.7, 414.7 MHz
+     - extracted
+   * - Carrier at CODE 0 and 31 with a 63 nH coil (trim)
+     -
+     - 453.1, 387.0 MHz
+     - 436.3, 370.7 MHz
+     - 471.0, 404.6 MHz
+     - extracted
+   * - CODE 0 above 433 MHz on the worst coil (trim ``spare_high_pct``)
+     - at least 0.6% (own row)
+     - 4.64%
+     - 0.76%
+     - 8.77%
+     - extracted
+   * - 433 MHz above CODE 31 on the worst coil (trim ``spare_low_pct``)
+     - at least 0.6% (own row)
+     - 6.35%
+     - 11.02%
+     - 1.74%
      - extracted
    * - Carrier in the burst run (burst ``f_mhz``)
      -
-     - 431.6 MHz
-     - 433.5 MHz
-     - 432.8 MHz
+     - 434.8 MHz
+     - 432.1 MHz
+     - 431.7 MHz
      - extracted
    * - Differential output, peak to peak (burst ``vout_pp_mv``)
      - at least 300 mV
-     - 876 mV
-     - 820 mV
-     - 862 mV
+     - 850 mV
+     - 786 mV
+     - 816 mV
      - extracted
-   * - Third harmonic of the output (burst ``h3_dbc``)
+   * - Third harmonic of the output over the whole bit from 20 ns after the key (burst ``h3_dbc``)
      - at most -30 dBc (own row)
-     - -49.0 dBc
-     - -40.9 dBc
-     - -40.6 dBc
+     - -43.3 dBc
+     - -41.1 dBc
+     - -36.3 dBc
      - extracted
    * - Third harmonic, 10 mismatch samples (burst ``h3_dbc``)
      - at most -30 dBc (own row)
-     - worst -46.5 dBc
+     - worst -42.1 dBc
      -
      -
      - extracted
    * - Second harmonic, 10 mismatch samples (burst ``h2_dbc``)
      - at most -30 dBc
-     - worst -49.0 dBc
+     - worst -50.1 dBc
      -
      -
      - extracted
    * - Key rise to 90% of the output (burst ``t_start_ns``)
      - at most 40 ns
-     - 9.3 ns
-     - 11.3 ns
-     - 7.3 ns
+     - 11.5 ns
+     - 14.5 ns
+     - 12.1 ns
      - extracted
    * - Key fall to below 10% of the output (burst ``t_stop_ns``)
      - at most 40 ns
-     - 2.7 ns
-     - 1.6 ns
-     - 2.6 ns
+     - 2.9 ns
+     - 1.4 ns
+     - 2.1 ns
      - extracted
    * - Tank ring-down to 10%, beside t_stop (burst ``t_ring_ns``)
      -
-     - 16.0 ns
-     - 16.0 ns
-     - 15.9 ns
+     - 15.6 ns
+     - 16.1 ns
+     - 15.7 ns
+     - extracted
+   * - Largest envelope after key-on over its steady value (burst ``overshoot_pct``)
+     - aim at most 2%
+     - 1.15%
+     - 0.65%
+     - 1.62%
+     - extracted
+   * - Buffer current 20 ns after the key against steady (burst ``buffer_step_pct``)
+     - aim within 5%
+     - 0.14%
+     - -0.89%
+     - 0.88%
+     - extracted
+   * - Output common-mode step within 20 ns of a key edge (burst ``cm_step_mv``)
+     - at most 50 mV (own row)
+     - 40.9 mV
+     - 36.8 mV
+     - 28.4 mV
+     - extracted
+   * - Output common-mode step, 10 mismatch samples (burst ``cm_step_mv``)
+     - at most 50 mV (own row)
+     - 27.1 to 48.4 mV
+     -
+     -
+     - extracted
+   * - Hold against the burst's mean source level, worse of after a burst and after an idle (burst ``hold_error_mv``)
+     - aim at most 10 mV, missed
+     - 21.0 mV
+     - 14.5 mV
+     - 23.7 mV
      - extracted
    * - Follower sources' largest difference over the 50 ns before a second burst (burst ``source_offset_mv``)
      - at most 20 mV (own row)
-     - 0.001 mV
-     - 0.31 mV
-     - 0.001 mV
+     - 0.002 mV
+     - 0.59 mV
+     - 0.002 mV
      - extracted
    * - Follower's least current over the cycle (burst ``follower_min_ma``)
      -
-     - 0.075 mA
-     - 0.065 mA
-     - 0.072 mA
+     - 0.091 mA
+     - 0.073 mA
+     - 0.106 mA
      - extracted
-   * - Sink drain margin at the sink's own peak current (burst ``sink_margin_mv``)
+   * - Sink drain margin at the sink's own peak current, whole bit (burst ``sink_margin_mv``)
      -
-     - 72 mV
-     - -37 mV
-     - 206 mV
+     - 90 mV
+     - -17 mV
+     - 236 mV
      - extracted
    * - Tank start, key rise to 90% (core ``t_start_ns``, signoff/bk_osc.toml)
      - at most 40 ns
-     - 14.3 ns
-     - 15.7 ns
-     - 13.5 ns
+     - 13.8 ns
+     - 15.4 ns
+     - 13.9 ns
      - extracted core, schematic buffer
    * - Buffer alone, 0.7 V peak differential drive (buf ``vout_pp_mv``, signoff/bk_buf.toml)
      - at least 300 mV
-     - 726 mV
-     - 765 mV
-     - 653 mV
+     - 707 mV
+     - 741 mV
+     - 638 mV
      - extracted buffer
    * - Differential tank amplitude, peak (burst ``amp_tank_mv``)
      -
-     - 856 mV
-     - 765 mV
-     - 947 mV
+     - 845 mV
+     - 744 mV
+     - 910 mV
      - extracted
    * - Tail current (burst ``tail_ma``)
      -
@@ -264,27 +337,69 @@ fixed code.
    * - Pushing, 1.08 to 1.32 V at code 7 (push ``push_pct``)
      - at most 1%
      - 0.006%
-     - 0.042%
+     - 0.041%
      - not a row
      - extracted
-   * - Power keyed on (power ``p_on_mw``)
+   * - Power keyed on, key edge to key edge of an isolated 1 (power ``p_on_mw``)
      - at most 16 mW
-     - 7.59 mW
-     -
-     -
+     - 7.40 mW
+     - 5.77 mW, outside CI
+     - 8.79 mW, outside CI
      - extracted
    * - Efficiency: antenna power at the burst's output over the power keyed on
      -
-     - 17% (1.30 of 7.59 mW)
+     - 16.5% (1.22 of 7.40 mW)
      -
      -
      - extracted
-   * - Current keyed off, sequencer clocked (power ``i_off_ua``)
-     - at most 10 uA
-     - 5.17 uA
-     -
-     -
+   * - Current keyed off, sequencer clocked, worse of after a burst and after an idle (power ``i_off_ua``)
+     - at most 10 uA (aim at every corner)
+     - 8.04 uA
+     - 7.85 uA, outside CI
+     - 16.5 uA, outside CI, aim missed
      - extracted
+   * - Current keyed off after an idle and after a burst (power ``i_off_idle_ua``, ``i_off_burst_ua``)
+     -
+     - 8.04, 7.37 uA
+     - 7.85, 6.74 uA, outside CI
+     - 16.1, 16.5 uA, outside CI
+     - extracted
+   * - Divider: missed or extra DIV rises against the carrier at CODE 0 and 31 (div ``div_missed``)
+     - 0 (own row)
+     - 0
+     - 0
+     - 0
+     - extracted core and buffer, schematic divider
+   * - Divider current enabled (div ``div_on_ma``)
+     - at most 0.6 mA (own row)
+     - 0.040 mA
+     - 0.027 mA
+     - 0.075 mA
+     - as above
+   * - Divider current disabled (div ``div_off_na``)
+     - at most 50 nA (own row)
+     - 0.40 nA
+     - 0.03 nA
+     - 28.3 nA
+     - as above
+   * - Divider load on the larger tank side, and its change with DIVEN (div ``div_load_ff``, ``div_load_delta_ff``)
+     - at most 20 fF, 1 fF (own rows)
+     - 3.23, 0.72 fF
+     - 3.00, 0.54 fF
+     - 3.23, 0.52 fF
+     - as above
+   * - Worst thin-oxide device voltage in the divider (div ``div_stress_v``)
+     - at most 1.65 V (own row)
+     - 1.50 V
+     - 1.46 V
+     - 1.51 V
+     - as above
+   * - Antenna with KEY high and BUFKEY low, against the carrier sent (div ``antenna_off_dbc``)
+     - at most -40 dBc (own row)
+     - -52.8 dBc
+     - -52.7 dBc
+     - -50.1 dBc
+     - as above
    * - Six bits keyed wrongly, slot rule (tx ``bit_errors``)
      - 0
      - 0
@@ -299,15 +414,15 @@ fixed code.
      - extracted
    * - Worst start and stop from the slot edges (tx ``t_start_ns``, ``t_stop_ns``)
      -
-     - 10.1, 3.8 ns
-     - 12.8, 3.0 ns
-     - 8.6, 4.1 ns
+     - 12.9, 3.4 ns
+     - 16.0, 2.7 ns
+     - 13.1, 3.8 ns
      - extracted
    * - Model start against the transistors, worst burst (model ``start_err_pct``)
      - at most 20%
-     - 1.3%
-     - 4.6%
-     - 12.3%
+     - 6.4%
+     - 3.0%
+     - 3.5%
      - model and extracted
    * - 32-bit pattern keyed wrongly by the model (model ``pattern_errors``)
      - 0
@@ -317,9 +432,9 @@ fixed code.
      - model, sequencer in Icarus
    * - Supply keyed on, model and transistors (model ``i_on_model_ma``, ``i_on_tx_ma``)
      -
-     - 6.85, 6.29 mA
-     - 6.33, 5.71 mA
-     - 6.92, 6.58 mA
+     - 6.23, 6.13 mA
+     - 5.59, 5.52 mA
+     - 6.43, 6.36 mA
      - model and extracted
    * - Sequencer testbench, failed checks of 1993 (rtl ``failures``)
      - 0
@@ -349,23 +464,23 @@ fixed code.
      - at most 1.65 V (own row)
      - 1.32 V
      - 1.21 V
-     - 1.47 V
+     - 1.46 V
      - extracted
    * - Gate to bulk, drain or source junction to bulk (burst ``gate_bulk_v``, ``junction_v``)
      -
-     - 1.63, 1.63 V
-     - 1.46, 1.46 V
-     - 1.80, 1.80 V
+     - 1.62, 1.62 V
+     - 1.45, 1.45 V
+     - 1.78, 1.78 V
      - extracted
    * - Worst forward bias of a drain or source junction (burst ``forward_v``)
      -
+     - 0.22 V
      - 0.23 V
-     - 0.25 V
-     - 0.16 V
+     - 0.17 V
      - extracted
    * - Phase noise at 1 MHz offset (pnoise ``pn_1m_dbc``)
      - at most -120 dBc/Hz, stretch
-     - -129.2 dBc/Hz
+     - -128.9 dBc/Hz
      -
      -
      - extracted core, Leeson estimate
@@ -384,26 +499,34 @@ Curves
 .. figure:: tx_tt.png
 
    The whole transmitter keying 1 0 1 1 1 0 at 2 Mb/s, tt, extracted core and buffer (tx bench,
-   .ci/run at 599e6d9).
+   .ci/run at 585baa0).
 
 .. figure:: model_start.png
 
    Start-up of the output envelope, transistors against the envelope model, tt (model bench,
-   .ci/run at 599e6d9).
+   .ci/run at 585baa0).
 
 .. figure:: carrier_codes.png
 
-   Carrier against TUNE[3:0] at the three corners, extracted core and buffer (trim bench, .ci/run
-   at 599e6d9).
+   Carrier against TUNE[3:0] at the three corners, 60 nH, extracted core and buffer (trim bench,
+   .ci/run at 585baa0).
 
 .. figure:: supply_current.png
 
    Supply current through a 1 and a 0 bit at tt: VDDA of bk_tx with the extracted core and
-   buffer, and VDDD of the sequencer as kit standard cells (power bench, .ci/run at 599e6d9).
+   buffer, and VDDD of the sequencer as kit standard cells (power bench, .ci/run at 585baa0).
+
+.. figure:: burst_edges.png
+
+   The buffer's edges and off state in the burst run at each corner's own code: the output
+   envelope over its steady level, the output common mode averaged over one carrier period, and
+   the two sources (solid) and hold (dashed) against the sources' mean level in the burst. Hold is
+   tied to the sources only while the key is low (burst bench, .ci/run at 585baa0; drawn by
+   ``make plots``).
 
 .. figure:: bk_osc_layout.png
 
-   Layout of the oscillator core bk_osc, 186.7 um by 241.9 um (layout/bk_osc.py).
+   Layout of the oscillator core bk_osc, 186.7 um by 250.0 um (layout/bk_osc.py).
 
 .. figure:: bk_buf_layout.png
 
@@ -417,11 +540,11 @@ thin-oxide device in the core and buffer over the burst record, computed from no
 the extracted core and buffer. It is held to 1.65 V, the kit's gate-source rating for these
 devices (SG13G2 Process Specification, sections 2.1 and 2.2). It does not count gate to bulk,
 which is printed apart (burst ``gate_bulk_v``): the gates of the pair and of the followers sit on
-the tank, up to 1.80 V above the substrate at ff_hot, while their inverted channels take the
+the tank, up to 1.78 V above the substrate at ff_hot, while their inverted channels take the
 gate voltage against source and drain. Drain and source junctions to the substrate are printed
-apart too (burst ``junction_v``, at most 1.80 V at ff_hot), because the tank nodes swing above
+apart too (burst ``junction_v``, at most 1.78 V at ff_hot), because the tank nodes swing above
 VDDA and the same document rates those junctions at 12 V. The most forward-biased junction
-(burst ``forward_v``, at most 0.25 V) is the drain of a follower, which the tank's ring-down lifts
+(burst ``forward_v``, at most 0.23 V) is the drain of a follower, which the tank's ring-down lifts
 above VDDA through the follower's gate-drain capacitance while its drain switch is open.
 
 The phase noise is an estimate, not a periodic noise analysis, which ngspice does not have. It
@@ -430,11 +553,43 @@ keyed-on operating point of the core loaded by the buffer, with the tail noise n
 carrier mixed down by the switching pair, and takes the carrier and amplitude from a transient
 started by the key edge and kick.
 
-The keyed-off current counts VDDA from 100 ns after the falling key, so the burst's own stop is
-left out, and VDDD (the sequencer and the key buffer) over the whole clock period of the 0 bit,
-with both clock edges. i_off is 4.49 uA on VDDA, of which about 1.5 uA is the rhigh divider that
-holds the off bank switches at mid-supply and about 3 uA the unit follower and its sink that hold
-the buffer's tied sources at their operating level, and 0.67 uA on VDDD.
+The power bench starts from the operating point with the key low, which stands for an idle of
+unbounded length, keys one isolated 1 and then a 0. p_on is the mean over the 1 bit from key
+edge to key edge, so the start and the overshoot are counted. i_off is the larger of two
+readings: VDDA from 100 ns after the falling key to the end of the 0 bit, and VDDA before the
+key rises, after the idle; each adds VDDD (the sequencer and the key buffer) over a whole clock
+period with both clock edges. At tt the idle reading is the larger, 8.04 uA, of which 7.65 uA is
+VDDA and 0.39 uA VDDD. At ff_hot the keyed-off current is 16.1 to 16.5 uA, over the aim of 10
+uA: an operating point there (schematic buffer on the extracted core, key low) puts 11.7 uA in
+the buffer, 5.6 uA of it in the hold replica's sink and 2.5 uA through each off 640 um sink
+switch, and 2.7 uA in the core (doc/failures.rst, Keyed-off current at ff_hot).
+
+The buffer's edges are judged over the whole burst. overshoot_pct is the largest envelope after
+the rising key over its steady level. hold_error_mv compares hold, the level that the two sources
+are tied to while the key is low, with the sources' mean level in the burst, 10 ns before the
+first rising key (after the idle) and before the second (300 ns after the burst), and takes the
+worse. cm_step_mv is the largest departure of (OUTP+OUTN)/2, averaged over one carrier period so
+that its 2f ripple drops out, from its value before the edge, within 20 ns of each of the three
+key edges. Hold misses its aim of 10 mV at every corner (doc/failures.rst, Hold after a burst):
+after the burst at tt it is still 21 mV high, and the common-mode step at the next rising key
+follows it, 40.9 mV against the row's 50 mV. During a burst at ff_hot the output common mode
+settles about 28 mV above its level at rest over the first 60 ns (plot above); no row judges it,
+since the antenna takes the difference.
+
+The five-bit range is read by the trim bench at CODE 0 and 31 with the corner's coil and with
+it at 57 and 63 nH (60 nH within 5%), since the carrier scales as L^-1/2. spare_high_pct is how
+far CODE 0 lies above 433 MHz on the worst coil, and spare_low_pct how far CODE 31 lies below;
+both stay above 0.6%, more than one fine step (0.39 to 0.42%), at every corner. The least is
+ss_cold with 63 nH (436.3 MHz at CODE 0, 0.76% above 433 MHz). The fine bit is 0.48 of the
+four-bit LSB at every corner.
+
+The div bench keys the extracted core and buffer with bk_div, KEY high and BUFKEY low, at CODE 0
+and 31, and counts DIV's rises against the carrier's own cycles over about 100 ns after DIVEN
+rises; then it raises BUFKEY to read the carrier sent. Its load on each tank side is the
+divider's input current at the carrier in quadrature with the tank voltage, Im(I/V)/(2 pi f),
+with the divider enabled and disabled. The disabled current is read with
+the tank quiet and with it running, and the larger is taken. bk_div's toggling range from a
+stand-in tank, outside CI, is in signoff/div_range (``make div-range``).
 
 The flow's violation count covers the detailed router's violations, its final DRC report and
 antenna nets. The KLayout density rules of the kit are chip-level rules, met once the chip is
@@ -445,7 +600,7 @@ The envelope model (doc/model.rst) fixes four constants rather than fitting them
 smoothing width and lag, and the kick window and strength. Everything else is fitted at each
 corner from the core and buffer benches. Its growth is fitted to the core bench's output rather
 than to the tank, because the class-AB buffer's output reaches 90% while the tank is near 80%.
-At ff_hot the model starts 12.3% late against bk_tx, the most of any corner (doc/model.rst).
+At tt the model starts 6.4% late against bk_tx, the most of any corner (doc/model.rst).
 
 Changes from the original design
 --------------------------------
@@ -477,7 +632,7 @@ NMOS tank
    (section 2.5). beaconkeyer uses a cross-coupled NMOS pair on a centre-tapped coil with the tap
    at VDDA. Each tank node swings about VDDA, so the swing is not clipped by the supply, and the
    tail current alone sets the amplitude.
-   The output is 876 mV pp at tt, against the original's 325 mV pp (section 4.4), which meets
+   The output is 850 mV pp at tt, against the original's 325 mV pp (section 4.4), which meets
    the original's own wish for more output power (section 6.1). The swing above VDDA put 1.85 V
    on some thin-oxide devices at ff_hot in the first circuit, so the kick sits under a cascode
    and the off bank switches are held at mid-supply (design review R13).
@@ -495,7 +650,10 @@ Trim bank
    frequency, so beaconkeyer adds a binary-weighted 4-bit bank of switched cap_cmim capacitors
    of about 100 fF per side for the least significant bit. The trimmed carrier stays within 1%
    of 433 MHz at every corner, and the bank's off switch nodes are fed through high-value
-   resistors so that off bits stay nearly lossless.
+   resistors so that off bits stay nearly lossless. For the calibration the bank has a fifth,
+   fine bit of 50 fF a side and its fixed capacitance lowered, so that the five-bit range reaches
+   433 MHz with a 57 to 63 nH coil at every corner with more than a fine step to spare (design
+   review C3).
 
 Buffer
    The original adds a voltage buffer to each oscillator output, sized for a few milliamps, to
@@ -503,9 +661,12 @@ Buffer
    4.5 mA sinks, whose sinking side cut off at every negative peak of its 656 mV pp output and put
    the third harmonic at -23 dBc (design review R21). The buffer is now class AB: each sink gate
    also takes the opposite tank side through 0.25 pF, so the sink pulls the load's negative half
-   wave and the follower the positive one, with 1.8 mA at rest a side. The output rose to 876 mV pp
-   with the third harmonic at -49 dBc at tt, and the power keyed on fell from 11.94 mW to 7.59 mW,
-   so 17% of it reaches the antenna, against 6.1% before.
+   wave and the follower the positive one, with 1.8 mA at rest a side. The output rose to 850 mV pp
+   with the third harmonic at -43.3 dBc over the whole bit at tt, and the power keyed on fell from
+   11.94 mW to 7.40 mW, so 16.5% of it reaches the antenna, against 6.1% before.
    It is keyed in order (the sinks last on and first off) and ties its two sources together at
    their operating level while off, so every burst starts from equal sources (R22, C1), and it is
-   drawn and extracted (R23).
+   drawn and extracted (R23). Its sink gates' bias resistors are a few kilohms, so the bias is back
+   within 20 ns of the key (R24), and 256 um clamps hold its outputs while it is off, so the
+   output common mode steps at most 41 mV at a key edge and the antenna stays 50 dB under the
+   carrier when only the core runs (R25). It has its own key, BUFKEY, for the calibration.
