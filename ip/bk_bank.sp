@@ -3,9 +3,12 @@
 * junction areas from the model's own calculation (as=ad=0)
 
 * fixed capacitance
-* 3.15 pF a side, so that code 0 at ss_cold stays a fine step above 433 MHz on a 63 nH coil
-xfixp TP VSS cap_cmim w=45.8u l=45.8u
-xfixn TN VSS cap_cmim w=45.8u l=45.8u
+* about 3.08 pF a side, with the bits 2% above the binary 800 fF, so that the five-bit range holds
+* 433 MHz with a 57 to 63 nH coil at the corners and the crossings with 0.9% to spare at each end:
+* code 0 on 63 nH is lowest with ff devices and wcs passives, code 31 on 57 nH highest with ss
+* devices and bcs passives
+xfixp TP VSS cap_cmim w=45.32u l=45.32u
+xfixn TN VSS cap_cmim w=45.32u l=45.32u
 
 * mid-supply for off switch nodes
 * an off node swings about 0.45 V either way with the tank, so at VDDA it would put 1.8 V across
@@ -21,9 +24,9 @@ xmidlow mid VSS VSS rhigh w=0.5u l=136u
 * the feed is pulled to VSS when on and passed from mid by an nmos when off
 * logic is minimum size because the code is static while the tank runs
 
-* bit 4, 800 fF a side
-xcap4p TP a4 cap_cmim w=23.04u l=23.04u
-xcap4n TN b4 cap_cmim w=23.04u l=23.04u
+* bit 4, 816 fF a side
+xcap4p TP a4 cap_cmim w=23.28u l=23.28u
+xcap4n TN b4 cap_cmim w=23.28u l=23.28u
 xsw4 a4 g4 b4 VSS sg13_lv_nmos w=48u l=0.13u ng=8
 xfeed4a feed4 a4 VSS rhigh w=0.5u l=68u
 xfeed4b feed4 b4 VSS rhigh w=0.5u l=68u
@@ -34,9 +37,9 @@ xgate4p g4 off4 VDDA VDDA sg13_lv_pmos w=2u l=0.13u
 xpull4 feed4 g4 VSS VSS sg13_lv_nmos w=1u l=0.13u
 xhold4 feed4 off4 mid VSS sg13_lv_nmos w=1u l=0.13u
 
-* bit 3, 400 fF a side
-xcap3p TP a3 cap_cmim w=16.28u l=16.28u
-xcap3n TN b3 cap_cmim w=16.28u l=16.28u
+* bit 3, 408 fF a side
+xcap3p TP a3 cap_cmim w=16.45u l=16.45u
+xcap3n TN b3 cap_cmim w=16.45u l=16.45u
 xsw3 a3 g3 b3 VSS sg13_lv_nmos w=24u l=0.13u ng=4
 xfeed3a feed3 a3 VSS rhigh w=0.5u l=68u
 xfeed3b feed3 b3 VSS rhigh w=0.5u l=68u
@@ -47,9 +50,9 @@ xgate3p g3 off3 VDDA VDDA sg13_lv_pmos w=2u l=0.13u
 xpull3 feed3 g3 VSS VSS sg13_lv_nmos w=1u l=0.13u
 xhold3 feed3 off3 mid VSS sg13_lv_nmos w=1u l=0.13u
 
-* bit 2, 200 fF a side
-xcap2p TP a2 cap_cmim w=11.49u l=11.49u
-xcap2n TN b2 cap_cmim w=11.49u l=11.49u
+* bit 2, 203 fF a side
+xcap2p TP a2 cap_cmim w=11.61u l=11.61u
+xcap2n TN b2 cap_cmim w=11.61u l=11.61u
 xsw2 a2 g2 b2 VSS sg13_lv_nmos w=12u l=0.13u ng=2
 xfeed2a feed2 a2 VSS rhigh w=0.5u l=68u
 xfeed2b feed2 b2 VSS rhigh w=0.5u l=68u
@@ -60,9 +63,9 @@ xgate2p g2 off2 VDDA VDDA sg13_lv_pmos w=2u l=0.13u
 xpull2 feed2 g2 VSS VSS sg13_lv_nmos w=1u l=0.13u
 xhold2 feed2 off2 mid VSS sg13_lv_nmos w=1u l=0.13u
 
-* bit 1, 100 fF a side
-xcap1p TP a1 cap_cmim w=8.11u l=8.11u
-xcap1n TN b1 cap_cmim w=8.11u l=8.11u
+* bit 1, 101 fF a side
+xcap1p TP a1 cap_cmim w=8.19u l=8.19u
+xcap1n TN b1 cap_cmim w=8.19u l=8.19u
 xsw1 a1 g1 b1 VSS sg13_lv_nmos w=6u l=0.13u ng=1
 xfeed1a feed1 a1 VSS rhigh w=0.5u l=68u
 xfeed1b feed1 b1 VSS rhigh w=0.5u l=68u
@@ -77,8 +80,8 @@ xhold1 feed1 off1 mid VSS sg13_lv_nmos w=1u l=0.13u
 * half the lsb, so the five-bit code steps by about 0.6%, and a switch of half the lsb's width, so
 * its on-resistance times capacitance and its off-state share match the other bits. An off bit's node
 * follows the tank whatever its capacitor, so its feeds cost as much as a large bit's.
-xcap0p TP a0 cap_cmim w=5.72u l=5.72u
-xcap0n TN b0 cap_cmim w=5.72u l=5.72u
+xcap0p TP a0 cap_cmim w=5.78u l=5.78u
+xcap0n TN b0 cap_cmim w=5.78u l=5.78u
 xsw0 a0 g0 b0 VSS sg13_lv_nmos w=3u l=0.13u ng=1
 xfeed0a feed0 a0 VSS rhigh w=0.5u l=68u
 xfeed0b feed0 b0 VSS rhigh w=0.5u l=68u

@@ -10,16 +10,16 @@ import pcells
 
 # sizes, as in the bk_bank schematic
 L = "0.13u"
-FIXED_CAP = 45.8
+FIXED_CAP = 45.32
 # capacitor side, switch width, switch fingers, and the width of the Metal3 wire from capacitor to switch,
 # which scales with the bit so that it adds about the same share to every switch's resistance
 # (the fine bit's wire is 0.4 um, not 0.3, so that its via pads keep the minimum metal area)
 BITS = {
-    0: (5.72, "3u", 1, 0.4),
-    1: (8.11, "6u", 1, 0.6),
-    2: (11.49, "12u", 2, 1.0),
-    3: (16.28, "24u", 4, 2.0),
-    4: (23.04, "48u", 8, 4.0),
+    0: (5.78, "3u", 1, 0.4),
+    1: (8.19, "6u", 1, 0.6),
+    2: (11.61, "12u", 2, 1.0),
+    3: (16.45, "24u", 4, 2.0),
+    4: (23.28, "48u", 8, 4.0),
 }
 RHIGH_W = "0.5u"
 FEED = 68.0
