@@ -87,8 +87,8 @@ CODE[4:1] carry TUNE[3:0], and CODE[0] and DIVEN are held low.
        high and BUFKEY low the core runs and the antenna stays at least 40 dB below the carrier.
    * - CODE[4:0]
      - input
-     - Five-bit bank code. CODE[4:1] are the four binary bits that TUNE[3:0] drives (800, 400, 200
-       and 100 fF a side) and CODE[0] is a fine bit of 50 fF a side, half the LSB, used only by
+     - Five-bit bank code. CODE[4:1] are the four binary bits that TUNE[3:0] drives (816, 408, 203
+       and 101 fF a side) and CODE[0] is a fine bit of 50 fF a side, half the LSB, used only by
        the calibration.
    * - DIVEN
      - input
@@ -144,7 +144,7 @@ Results
 -------
 
 Every figure below comes from one run of ``.ci/run`` (``make test``) on a clean clone with an
-empty HOME at commit 585baa0, in 22.8 minutes on 8 cores and 105 CPU minutes; it ended in SIGNOFF
+empty HOME at commit 83037ec, in 23.4 minutes on 8 cores and 107 CPU minutes; it ended in SIGNOFF
 PASS for all three configurations. The figures marked "outside CI" come from one run of
 ``signoff sim signoff/beaconkeyer.toml power --corner ss_cold,ff_hot --samples 0`` at the same
 commit, because the power rows judge tt only. The source column says what was simulated.
@@ -152,8 +152,8 @@ commit, because the power rows judge tt only. The source column says what was si
 (capacitance only), while the coil model, the divider, the key buffer and the sequencer are
 schematic transistors with estimated wire loads. The sign-off tool labels those rows "met on the
 schematic" because part of the circuit stays schematic. burst, tx, core and model run at the code
-that their own search finds at each corner (6, 3 and 11; core 7 at tt, where its own deck puts
-433 MHz nearer code 7), and push runs at code 7 as its row asks for a fixed code. A limit marked
+that their own search finds at each corner (7, 3 and 11; core's own deck, which leaves out the
+disabled divider, finds 8, 4 and 12), and push runs at code 7 as its row asks for a fixed code. A limit marked
 "own row" is the project's own; an "aim" is a target without a row.
 
 .. list-table::
@@ -168,239 +168,257 @@ that their own search finds at each corner (6, 3 and 11; core 7 at tt, where its
      - Source
    * - Carrier error after trim, four bits, 60 nH (trim ``f_err_pct``)
      - at most 1%
-     - 0.34%, code 6
-     - 0.28%, code 3
-     - 0.37%, code 11
+     - 0.10% (code 7)
+     - 0.45% (code 3)
+     - 0.06% (code 11)
      - extracted
-   * - Carrier at TUNE 0 and 15, 60 nH (trim ``f_code0_mhz``, ``f_code15_mhz``)
+   * - Carrier at TUNE 0 and 15, 60 nH (trim)
      -
-     - 464.4, 398.3 MHz
-     - 447.2, 381.6 MHz
-     - 482.7, 416.3 MHz
+     - 468.3, 399.6 MHz
+     - 451.1, 382.9 MHz
+     - 486.6, 417.7 MHz
      - extracted
-   * - Largest four-bit step, fine-bit step (trim ``f_step_pct``, ``f_fine_step_pct``)
+   * - Largest four-bit step, fine step (trim ``f_step_pct``, ``f_fine_step_pct``)
      -
-     - 1.16%, 0.41%
      - 1.20%, 0.42%
-     - 1.12%, 0.39%
+     - 1.24%, 0.43%
+     - 1.16%, 0.40%
      - extracted
-   * - Carrier at CODE 0 and 31 with a 57 nH coil (trim)
+   * - Carrier at CODE 0 and 31 with 57 nH (trim)
      -
-     - 476.6, 407.1 MHz
-     - 458.9, 390.0 MHz
-     - 495.3, 425.6 MHz
+     - 480.5, 408.4 MHz
+     - 462.9, 391.3 MHz
+     - 499.3, 426.9 MHz
      - extracted
-   * - Carrier at CODE 0 and 31 with a 60 nH coil (trim)
+   * - Carrier at CODE 0 and 31 with 60 nH (trim)
      -
-     - 464.4, 396.7 MHz
-     - 447.2, 380.0 MHz
-     - 482.7, 414.7 MHz
+     - 468.3, 398.0 MHz
+     - 451.1, 381.2 MHz
+     - 486.6, 416.0 MHz
      - extracted
-   * - Carrier at CODE 0 and 31 with a 63 nH coil (trim)
+   * - Carrier at CODE 0 and 31 with 63 nH (trim)
      -
-     - 453.1, 387.0 MHz
-     - 436.3, 370.7 MHz
-     - 471.0, 404.6 MHz
+     - 456.9, 388.2 MHz
+     - 440.1, 371.9 MHz
+     - 474.8, 405.8 MHz
      - extracted
-   * - CODE 0 above 433 MHz on the worst coil (trim ``spare_high_pct``)
+   * - CODE 0 above 433 MHz, worst coil (trim ``spare_high_pct``)
      - at least 0.6% (own row)
-     - 4.64%
-     - 0.76%
-     - 8.77%
+     - 5.52%
+     - 1.64%
+     - 9.65%
      - extracted
-   * - 433 MHz above CODE 31 on the worst coil (trim ``spare_low_pct``)
+   * - 433 MHz above CODE 31, worst coil (trim ``spare_low_pct``)
      - at least 0.6% (own row)
-     - 6.35%
-     - 11.02%
-     - 1.74%
+     - 6.02%
+     - 10.66%
+     - 1.43%
+     - extracted
+   * - Code and carrier found by the search (burst code, ``f_code_mhz``)
+     -
+     - 7, 433.1 MHz
+     - 3, 435.6 MHz
+     - 11, 433.8 MHz
      - extracted
    * - Carrier in the burst run (burst ``f_mhz``)
      -
-     - 434.8 MHz
-     - 432.1 MHz
-     - 431.7 MHz
+     - 432.9 MHz
+     - 435.3 MHz
+     - 433.5 MHz
      - extracted
-   * - Differential output, peak to peak (burst ``vout_pp_mv``)
-     - at least 300 mV
-     - 850 mV
-     - 786 mV
-     - 816 mV
+   * - Differential output (burst ``vout_pp_mv``)
+     - at least 300 mV pp
+     - 843
+     - 796
+     - 821
      - extracted
-   * - Third harmonic of the output over the whole bit from 20 ns after the key (burst ``h3_dbc``)
+   * - Third harmonic over the whole bit from 20 ns after the key (burst ``h3_dbc``)
      - at most -30 dBc (own row)
-     - -43.3 dBc
-     - -41.1 dBc
-     - -36.3 dBc
+     - -43.5 dBc
+     - -40.8 dBc
+     - -36.1 dBc
      - extracted
    * - Third harmonic, 10 mismatch samples (burst ``h3_dbc``)
      - at most -30 dBc (own row)
-     - worst -42.1 dBc
+     - worst -42.4 dBc
      -
      -
      - extracted
    * - Second harmonic, 10 mismatch samples (burst ``h2_dbc``)
      - at most -30 dBc
-     - worst -50.1 dBc
+     - worst -48.5 dBc
      -
      -
      - extracted
-   * - Key rise to 90% of the output (burst ``t_start_ns``)
+   * - Key rise to 90% (burst ``t_start_ns``)
      - at most 40 ns
-     - 11.5 ns
-     - 14.5 ns
-     - 12.1 ns
+     - 11.6
+     - 14.4
+     - 12.1
      - extracted
-   * - Key fall to below 10% of the output (burst ``t_stop_ns``)
+   * - Key fall to below 10% (burst ``t_stop_ns``)
      - at most 40 ns
-     - 2.9 ns
-     - 1.4 ns
-     - 2.1 ns
+     - 1.5
+     - 2.7
+     - 2.7
      - extracted
-   * - Tank ring-down to 10%, beside t_stop (burst ``t_ring_ns``)
+   * - Tank ring-down to 10% (burst ``t_ring_ns``)
      -
-     - 15.6 ns
-     - 16.1 ns
-     - 15.7 ns
+     - 16.0
+     - 15.7
+     - 15.6
      - extracted
    * - Largest envelope after key-on over its steady value (burst ``overshoot_pct``)
      - aim at most 2%
-     - 1.15%
-     - 0.65%
-     - 1.62%
+     - 1.18%
+     - 0.63%
+     - 1.57%
      - extracted
    * - Buffer current 20 ns after the key against steady (burst ``buffer_step_pct``)
      - aim within 5%
-     - 0.14%
-     - -0.89%
-     - 0.88%
+     - 0.22%
+     - -0.98%
+     - 0.85%
      - extracted
    * - Output common-mode step within 20 ns of a key edge (burst ``cm_step_mv``)
      - at most 50 mV (own row)
-     - 40.9 mV
-     - 36.8 mV
-     - 28.4 mV
+     - 28.2
+     - 37.1
+     - 28.9
      - extracted
    * - Output common-mode step, 10 mismatch samples (burst ``cm_step_mv``)
      - at most 50 mV (own row)
-     - 27.1 to 48.4 mV
+     - 19.8 to 45.7
      -
      -
      - extracted
    * - Hold against the burst's mean source level, worse of after a burst and after an idle (burst ``hold_error_mv``)
-     - aim at most 10 mV, missed
-     - 21.0 mV
-     - 14.5 mV
-     - 23.7 mV
+     - aim at most 10 mV, missed at ff_hot
+     - 6.7
+     - 7.9
+     - 23.7
      - extracted
-   * - Follower sources' largest difference over the 50 ns before a second burst (burst ``source_offset_mv``)
+   * - Follower sources' largest difference before a second burst (burst ``source_offset_mv``)
      - at most 20 mV (own row)
      - 0.002 mV
-     - 0.59 mV
+     - 1.02 mV
      - 0.002 mV
      - extracted
    * - Follower's least current over the cycle (burst ``follower_min_ma``)
      -
-     - 0.091 mA
-     - 0.073 mA
-     - 0.106 mA
+     - 0.094 mA
+     - 0.068 mA
+     - 0.102 mA
      - extracted
    * - Sink drain margin at the sink's own peak current, whole bit (burst ``sink_margin_mv``)
      -
-     - 90 mV
-     - -17 mV
-     - 236 mV
+     - 93 mV
+     - -21 mV
+     - 234 mV
      - extracted
    * - Tank start, key rise to 90% (core ``t_start_ns``, signoff/bk_osc.toml)
      - at most 40 ns
-     - 13.8 ns
-     - 15.4 ns
-     - 13.9 ns
+     - 13.7
+     - 15.3
+     - 12.9
      - extracted core, schematic buffer
    * - Buffer alone, 0.7 V peak differential drive (buf ``vout_pp_mv``, signoff/bk_buf.toml)
-     - at least 300 mV
-     - 707 mV
-     - 741 mV
-     - 638 mV
+     - at least 300 mV pp
+     - 707
+     - 741
+     - 638
      - extracted buffer
    * - Differential tank amplitude, peak (burst ``amp_tank_mv``)
      -
-     - 845 mV
-     - 744 mV
-     - 910 mV
+     - 838 mV
+     - 755 mV
+     - 916 mV
      - extracted
-   * - Tail current (burst ``tail_ma``)
+   * - Tail current (burst ``tail_ma``) and its step 10 to 20 ns after the key edge (``tail_step_pct``)
      -
-     - 0.81 mA
-     - 0.71 mA
-     - 0.91 mA
+     - 0.81 mA, -2.5%
+     - 0.71 mA, 3.7%
+     - 0.91 mA, 2.6%
      - extracted
-   * - Pushing, 1.08 to 1.32 V at code 7 (push ``push_pct``)
+   * - Worst gate-source, gate-drain or drain-source voltage of a thin-oxide device (burst ``stress_v``)
+     - at most 1.65 V (own row)
+     - 1.32 V
+     - 1.21 V
+     - 1.47 V
+     - extracted
+   * - Worst drain or source junction to bulk, and gate to bulk (burst ``junction_v``, ``gate_bulk_v``)
+     -
+     - 1.62, 1.62 V
+     - 1.46, 1.46 V
+     - 1.78, 1.78 V
+     - extracted
+   * - Worst forward bias of a drain or source junction (burst ``forward_v``)
+     -
+     - 0.21 V
+     - 0.20 V
+     - 0.18 V
+     - extracted
+   * - Pushing over 1.08 to 1.32 V at code 7 (push ``push_pct``)
      - at most 1%
-     - 0.006%
-     - 0.041%
+     - 0.005%
+     - 0.039%
      - not a row
      - extracted
    * - Power keyed on, key edge to key edge of an isolated 1 (power ``p_on_mw``)
      - at most 16 mW
-     - 7.40 mW
-     - 5.77 mW, outside CI
-     - 8.79 mW, outside CI
+     - 7.44 mW
+     - 5.80 mW, outside CI
+     - 8.83 mW, outside CI
      - extracted
    * - Efficiency: antenna power at the burst's output over the power keyed on
      -
-     - 16.5% (1.22 of 7.40 mW)
+     - 16.2% (1.20 of 7.44 mW)
      -
      -
      - extracted
-   * - Current keyed off, sequencer clocked, worse of after a burst and after an idle (power ``i_off_ua``)
+   * - Current keyed off, worse of after a burst and after an idle (power ``i_off_ua``)
      - at most 10 uA (aim at every corner)
-     - 8.04 uA
+     - 8.71 uA
      - 7.85 uA, outside CI
-     - 16.5 uA, outside CI, aim missed
+     - 16.1 uA, outside CI, aim missed
      - extracted
    * - Current keyed off after an idle and after a burst (power ``i_off_idle_ua``, ``i_off_burst_ua``)
      -
-     - 8.04, 7.37 uA
-     - 7.85, 6.74 uA, outside CI
-     - 16.1, 16.5 uA, outside CI
+     - 8.04, 8.71 uA
+     - 7.85, 7.01 uA, outside CI
+     - 16.1, 15.8 uA, outside CI
      - extracted
-   * - Divider: missed or extra DIV rises against the carrier at CODE 0 and 31 (div ``div_missed``)
+   * - Divider: missed or extra DIV rises at CODE 0 and 31 (div ``div_missed``)
      - 0 (own row)
      - 0
      - 0
      - 0
      - extracted core and buffer, schematic divider
-   * - Divider current enabled (div ``div_on_ma``)
-     - at most 0.6 mA (own row)
-     - 0.040 mA
-     - 0.027 mA
-     - 0.075 mA
+   * - Divider current enabled, disabled (div ``div_on_ma``, ``div_off_na``)
+     - at most 0.6 mA, 50 nA (own rows)
+     - 0.040 mA, 0.37 nA
+     - 0.028 mA, 0.03 nA
+     - 0.075 mA, 28.2 nA
      - as above
-   * - Divider current disabled (div ``div_off_na``)
-     - at most 50 nA (own row)
-     - 0.40 nA
-     - 0.03 nA
-     - 28.3 nA
-     - as above
-   * - Divider load on the larger tank side, and its change with DIVEN (div ``div_load_ff``, ``div_load_delta_ff``)
+   * - Divider load on a tank side, and its change with DIVEN (div ``div_load_ff``, ``div_load_delta_ff``)
      - at most 20 fF, 1 fF (own rows)
      - 3.23, 0.72 fF
-     - 3.00, 0.54 fF
+     - 2.99, 0.53 fF
      - 3.23, 0.52 fF
      - as above
-   * - Worst thin-oxide device voltage in the divider (div ``div_stress_v``)
+   * - Divider device stress (div ``div_stress_v``)
      - at most 1.65 V (own row)
-     - 1.50 V
-     - 1.46 V
-     - 1.51 V
+     - 1.47 V
+     - 1.39 V
+     - 1.52 V
      - as above
-   * - Antenna with KEY high and BUFKEY low, against the carrier sent (div ``antenna_off_dbc``)
+   * - Antenna with KEY high and BUFKEY low, against the sent carrier (div ``antenna_off_dbc``)
      - at most -40 dBc (own row)
      - -52.8 dBc
-     - -52.7 dBc
+     - -52.6 dBc
      - -50.1 dBc
      - as above
-   * - Six bits keyed wrongly, slot rule (tx ``bit_errors``)
+   * - Six bits keyed wrongly, tx slot rule (tx ``bit_errors``)
      - 0
      - 0
      - 0
@@ -412,18 +430,24 @@ that their own search finds at each corner (6, 3 and 11; core 7 at tt, where its
      -
      -
      - extracted
-   * - Worst start and stop from the slot edges (tx ``t_start_ns``, ``t_stop_ns``)
+   * - Worst start and stop from the slot edges in the tx run (tx ``t_start_ns``, ``t_stop_ns``)
      -
-     - 12.9, 3.4 ns
-     - 16.0, 2.7 ns
-     - 13.1, 3.8 ns
+     - 13.6, 4.1 ns
+     - 15.9, 4.2 ns
+     - 13.2, 3.9 ns
      - extracted
-   * - Model start against the transistors, worst burst (model ``start_err_pct``)
+   * - Output in the tx run (tx ``vout_pp_mv``, weakest burst)
+     -
+     - 830 mV
+     - 785 mV
+     - 811 mV
+     - extracted
+   * - Model start against the transistors, worst of two bursts (model ``start_err_pct``)
      - at most 20%
-     - 6.4%
-     - 3.0%
-     - 3.5%
-     - model and extracted
+     - 8.8%
+     - 1.5%
+     - 4.8%
+     - model, extracted
    * - 32-bit pattern keyed wrongly by the model (model ``pattern_errors``)
      - 0
      - 0
@@ -432,11 +456,11 @@ that their own search finds at each corner (6, 3 and 11; core 7 at tt, where its
      - model, sequencer in Icarus
    * - Supply keyed on, model and transistors (model ``i_on_model_ma``, ``i_on_tx_ma``)
      -
-     - 6.23, 6.13 mA
-     - 5.59, 5.52 mA
-     - 6.43, 6.36 mA
-     - model and extracted
-   * - Sequencer testbench, failed checks of 1993 (rtl ``failures``)
+     - 6.19, 6.11 mA
+     - 5.65, 5.56 mA
+     - 6.47, 6.38 mA
+     - model, extracted
+   * - Sequencer testbench, failed checks of 1993 (rtl failures)
      - 0
      - 0
      -
@@ -444,10 +468,10 @@ that their own search finds at each corner (6, 3 and 11; core 7 at tt, where its
      - RTL in Icarus
    * - Unknown outputs after reset, RTL and gates (rtl ``reset_unknowns``)
      - 0
-     - 0 of 228 samples
+     - 0 of 228
      -
      -
-     - RTL and kit-cell netlist in Icarus
+     - Icarus
    * - Violations after routing (flow ``route_violations``)
      - 0
      - 0
@@ -456,39 +480,23 @@ that their own search finds at each corner (6, 3 and 11; core 7 at tt, where its
      - OpenROAD flow
    * - Worst setup or hold slack, 5% derate (flow ``slack_slow_ns``, ``slack_fast_ns``)
      - at least 0 ns
-     - slow 0.245 ns, fast 0.074 ns (hold)
+     - slow 0.245 ns, fast 0.074 ns
      -
      -
      - OpenROAD flow
-   * - Worst gate-source, gate-drain or drain-source voltage of a thin-oxide device (burst ``stress_v``)
-     - at most 1.65 V (own row)
-     - 1.32 V
-     - 1.21 V
-     - 1.46 V
-     - extracted
-   * - Gate to bulk, drain or source junction to bulk (burst ``gate_bulk_v``, ``junction_v``)
-     -
-     - 1.62, 1.62 V
-     - 1.45, 1.45 V
-     - 1.78, 1.78 V
-     - extracted
-   * - Worst forward bias of a drain or source junction (burst ``forward_v``)
-     -
-     - 0.22 V
-     - 0.23 V
-     - 0.17 V
-     - extracted
-   * - Phase noise at 1 MHz offset (pnoise ``pn_1m_dbc``)
+   * - Phase noise at 1 MHz, Leeson estimate (pnoise ``pn_1m_dbc``)
      - at most -120 dBc/Hz, stretch
      - -128.9 dBc/Hz
      -
      -
-     - extracted core, Leeson estimate
+     - extracted core, an estimate
 
 The crossings that the sign-off corners leave out (ss hot and ff hot at 1.08 V, ss devices with
 bcs passives, ff devices with wcs passives, tt at -40 C and 105 C) are run by ``make crossings``
-outside CI and kept in doc/crossings.rst. At commit 6875231 they met every row, with trimmed codes
-from 3 to 12 and a worst stress figure of 1.48 V.
+outside CI and kept in doc/crossings.rst, with burst, trim and div at each. At commit 83037ec
+they met every row, with trimmed codes from 3 to 12, the five-bit range 0.87% or more from 433
+MHz at each end, h3 at worst -34.5 dBc, a worst stress figure of 1.47 V and hold up to 26.9 mV
+off the burst's level.
 
 The rtl and flow rows simulate no process corner and are printed under tt. The flow's slow and
 fast figures are its own corners, each timed with only its Liberty loaded.
@@ -499,34 +507,34 @@ Curves
 .. figure:: tx_tt.png
 
    The whole transmitter keying 1 0 1 1 1 0 at 2 Mb/s, tt, extracted core and buffer (tx bench,
-   .ci/run at 585baa0).
+   .ci/run at 83037ec).
 
 .. figure:: model_start.png
 
    Start-up of the output envelope, transistors against the envelope model, tt (model bench,
-   .ci/run at 585baa0).
+   .ci/run at 83037ec).
 
 .. figure:: carrier_codes.png
 
    Carrier against TUNE[3:0] at the three corners, 60 nH, extracted core and buffer (trim bench,
-   .ci/run at 585baa0).
+   .ci/run at 83037ec).
 
 .. figure:: supply_current.png
 
    Supply current through a 1 and a 0 bit at tt: VDDA of bk_tx with the extracted core and
-   buffer, and VDDD of the sequencer as kit standard cells (power bench, .ci/run at 585baa0).
+   buffer, and VDDD of the sequencer as kit standard cells (power bench, .ci/run at 83037ec).
 
 .. figure:: burst_edges.png
 
    The buffer's edges and off state in the burst run at each corner's own code: the output
    envelope over its steady level, the output common mode averaged over one carrier period, and
    the two sources (solid) and hold (dashed) against the sources' mean level in the burst. Hold is
-   tied to the sources only while the key is low (burst bench, .ci/run at 585baa0; drawn by
+   tied to the sources only while the key is low (burst bench, .ci/run at 83037ec; drawn by
    ``make plots``).
 
 .. figure:: bk_osc_layout.png
 
-   Layout of the oscillator core bk_osc, 186.7 um by 250.0 um (layout/bk_osc.py).
+   Layout of the oscillator core bk_osc, 186.7 um by 250.2 um (layout/bk_osc.py).
 
 .. figure:: bk_buf_layout.png
 
@@ -544,7 +552,7 @@ the tank, up to 1.78 V above the substrate at ff_hot, while their inverted chann
 gate voltage against source and drain. Drain and source junctions to the substrate are printed
 apart too (burst ``junction_v``, at most 1.78 V at ff_hot), because the tank nodes swing above
 VDDA and the same document rates those junctions at 12 V. The most forward-biased junction
-(burst ``forward_v``, at most 0.23 V) is the drain of a follower, which the tank's ring-down lifts
+(burst ``forward_v``, at most 0.21 V) is the drain of a follower, which the tank's ring-down lifts
 above VDDA through the follower's gate-drain capacitance while its drain switch is open.
 
 The phase noise is an estimate, not a periodic noise analysis, which ngspice does not have. It
@@ -558,9 +566,10 @@ unbounded length, keys one isolated 1 and then a 0. p_on is the mean over the 1 
 edge to key edge, so the start and the overshoot are counted. i_off is the larger of two
 readings: VDDA from 100 ns after the falling key to the end of the 0 bit, and VDDA before the
 key rises, after the idle; each adds VDDD (the sequencer and the key buffer) over a whole clock
-period with both clock edges. At tt the idle reading is the larger, 8.04 uA, of which 7.65 uA is
-VDDA and 0.39 uA VDDD. At ff_hot the keyed-off current is 16.1 to 16.5 uA, over the aim of 10
-uA: an operating point there (schematic buffer on the extracted core, key low) puts 11.7 uA in
+period with both clock edges. At tt the reading after the burst is the larger, 8.71 uA, of which
+8.03 uA is VDDA and 0.67 uA VDDD; after the idle it is 8.04 uA. At ff_hot the keyed-off current
+is 15.8 to 16.1 uA, over the aim of 10 uA: an operating point there at 585baa0, whose buffer is
+the same (schematic buffer on the extracted core, key low), puts 11.7 uA in
 the buffer, 5.6 uA of it in the hold replica's sink and 2.5 uA through each off 640 um sink
 switch, and 2.7 uA in the core (doc/failures.rst, Keyed-off current at ff_hot).
 
@@ -570,18 +579,22 @@ are tied to while the key is low, with the sources' mean level in the burst, 10 
 first rising key (after the idle) and before the second (300 ns after the burst), and takes the
 worse. cm_step_mv is the largest departure of (OUTP+OUTN)/2, averaged over one carrier period so
 that its 2f ripple drops out, from its value before the edge, within 20 ns of each of the three
-key edges. Hold misses its aim of 10 mV at every corner (doc/failures.rst, Hold after a burst):
-after the burst at tt it is still 21 mV high, and the common-mode step at the next rising key
-follows it, 40.9 mV against the row's 50 mV. During a burst at ff_hot the output common mode
-settles about 28 mV above its level at rest over the first 60 ns (plot above); no row judges it,
+key edges. Hold meets its aim of 10 mV at tt and ss_cold (6.7 and 7.9 mV) and misses it at
+ff_hot, where the off sink switches' leakage pulls it 23.7 mV under the burst's level, and in four
+of the ten mismatch samples at tt, where the replica's mismatch puts it up to 26.0 mV off after
+an idle (doc/failures.rst, Hold off the burst's source level). The common-mode step at the next
+rising key follows hold, up to 45.7 mV in those samples against the row's 50 mV. During a burst at ff_hot the output
+common mode settles about 28 mV above its level at rest over the first 60 ns (plot above); no
+row judges it,
 since the antenna takes the difference.
 
 The five-bit range is read by the trim bench at CODE 0 and 31 with the corner's coil and with
 it at 57 and 63 nH (60 nH within 5%), since the carrier scales as L^-1/2. spare_high_pct is how
 far CODE 0 lies above 433 MHz on the worst coil, and spare_low_pct how far CODE 31 lies below;
-both stay above 0.6%, more than one fine step (0.39 to 0.42%), at every corner. The least is
-ss_cold with 63 nH (436.3 MHz at CODE 0, 0.76% above 433 MHz). The fine bit is 0.48 of the
-four-bit LSB at every corner.
+both stay above 0.6%, more than one fine step (0.40 to 0.43%), at every corner. The least are
+ff_hot with 57 nH (426.9 MHz at CODE 31, 1.43% below 433 MHz) and ss_cold with 63 nH (440.1 MHz
+at CODE 0, 1.64% above). At the crossings the least is 0.87% (doc/crossings.rst). The fine bit
+is 0.48 of the four-bit LSB at every corner.
 
 The div bench keys the extracted core and buffer with bk_div, KEY high and BUFKEY low, at CODE 0
 and 31, and counts DIV's rises against the carrier's own cycles over about 100 ns after DIVEN
@@ -600,7 +613,7 @@ The envelope model (doc/model.rst) fixes four constants rather than fitting them
 smoothing width and lag, and the kick window and strength. Everything else is fitted at each
 corner from the core and buffer benches. Its growth is fitted to the core bench's output rather
 than to the tank, because the class-AB buffer's output reaches 90% while the tank is near 80%.
-At tt the model starts 6.4% late against bk_tx, the most of any corner (doc/model.rst).
+At tt the model starts 8.8% late against bk_tx, the most of any corner (doc/model.rst).
 
 Changes from the original design
 --------------------------------
@@ -632,7 +645,7 @@ NMOS tank
    (section 2.5). beaconkeyer uses a cross-coupled NMOS pair on a centre-tapped coil with the tap
    at VDDA. Each tank node swings about VDDA, so the swing is not clipped by the supply, and the
    tail current alone sets the amplitude.
-   The output is 850 mV pp at tt, against the original's 325 mV pp (section 4.4), which meets
+   The output is 843 mV pp at tt, against the original's 325 mV pp (section 4.4), which meets
    the original's own wish for more output power (section 6.1). The swing above VDDA put 1.85 V
    on some thin-oxide devices at ff_hot in the first circuit, so the kick sits under a cascode
    and the off bank switches are held at mid-supply (design review R13).
@@ -651,9 +664,9 @@ Trim bank
    of about 100 fF per side for the least significant bit. The trimmed carrier stays within 1%
    of 433 MHz at every corner, and the bank's off switch nodes are fed through high-value
    resistors so that off bits stay nearly lossless. For the calibration the bank has a fifth,
-   fine bit of 50 fF a side and its fixed capacitance lowered, so that the five-bit range reaches
-   433 MHz with a 57 to 63 nH coil at every corner with more than a fine step to spare (design
-   review C3).
+   fine bit of 50 fF a side, bits 2% above binary and its fixed capacitance lowered, so that the
+   five-bit range reaches 433 MHz with a 57 to 63 nH coil at every corner and crossing with more
+   than a fine step to spare (design review C3).
 
 Buffer
    The original adds a voltage buffer to each oscillator output, sized for a few milliamps, to
@@ -661,12 +674,12 @@ Buffer
    4.5 mA sinks, whose sinking side cut off at every negative peak of its 656 mV pp output and put
    the third harmonic at -23 dBc (design review R21). The buffer is now class AB: each sink gate
    also takes the opposite tank side through 0.25 pF, so the sink pulls the load's negative half
-   wave and the follower the positive one, with 1.8 mA at rest a side. The output rose to 850 mV pp
-   with the third harmonic at -43.3 dBc over the whole bit at tt, and the power keyed on fell from
-   11.94 mW to 7.40 mW, so 16.5% of it reaches the antenna, against 6.1% before.
+   wave and the follower the positive one, with 1.8 mA at rest a side. The output rose to 843 mV pp
+   with the third harmonic at -43.5 dBc over the whole bit at tt, and the power keyed on fell from
+   11.94 mW to 7.44 mW, so 16.1% of it reaches the antenna, against 6.1% before.
    It is keyed in order (the sinks last on and first off) and ties its two sources together at
    their operating level while off, so every burst starts from equal sources (R22, C1), and it is
    drawn and extracted (R23). Its sink gates' bias resistors are a few kilohms, so the bias is back
    within 20 ns of the key (R24), and 256 um clamps hold its outputs while it is off, so the
-   output common mode steps at most 41 mV at a key edge and the antenna stays 50 dB under the
+   output common mode steps at most 37 mV at a key edge and the antenna stays 50 dB under the
    carrier when only the core runs (R25). It has its own key, BUFKEY, for the calibration.

@@ -258,8 +258,8 @@ plan against the built core found the bank's range and step short for the board'
        settles within 20 ns; the gate's own impedance at the carrier is about 0.5 kohm.
      - burst: ``overshoot_pct`` and ``buffer_step_pct``; ``h3_dbc`` and ``sink_margin_mv`` over
        the whole bit from 20 ns after the key (rows h3 and h3_mismatch); power: ``p_on_mw`` from
-       key edge to key edge. In the clean-clone run at 585baa0: overshoot 0.65 to 1.62%, buffer
-       current within 0.89% of steady, h3 -36.3 dBc at worst (ff_hot).
+       key edge to key edge. In the clean-clone run at 83037ec: overshoot 0.63 to 1.57%, buffer
+       current within 0.98% of steady, h3 -36.1 dBc at worst (ff_hot).
    * - R25
      - The hold level sat 25 to 56 mV below the burst's mean source level and was dragged up by
        each burst, recovering over microseconds, so the off state after a burst was not the one
@@ -277,9 +277,10 @@ plan against the built core found the bank's range and step short for the board'
        of unbounded length, and read the after-burst state 300 ns after the key falls.
      - burst: ``cm_step_mv`` (rows cm_step and cm_step_mismatch) and ``hold_error_mv``; power:
        ``i_off_ua`` as the larger of after a burst and after the idle; div: ``antenna_off_dbc``
-       (row antenna_off). At 585baa0: common-mode step 28.4 to 40.9 mV (48.4 mV in the worst of
-       ten mismatch samples), antenna -50.1 dBc at worst; hold 14.5 to 23.7 mV off the burst's
-       level, over its 10 mV aim (doc/failures.rst, Hold after a burst).
+       (row antenna_off). In the clean-clone run at 83037ec: common-mode step 28.2 to 37.1 mV
+       (45.7 mV in the worst of ten mismatch samples), antenna -50.1 dBc at worst; hold 6.7 and
+       7.9 mV off the burst's level at tt and ss_cold, 23.7 mV at ff_hot and up to 26.0 mV in
+       mismatch, over its 10 mV aim (doc/failures.rst, Hold off the burst's source level).
    * - C3
      - The largest four-bit step is 1.19 to 1.23%, so half a step, one count and the counted
        against sent residual add up to more than 1% after a calibration; and with the square-root
@@ -287,9 +288,12 @@ plan against the built core found the bank's range and step short for the board'
        lowest at 425.1 MHz.
      - breaks the 1% after calibration on the board's coil
      - A fine bit CODE0 of half the LSB (50 fF a side), searched only by the calibration, and a
-       fixed capacitor 0.08 pF smaller a side, which lifts the range by 0.9%. TUNE[3:0] keeps
+       fixed capacitor 0.08 pF smaller a side, which lifts the range by 0.9%; then, for the crossings
+       of ff devices with wcs passives and ss devices with bcs passives, bits 2% larger and the
+       fixed capacitor 0.07 pF smaller again, which widens the range by about 0.5%. TUNE[3:0] keeps
        the four upper bits with the fine bit off.
      - trim: the carrier at CODE 0 and 31 with 57, 60 and 63 nH coils, ``spare_high_pct`` and
        ``spare_low_pct`` (rows range_high and range_low), ``f_fine_step_pct``; ``f_err_pct``
-       (row carrier_trimmed). At 585baa0: at least 0.76% to spare at the high end (ss_cold, 63
-       nH) and 1.74% at the low end (ff_hot, 57 nH); fine step 0.39 to 0.42%.
+       (row carrier_trimmed). At 83037ec: at least 1.64% to spare at the high end (ss_cold, 63
+       nH) and 1.43% at the low end (ff_hot, 57 nH), fine step 0.40 to 0.43%; at the crossings
+       of ``make crossings``, 0.87% or more (doc/crossings.rst).

@@ -82,6 +82,20 @@ Loop skipped a run of the coil cases
    as well.
    *Fix:* the run sits inside an ``if`` on the codes that are wanted.
 
+Range short at the crossings
+   *Symptom:* in the run of ``make crossings`` at 585baa0, CODE 0 on a 63 nH coil gave 433.32 MHz
+   with ff devices at 1.32 V, 105 C and wcs passives, 0.07% above 433 MHz, and 435.12 MHz with ss
+   devices at 1.08 V, 105 C and wcs passives (0.49%), against the range_high row's 0.6%; the
+   sign-off corners all had 0.76% or more.
+   *Cause:* the wcs capacitors with the fastest devices, not ss_cold, give the lowest top carrier,
+   while the highest bottom carrier (CODE 31 on 57 nH) comes with ss devices and bcs passives at
+   -40 C (427.93 MHz, 1.18% to spare). A shift of the range alone had a window of 0.53% to 0.58%.
+   *Fix:* the four bank bits and the fine bit 2% larger in capacitance (23.28, 16.45, 11.61, 8.19
+   and 5.78 um) and the fixed capacitor 45.32 um instead of 45.8 um, so that CODE 0 rose by about
+   0.8% and CODE 31 by 0.3%. Trim runs on the redrawn core gave 0.92% to spare at the top (ff
+   devices, wcs passives) and 0.87% at the bottom (ss devices, bcs passives, -40 C), 1.64% and
+   1.43% at ss_cold and ff_hot.
+
 Coil cases at half speed
    *Symptom:* in the trim bench at ff_hot, each of the five runs at CODE 0 and 31 on the three
    coils took 19 to 20 s, against 10 s for each of the 16 codes before them.
@@ -275,9 +289,11 @@ Output common-mode step under mismatch
    compensation of the sink gates below. In the buffer's design runs the step was
    27.9, 36.8 and 28.0 mV at tt, ss_cold and ff_hot, and 25.6 to 44.7 mV over ten mismatch
    samples at tt, where hold still moves by up to 25 mV. On the drawn buffer, in the clean-clone
-   run at 585baa0, it is 40.9, 36.8 and 28.4 mV, and 27.1 to 48.4 mV over the ten samples; the
-   step at tt is the second rising key's (see "Hold after a burst"). Between the followers' push and the sinks' pull the step spans
-   about 31 mV at tt and 44 mV at ss_cold, so no hold level suits every corner: a 0.45 um
+   run at 585baa0, it was 40.9, 36.8 and 28.4 mV, and 27.1 to 48.4 mV over the ten samples, the
+   step at tt being the second rising key's (see "Hold off the burst's source level"); at 83037ec,
+   with the widened bank, 28.2, 37.1 and 28.9 mV, and 19.8 to 45.7 mV over the ten samples,
+   where the worst is the first rising key's after an idle. Between the followers' push and the
+   sinks' pull the step spans about 31 mV at tt and 44 mV at ss_cold, so no hold level suits every corner: a 0.45 um
    follower gave 23.6 mV at tt but 54.9 mV at ss_cold (hold 28 mV under), and a 0.6 um one
    31.0 mV at ss_cold but 35.3 mV at tt (hold 15 mV over).
 
@@ -308,38 +324,41 @@ Antenna level with the buffer off
    128 um clamps gave -46.5, -46.8 and -44.6 dBc at tt, ss_cold and ff_hot, and 256 um -49.5 dBc
    at ff_hot in a design run.
 
-Hold after a burst
-   *Symptom:* in the clean-clone run at 585baa0, on the drawn buffer, hold sat 6.7 mV over, 7.9
-   mV under and 23.7 mV under the burst's mean source level after an idle at tt, ss_cold and
-   ff_hot, and 21.0 mV over, 14.5 mV over and 21.9 mV under it 280 ns after a burst (burst
-   ``hold_error_mv`` 21.0, 14.5 and 23.7 mV, against the aim of 10 mV), and 4.8 to 29.4 mV over
-   ten mismatch samples at tt. The output common-mode step at the second rising key follows it:
-   -40.9 mV at tt against -27.8 mV at the first.
-   *Cause:* at key-off the ties close onto sources that the followers' push has lifted, and hold
-   jumps by about 24 mV (0.650 to 0.674 V at tt). The replica then pulls hold, both sources and
-   the 20 pF couplings back with a few microamps, about 37 mV/us at tt, so hold is still 21 mV
-   high when the key rises 300 ns later. The jump depends on where the key falls in the
-   carrier's cycle, it seems: of the ten mismatch samples, the two that ran at code 7 (430.8 MHz)
-   were 4.8 and 5.3 mV off, the eight at code 6 (435 MHz) 14.7 to 29.4 mV; this was not run
-   apart. At ff_hot the off sink switches' leakage (below) sets
-   hold rather than the replica, so it sits 22 to 24 mV under after a burst and after an idle
-   alike.
+Hold off the burst's source level
+   *Symptom:* in the clean-clone run at 585baa0, hold sat 6.7 mV over, 7.9 mV under and 23.7 mV
+   under the burst's mean source level after an idle at tt, ss_cold and ff_hot, and 21.0 mV over,
+   14.5 mV over and 21.9 mV under it 280 ns after a burst (burst ``hold_error_mv`` 21.0, 14.5 and
+   23.7 mV, against the aim of 10 mV). The output common-mode step at the second rising key at tt
+   followed it, -40.9 mV against -27.8 mV at the first. In the run at 83037ec, with the bank
+   widened and tt searched to code 7 instead of 6, hold after a burst was 0.4, 7.7 and 14.3 mV
+   off at the three corners (``hold_error_mv`` 6.7, 7.9 and 23.7 mV), and over ten mismatch
+   samples at tt, all at code 7, -3.1 to +8.0 mV after a burst but -3.1 to +26.0 mV after an idle.
+   *Cause:* at key-off the ties close onto sources that the followers' push has lifted, and at
+   585baa0 at tt hold jumped by about 24 mV (0.650 to 0.674 V). The replica pulls hold, both
+   sources and the 20 pF couplings back with a few microamps, about 37 mV/us at tt, so hold was
+   still 21 mV high when the key rose 300 ns later. How far it jumps changed with the code, which
+   points to where the key falls in the carrier's cycle; this was not run apart. After an idle,
+   hold is the replica's own level, and the spread over the mismatch samples is the replica's
+   threshold mismatch against that of the followers. At ff_hot the off sink switches' leakage
+   (below) sets hold rather than the replica, so it sits 14 to 24 mV under after a burst and after
+   an idle alike.
    *Fix:* none that stands. A stiffer replica costs keyed-off current, which is over its aim at
    ff_hot already; the replica sizes tried are under "Output common-mode step under mismatch".
-   The common-mode step that hold sets stays within its 50 mV row (40.9 mV at tt, 48.4 mV in the
-   worst mismatch sample).
+   The common-mode step that hold sets stays within its 50 mV row (at most 37.1 mV at the
+   corners and 45.7 mV in the worst mismatch sample at 83037ec).
 
 Keyed-off current at ff_hot
    *Symptom:* power at ff_hot, run outside CI at 585baa0 (``signoff sim signoff/beaconkeyer.toml
    power --corner ss_cold,ff_hot --samples 0``), read 16.1 uA after an idle and 16.5 uA after a
    burst, against the aim of 10 uA at every corner; the i_off row judges tt (8.04 uA), and
-   ss_cold read 7.85 uA.
+   ss_cold read 7.85 uA. The same run at 83037ec, with the widened bank, read 16.1 and 15.8 uA at
+   ff_hot and 7.85 uA at ss_cold.
    *Cause:* an operating point at ff_hot of the schematic buffer on the extracted core, code 11,
    key low: the buffer draws 11.7 uA and the core 2.7 uA. The hold replica's sink, a mirror of
    NBIAS, takes 5.6 uA, and each off 640 um sink switch leaks 2.5 uA at 105 C, fed by hold
    through the ties and by the followers (1.2 uA each) through the off drain switches.
    *Fix:* none yet. A longer or stacked sink switch cuts the leakage but adds to its drop at the
-   sink's peak current, where ss_cold's margin is already -17 mV, and a smaller replica sink
+   sink's peak current, where ss_cold's margin is already -17 to -21 mV, and a smaller replica sink
    slows hold further (above).
 
 Divider
@@ -787,7 +806,9 @@ its row and so ran the model bench to its end at each corner. Three changes foll
 
 The clean-clone ``.ci/run`` at 585baa0 then took 105 CPU minutes (6255 s user and 59 s system)
 and 22.8 minutes on 8 cores, with two power runs outside CI on the same machine during its
-faults.
+faults. With the bank widened for the crossings, the one at 83037ec took 107 CPU minutes (6356 s
+user and 62 s system) and 23.4 minutes, again with two power runs outside CI during its faults;
+there the fault read 22.7%, 47.0% and 5.6%.
 
 Carrier read at a coarser step
    *Symptom:* the search's carrier at tt, code 7, over 50 to 100 ns, read 432.855 MHz with a

@@ -223,7 +223,7 @@ Results
 -------
 
 The figures below are from the model bench of the clean-clone run of ``.ci/run`` at commit
-585baa0, once for each corner. The core and the buffer are extracted and the coil is schematic.
+83037ec, once for each corner. The core and the buffer are extracted and the coil is schematic.
 Envelopes are differential peaks.
 
 .. list-table::
@@ -234,84 +234,85 @@ Envelopes are differential peaks.
      - ss_cold
      - ff_hot
    * - Trimmed code, carrier at the search (code, f_code_mhz)
-     - 6, 434.45 MHz
-     - 3, 431.77 MHz
-     - 11, 431.41 MHz
+     - 7, 432.55 MHz
+     - 3, 434.94 MHz
+     - 11, 433.25 MHz
    * - Carrier in the core bench (f_mhz)
-     - 434.76 MHz
-     - 432.14 MHz
-     - 431.69 MHz
+     - 432.87 MHz
+     - 435.32 MHz
+     - 433.54 MHz
    * - Steady tank envelope (amp_mv)
-     - 845 mV
-     - 744 mV
-     - 910 mV
+     - 838 mV
+     - 755 mV
+     - 916 mV
    * - Kick level (kick_mv)
-     - 342 mV
-     - 255 mV
-     - 394 mV
+     - 345 mV
+     - 257 mV
+     - 400 mV
    * - Growth constant (tau_g_ns)
-     - 4.94 ns
-     - 4.96 ns
-     - 4.85 ns
+     - 5.04 ns
+     - 5.01 ns
+     - 4.89 ns
    * - Ring-down constant (tau_d_ns)
-     - 6.74 ns
-     - 6.92 ns
-     - 6.77 ns
+     - 6.88 ns
+     - 6.93 ns
+     - 6.76 ns
    * - Buffer gain, saturation, knee (gain, sat_mv, knee)
-     - 0.508, 1251 mV, 2.70
-     - 0.535, 1037 mV, 2.85
-     - 0.466, 932 mV, 2.50
+     - 0.508, 1312 mV, 2.60
+     - 0.535, 1038 mV, 2.85
+     - 0.466, 729 mV, 3.25
    * - Leak gain, switching constant (leak, tau_b_ns)
-     - 0.00161, 0.28 ns
-     - 0.00156, 0.43 ns
-     - 0.00182, 0.21 ns
+     - 0.00154, 0.28 ns
+     - 0.00184, 0.43 ns
+     - 0.00178, 0.20 ns
    * - Steady output level, transistors and model
-     - 418.9, 421.0 mV
-     - 387.1, 389.3 mV
-     - 402.9, 402.2 mV
+     - 415.4, 417.3 mV
+     - 392.3, 394.6 mV
+     - 405.6, 405.9 mV
    * - Output start after the run of zeros, transistors and model
-     - 11.95, 12.71 ns (6.36%)
-     - 14.50, 14.07 ns (2.97%)
-     - 12.03, 11.61 ns (3.52%)
+     - 11.80, 12.83 ns (8.78%)
+     - 14.44, 14.23 ns (1.51%)
+     - 12.09, 11.50 ns (4.85%)
    * - Output start after the run of ones, transistors and model
-     - 11.95, 12.71 ns (6.38%)
-     - 14.47, 14.07 ns (2.81%)
-     - 12.00, 11.61 ns (3.28%)
+     - 12.06, 12.83 ns (6.38%)
+     - 14.39, 14.23 ns (1.16%)
+     - 12.09, 11.50 ns (4.83%)
    * - Worst start error (start_err_pct), at most 20%
-     - 6.38%
-     - 2.97%
-     - 3.52%
+     - 8.78%
+     - 1.51%
+     - 4.85%
    * - Slots keyed wrongly by the model (pattern_errors), 0
      - 0
      - 0
      - 0
    * - VDDA current keyed on, model and transistors (i_on_model_ma, i_on_tx_ma)
-     - 6.23, 6.13 mA
-     - 5.59, 5.52 mA
-     - 6.43, 6.36 mA
+     - 6.19, 6.11 mA
+     - 5.65, 5.56 mA
+     - 6.47, 6.38 mA
    * - VDDA current keyed off, model and transistors (i_off_model_ua, i_off_tx_ua)
-     - 6.76, 7.10 uA
-     - 4.72, 6.83 uA
-     - 14.84, 14.44 uA
+     - 6.51, 7.94 uA
+     - 8.18, 5.75 uA
+     - 13.65, 14.75 uA
 
-At tt the model starts 0.76 ns late, the most of any corner, and at ss_cold and ff_hot about
-0.4 ns early. At 599e6d9, before the buffer's edges were mended and with the growth fitted up to
-80%, the model was 12.3% late at ff_hot; doc/failures.rst (Model late with a growth fit up to
-90%, Model early once the buffer's edges were mended) gives the steps between. A core bench keyed
-after 1 us of idle gave the same fit to four digits as one keyed after 10 ns (one run at ff_hot
-at an earlier commit, not kept), so the idle state before a burst does not move the fit.
+At tt the model starts 1.03 ns late after the run of zeros, the most of any corner, and at
+ss_cold and ff_hot 0.2 to 0.6 ns early. At 599e6d9, before the buffer's edges were mended and
+with the growth fitted up to 80%, the model was 12.3% late at ff_hot; doc/failures.rst (Model
+late with a growth fit up to 90%, Model early once the buffer's edges were mended) gives the
+steps between. A core bench keyed after 1 us of idle gave the same fit to four digits as one
+keyed after 10 ns (one run at ff_hot at an earlier commit, not kept), so the idle state before a
+burst does not move the fit.
 
 The model's on current is the sum of the core's and the buffer's from their own benches, which
-is why it differs from that of bk_tx, by up to 1.6% (tt). Its off current is the core's and the
-buffer's with the key low, which at ss_cold is 2.1 uA under that of bk_tx.
+is why it differs from that of bk_tx, by up to 1.6% (ss_cold). Its off current is the core's and
+the buffer's with the key low in their own benches, 1.1 to 2.4 uA from that of bk_tx.
 
-The transistors start within 0.03 ns of each other after a run of zeros and after a run of ones.
-The model has no memory of the pattern beyond the tank envelope, which has rung down after one
-500 ns slot, so it starts both bursts alike.
+The transistors start within 0.26 ns of each other after a run of zeros and after a run of ones
+(tt), and neither is the earlier at every corner. The model has no memory of the pattern beyond
+the tank envelope, which has rung down after one 500 ns slot, so it starts both bursts alike.
 
 In the same run, the planted fault key_load_slip (the BUFKEY wire load of bk_tx written 20 pF)
 left the block benches' fits as they were and made the bursts of bk_tx start late at tt and
-ss_cold: start_err_pct was 21.9% at tt, 47.6% at ss_cold and 6.4% at ff_hot, and model_start
+ss_cold: start_err_pct was 22.7% at tt, 47.0% at ss_cold and 5.6% at ff_hot, and model_start
 was missed.
 
 scripts/plot_model.py draws the output envelope of the transistors and of the model about each

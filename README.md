@@ -42,81 +42,83 @@ checked by DRC and LVS, and every transistor row below simulates both as extract
 layouts (capacitance only). The coil model, the divider bk_div, the key buffer and the sequencer
 stay schematic, so signoff names these rows "met on the schematic". Limits are those of the
 specification; the rows marked "own row" are the project's own. Every figure is from one run of
-`.ci/run` (`make test`) on a clean clone with an empty HOME at commit 585baa0, which ended in
+`.ci/run` (`make test`) on a clean clone with an empty HOME at commit 83037ec, which ended in
 SIGNOFF PASS for signoff/beaconkeyer.toml (33 of 33 rows, 5 of 5 faults), signoff/bk_osc.toml
-and signoff/bk_buf.toml. It took 105 CPU minutes (6255 s user and 59 s system, GNU time) and
-22.8 minutes on 8 cores. burst, tx and model find each corner's own trim code first (6, 3 and
+and signoff/bk_buf.toml. It took 107 CPU minutes (6356 s user and 62 s system, GNU time) and
+23.4 minutes on 8 cores. burst, tx and model find each corner's own trim code first (7, 3 and
 11) and run at it.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Carrier error after trim, four bits, 60 nH (trim f_err_pct) | at most 1% | 0.34% (code 6) | 0.28% (code 3) | 0.37% (code 11) | extracted |
-| Carrier at TUNE 0 and 15, 60 nH (trim) | | 464.4, 398.3 MHz | 447.2, 381.6 MHz | 482.7, 416.3 MHz | extracted |
-| Largest four-bit step, fine step (trim f_step_pct, f_fine_step_pct) | | 1.16%, 0.41% | 1.20%, 0.42% | 1.12%, 0.39% | extracted |
-| Carrier at CODE 0 and 31 with 57 nH (trim) | | 476.6, 407.1 MHz | 458.9, 390.0 MHz | 495.3, 425.6 MHz | extracted |
-| Carrier at CODE 0 and 31 with 63 nH (trim) | | 453.1, 387.0 MHz | 436.3, 370.7 MHz | 471.0, 404.6 MHz | extracted |
-| CODE 0 above 433 MHz, worst coil (trim spare_high_pct) | at least 0.6% (own row) | 4.64% | 0.76% | 8.77% | extracted |
-| 433 MHz above CODE 31, worst coil (trim spare_low_pct) | at least 0.6% (own row) | 6.35% | 11.02% | 1.74% | extracted |
-| Code and carrier found by the search (burst code, f_code_mhz) | | 6, 435.1 MHz | 3, 432.4 MHz | 11, 432.0 MHz | extracted |
-| Differential output (burst vout_pp_mv) | at least 300 mV pp | 850 | 786 | 816 | extracted |
-| Third harmonic over the whole bit from 20 ns after the key (burst h3_dbc) | at most -30 dBc (own row) | -43.3 dBc | -41.1 dBc | -36.3 dBc | extracted |
-| Third harmonic, 10 mismatch samples (burst h3_dbc) | at most -30 dBc (own row) | worst -42.1 dBc | | | extracted |
-| Second harmonic, 10 mismatch samples (burst h2_dbc) | at most -30 dBc | worst -50.1 dBc | | | extracted |
-| Key rise to 90% (burst t_start_ns) | at most 40 ns | 11.5 | 14.5 | 12.1 | extracted |
-| Key fall to below 10% (burst t_stop_ns) | at most 40 ns | 2.9 | 1.4 | 2.1 | extracted |
-| Tank ring-down to 10% (burst t_ring_ns) | | 15.6 | 16.1 | 15.7 | extracted |
-| Largest envelope after key-on over its steady value (burst overshoot_pct) | aim at most 2% | 1.15% | 0.65% | 1.62% | extracted |
-| Buffer current 20 ns after the key against steady (burst buffer_step_pct) | aim within 5% | 0.14% | -0.89% | 0.88% | extracted |
-| Output common-mode step within 20 ns of a key edge (burst cm_step_mv) | at most 50 mV (own row) | 40.9 | 36.8 | 28.4 | extracted |
-| Output common-mode step, 10 mismatch samples (burst cm_step_mv) | at most 50 mV (own row) | 27.1 to 48.4 | | | extracted |
-| Hold against the burst's mean source level, worse of after a burst and after an idle (burst hold_error_mv) | aim at most 10 mV, missed | 21.0 | 14.5 | 23.7 | extracted |
-| Follower sources' largest difference before a second burst (burst source_offset_mv) | at most 20 mV (own row) | 0.002 mV | 0.59 mV | 0.002 mV | extracted |
-| Follower's least current over the cycle (burst follower_min_ma) | | 0.091 mA | 0.073 mA | 0.106 mA | extracted |
-| Sink drain margin at the sink's own peak current, whole bit (burst sink_margin_mv) | | 90 mV | -17 mV | 236 mV | extracted |
-| Tank start, key rise to 90% (core t_start_ns, signoff/bk_osc.toml) | at most 40 ns | 13.8 | 15.4 | 13.9 | extracted core, schematic buffer |
+| Carrier error after trim, four bits, 60 nH (trim f_err_pct) | at most 1% | 0.10% (code 7) | 0.45% (code 3) | 0.06% (code 11) | extracted |
+| Carrier at TUNE 0 and 15, 60 nH (trim) |  | 468.3, 399.6 MHz | 451.1, 382.9 MHz | 486.6, 417.7 MHz | extracted |
+| Largest four-bit step, fine step (trim f_step_pct, f_fine_step_pct) |  | 1.20%, 0.42% | 1.24%, 0.43% | 1.16%, 0.40% | extracted |
+| Carrier at CODE 0 and 31 with 57 nH (trim) |  | 480.5, 408.4 MHz | 462.9, 391.3 MHz | 499.3, 426.9 MHz | extracted |
+| Carrier at CODE 0 and 31 with 63 nH (trim) |  | 456.9, 388.2 MHz | 440.1, 371.9 MHz | 474.8, 405.8 MHz | extracted |
+| CODE 0 above 433 MHz, worst coil (trim spare_high_pct) | at least 0.6% (own row) | 5.52% | 1.64% | 9.65% | extracted |
+| 433 MHz above CODE 31, worst coil (trim spare_low_pct) | at least 0.6% (own row) | 6.02% | 10.66% | 1.43% | extracted |
+| Code and carrier found by the search (burst code, f_code_mhz) |  | 7, 433.1 MHz | 3, 435.6 MHz | 11, 433.8 MHz | extracted |
+| Differential output (burst vout_pp_mv) | at least 300 mV pp | 843 | 796 | 821 | extracted |
+| Third harmonic over the whole bit from 20 ns after the key (burst h3_dbc) | at most -30 dBc (own row) | -43.5 dBc | -40.8 dBc | -36.1 dBc | extracted |
+| Third harmonic, 10 mismatch samples (burst h3_dbc) | at most -30 dBc (own row) | worst -42.4 dBc |  |  | extracted |
+| Second harmonic, 10 mismatch samples (burst h2_dbc) | at most -30 dBc | worst -48.5 dBc |  |  | extracted |
+| Key rise to 90% (burst t_start_ns) | at most 40 ns | 11.6 | 14.4 | 12.1 | extracted |
+| Key fall to below 10% (burst t_stop_ns) | at most 40 ns | 1.5 | 2.7 | 2.7 | extracted |
+| Tank ring-down to 10% (burst t_ring_ns) |  | 16.0 | 15.7 | 15.6 | extracted |
+| Largest envelope after key-on over its steady value (burst overshoot_pct) | aim at most 2% | 1.18% | 0.63% | 1.57% | extracted |
+| Buffer current 20 ns after the key against steady (burst buffer_step_pct) | aim within 5% | 0.22% | -0.98% | 0.85% | extracted |
+| Output common-mode step within 20 ns of a key edge (burst cm_step_mv) | at most 50 mV (own row) | 28.2 | 37.1 | 28.9 | extracted |
+| Output common-mode step, 10 mismatch samples (burst cm_step_mv) | at most 50 mV (own row) | 19.8 to 45.7 |  |  | extracted |
+| Hold against the burst's mean source level, worse of after a burst and after an idle (burst hold_error_mv) | aim at most 10 mV, missed at ff_hot | 6.7 | 7.9 | 23.7 | extracted |
+| Follower sources' largest difference before a second burst (burst source_offset_mv) | at most 20 mV (own row) | 0.002 mV | 1.02 mV | 0.002 mV | extracted |
+| Follower's least current over the cycle (burst follower_min_ma) |  | 0.094 mA | 0.068 mA | 0.102 mA | extracted |
+| Sink drain margin at the sink's own peak current, whole bit (burst sink_margin_mv) |  | 93 mV | -21 mV | 234 mV | extracted |
+| Tank start, key rise to 90% (core t_start_ns, signoff/bk_osc.toml) | at most 40 ns | 13.7 | 15.3 | 12.9 | extracted core, schematic buffer |
 | Buffer alone, 0.7 V peak differential drive (buf vout_pp_mv, signoff/bk_buf.toml) | at least 300 mV pp | 707 | 741 | 638 | extracted buffer |
-| Differential tank amplitude, peak (burst amp_tank_mv) | | 845 mV | 744 mV | 910 mV | extracted |
-| Tail current (burst tail_ma) and its step 10 to 20 ns after the key edge (tail_step_pct) | | 0.81 mA, -1.8% | 0.71 mA, 4.1% | 0.91 mA, 1.4% | extracted |
-| Worst gate-source, gate-drain or drain-source voltage of a thin-oxide device (burst stress_v) | at most 1.65 V (own row) | 1.32 V | 1.21 V | 1.46 V | extracted |
-| Worst drain or source junction to bulk, and gate to bulk (burst junction_v, gate_bulk_v) | | 1.62, 1.62 V | 1.45, 1.45 V | 1.78, 1.78 V | extracted |
-| Worst forward bias of a drain or source junction (burst forward_v) | | 0.22 V | 0.23 V | 0.17 V | extracted |
-| Pushing over 1.08 to 1.32 V at code 7 (push push_pct) | at most 1% | 0.006% | 0.041% | not a row | extracted |
-| Power keyed on, key edge to key edge of an isolated 1 (power p_on_mw) | at most 16 mW | 7.40 mW | 5.77 mW * | 8.79 mW * | extracted |
-| Current keyed off, worse of after a burst and after an idle (power i_off_ua) | at most 10 uA (aim at every corner) | 8.04 uA | 7.85 uA * | 16.5 uA *, aim missed | extracted |
+| Differential tank amplitude, peak (burst amp_tank_mv) |  | 838 mV | 755 mV | 916 mV | extracted |
+| Tail current (burst tail_ma) and its step 10 to 20 ns after the key edge (tail_step_pct) |  | 0.81 mA, -2.5% | 0.71 mA, 3.7% | 0.91 mA, 2.6% | extracted |
+| Worst gate-source, gate-drain or drain-source voltage of a thin-oxide device (burst stress_v) | at most 1.65 V (own row) | 1.32 V | 1.21 V | 1.47 V | extracted |
+| Worst drain or source junction to bulk, and gate to bulk (burst junction_v, gate_bulk_v) |  | 1.62, 1.62 V | 1.46, 1.46 V | 1.78, 1.78 V | extracted |
+| Worst forward bias of a drain or source junction (burst forward_v) |  | 0.21 V | 0.20 V | 0.18 V | extracted |
+| Pushing over 1.08 to 1.32 V at code 7 (push push_pct) | at most 1% | 0.005% | 0.039% | not a row | extracted |
+| Power keyed on, key edge to key edge of an isolated 1 (power p_on_mw) | at most 16 mW | 7.44 mW | 5.80 mW * | 8.83 mW * | extracted |
+| Current keyed off, worse of after a burst and after an idle (power i_off_ua) | at most 10 uA (aim at every corner) | 8.71 uA | 7.85 uA * | 16.1 uA *, aim missed | extracted |
+| Current keyed off after an idle and after a burst (power i_off_idle_ua, i_off_burst_ua) |  | 8.04, 8.71 uA | 7.85, 7.01 uA * | 16.1, 15.8 uA * | extracted |
 | Divider: missed or extra DIV rises at CODE 0 and 31 (div div_missed) | 0 (own row) | 0 | 0 | 0 | extracted core and buffer, schematic divider |
-| Divider current enabled, disabled (div div_on_ma, div_off_na) | at most 0.6 mA, 50 nA (own rows) | 0.040 mA, 0.40 nA | 0.027 mA, 0.03 nA | 0.075 mA, 28.3 nA | as above |
-| Divider load on a tank side, and its change with DIVEN (div div_load_ff, div_load_delta_ff) | at most 20 fF, 1 fF (own rows) | 3.23, 0.72 fF | 3.00, 0.54 fF | 3.23, 0.52 fF | as above |
-| Divider device stress (div div_stress_v) | at most 1.65 V (own row) | 1.50 V | 1.46 V | 1.51 V | as above |
-| Antenna with KEY high and BUFKEY low, against the sent carrier (div antenna_off_dbc) | at most -40 dBc (own row) | -52.8 dBc | -52.7 dBc | -50.1 dBc | as above |
+| Divider current enabled, disabled (div div_on_ma, div_off_na) | at most 0.6 mA, 50 nA (own rows) | 0.040 mA, 0.37 nA | 0.028 mA, 0.03 nA | 0.075 mA, 28.2 nA | as above |
+| Divider load on a tank side, and its change with DIVEN (div div_load_ff, div_load_delta_ff) | at most 20 fF, 1 fF (own rows) | 3.23, 0.72 fF | 2.99, 0.53 fF | 3.23, 0.52 fF | as above |
+| Divider device stress (div div_stress_v) | at most 1.65 V (own row) | 1.47 V | 1.39 V | 1.52 V | as above |
+| Antenna with KEY high and BUFKEY low, against the sent carrier (div antenna_off_dbc) | at most -40 dBc (own row) | -52.8 dBc | -52.6 dBc | -50.1 dBc | as above |
 | Six bits keyed wrongly, tx slot rule (tx bit_errors) | 0 | 0 | 0 | 0 | extracted |
-| Six bits, 4 mismatch samples (tx bit_errors) | 0 | 0 in each | | | extracted |
-| Worst start and stop from the slot edges in the tx run (tx t_start_ns, t_stop_ns) | | 12.9, 3.4 ns | 16.0, 2.7 ns | 13.1, 3.8 ns | extracted |
-| Output in the tx run (tx vout_pp_mv, weakest burst) | | 837 mV | 774 mV | 805 mV | extracted |
-| Model start against the transistors, worst of two bursts (model start_err_pct) | at most 20% | 6.4% | 3.0% | 3.5% | model, extracted |
+| Six bits, 4 mismatch samples (tx bit_errors) | 0 | 0 in each |  |  | extracted |
+| Worst start and stop from the slot edges in the tx run (tx t_start_ns, t_stop_ns) |  | 13.6, 4.1 ns | 15.9, 4.2 ns | 13.2, 3.9 ns | extracted |
+| Output in the tx run (tx vout_pp_mv, weakest burst) |  | 830 mV | 785 mV | 811 mV | extracted |
+| Model start against the transistors, worst of two bursts (model start_err_pct) | at most 20% | 8.8% | 1.5% | 4.8% | model, extracted |
 | 32-bit pattern keyed wrongly by the model (model pattern_errors) | 0 | 0 | 0 | 0 | model, sequencer in Icarus |
-| Sequencer testbench, failed checks of 1993 (rtl failures) | 0 | 0 | | | RTL in Icarus |
-| Unknown outputs after reset, RTL and gates (rtl reset_unknowns) | 0 | 0 of 228 | | | Icarus |
-| Violations after routing (flow route_violations) | 0 | 0 | | | OpenROAD flow |
-| Worst setup or hold slack, 5% derate (flow slack_slow_ns, slack_fast_ns) | at least 0 ns | slow 0.245 ns, fast 0.074 ns | | | OpenROAD flow |
-| Phase noise at 1 MHz, Leeson estimate (pnoise pn_1m_dbc) | at most -120 dBc/Hz, stretch | -128.9 dBc/Hz | | | extracted core, an estimate |
+| Supply keyed on, model and transistors (model i_on_model_ma, i_on_tx_ma) |  | 6.19, 6.11 mA | 5.65, 5.56 mA | 6.47, 6.38 mA | model, extracted |
+| Sequencer testbench, failed checks of 1993 (rtl failures) | 0 | 0 |  |  | RTL in Icarus |
+| Unknown outputs after reset, RTL and gates (rtl reset_unknowns) | 0 | 0 of 228 |  |  | Icarus |
+| Violations after routing (flow route_violations) | 0 | 0 |  |  | OpenROAD flow |
+| Worst setup or hold slack, 5% derate (flow slack_slow_ns, slack_fast_ns) | at least 0 ns | slow 0.245 ns, fast 0.074 ns |  |  | OpenROAD flow |
+| Phase noise at 1 MHz, Leeson estimate (pnoise pn_1m_dbc) | at most -120 dBc/Hz, stretch | -128.9 dBc/Hz |  |  | extracted core, an estimate |
 
 \* The power rows are judged at tt only. The figures marked with a star come from one run of
-`signoff sim signoff/beaconkeyer.toml power --corner ss_cold,ff_hot --samples 0` at 585baa0,
+`signoff sim signoff/beaconkeyer.toml power --corner ss_cold,ff_hot --samples 0` at 83037ec,
 outside CI. At ff_hot the keyed-off current misses the aim of 10 uA (16.1 uA after an idle,
-16.5 uA after a burst, VDDD included). An operating point of the schematic buffer on the extracted
-core with the key low at ff_hot puts 11.7 uA in the buffer, of which 5.6 uA is the hold replica's
-sink and 2.5 uA leaks through each off 640 um sink switch, and 2.7 uA in the core
-(doc/failures.rst, Keyed-off current at ff_hot).
+15.8 uA after a burst, VDDD included). An operating point of the schematic buffer on the extracted
+core with the key low at ff_hot, at 585baa0 with the same buffer, puts 11.7 uA in the buffer,
+of which 5.6 uA is the hold replica's sink and 2.5 uA leaks through each off 640 um sink switch,
+and 2.7 uA in the core (doc/failures.rst, Keyed-off current at ff_hot).
 
 The buffer is a class-AB source follower. Each sink gate takes the opposite tank side through 0.25
 pF of cap_cmim, so the sink pulls the load's negative half wave while the follower pushes the
-positive one. At tt it puts 1.22 mW into the antenna (850 mV pp in the burst run) for 7.40 mW keyed
-on, an efficiency of 16.5%, where the class-A buffer before it gave 656 mV pp for 11.94 mW (6.1%).
+positive one. At tt it puts 1.20 mW into the antenna (843 mV pp in the burst run) for 7.44 mW keyed
+on, an efficiency of 16.1%, where the class-A buffer before it gave 656 mV pp for 11.94 mW (6.1%).
 That meets the project's aims beyond the specification's limits: at least 650 mV pp for at most 8
-mW at tt, and at least 400 mV pp at the worst corner (786 mV pp at ss_cold). The follower's current
+mW at tt, and at least 400 mV pp at the worst corner (796 mV pp at ss_cold). The follower's current
 falls to about 0.07 to 0.1 mA over part of each cycle at every corner and in every mismatch sample,
-but never to zero. At ss_cold the sink leaves saturation by 17 mV at its own peak current, while
-the follower still conducts, so the output does not clip (h3 -41.1 dBc over the whole bit).
+but never to zero. At ss_cold the sink leaves saturation by 21 mV at its own peak current, while
+the follower still conducts, so the output does not clip (h3 -40.8 dBc over the whole bit).
 
 The buffer's edges and off state were mended for the calibration, which counts the carrier with
 the buffer off (doc/design_review.rst, R24 and R25). The sink gates' bias resistors are 6.8 / 9.8
@@ -124,10 +126,12 @@ the buffer off (doc/design_review.rst, R24 and R25). The sink gates' bias resist
 h3 and the sink margin are read over the whole bit from 20 ns after the key. Output clamps of 256
 um close while the key is low and open before the drains close, and a 3.2 um cap_cmim from the
 clamp driver to each sink gate takes back part of the gate's jump at key-on, so the output common
-mode steps at most 41 mV at a key edge (48 mV in the worst mismatch sample). Hold, the level the
-two sources are tied to while off, still sits 14.5 to 23.7 mV from the burst's mean source level
-(the aim is 10 mV; doc/failures.rst, Hold after a burst). BUFKEY keys the buffer alone: with the
-core keyed and the buffer off, the antenna carries -50 dBc or less of the sent carrier.
+mode steps at most 37 mV at a key edge (45.7 mV in the worst mismatch sample). Hold, the level
+the two sources are tied to while off, is within 7.9 mV of the burst's mean source level at tt and
+ss_cold, but 23.7 mV under it at ff_hot, and 1.6 to 26.0 mV off it after an idle over the ten
+mismatch samples (the aim is 10 mV; doc/failures.rst, Hold off the burst's source level). BUFKEY
+keys the buffer alone: with the core keyed and the buffer off, the antenna carries -50 dBc or
+less of the sent carrier.
 
 The phase noise is an estimate from .noise, because ngspice has no periodic noise analysis. The
 stress row holds every thin-oxide device of the core and buffer to 1.65 V, the kit's gate-source
@@ -138,21 +142,26 @@ figure counts gate to source, gate to drain and drain to source. Gate to bulk is
 at ff_hot, while their channels, inverted, take the gate voltage against their source and drain.
 The junction figure is reverse bias of the drains on the tank, which the same document rates at
 12 V. The forward figure comes from the follower drains, which the tank's ring-down lifts up to
-0.23 V above VDDA through the followers' gate-drain capacitance while the drain switches are open,
+0.21 V above VDDA through the followers' gate-drain capacitance while the drain switches are open,
 well below the junction's turn-on. The seven planted faults were caught in the same run (below,
 under Benches). The rtl and flow rows simulate no corner and are printed under tt.
 Every row of the specification and every own row is met. signoff/pending, which CI prints, lists
 the calibration's parts that are not built yet (its logic bk_cal and bk_ctrl with their bench,
 fault and flow, the model's code inputs, the cal bench and `make calibrate`) and the two aims
-that are missed: hold within 10 mV of the burst's source level, and i_off at most 10 uA at
-ff_hot.
+that are missed: hold within 10 mV of the burst's source level at ff_hot and in mismatch, and
+i_off at most 10 uA at ff_hot.
 
 The runs outside CI at the crossings of the supply, temperature and passive ranges are in
-doc/crossings.rst, from one run of `make crossings` at commit 95ad441, with burst at the code its
-own search finds. The documents were uncommitted then; the circuits, benches and configurations
-were those of that commit. No row was missed there, the trimmed code stays between 2 and 11, the
-worst h3 is -36.9 dBc, the worst stress figure is 1.47 V, and the follower's least current is 0.032
-mA (ss devices at -40 C with bcs passives).
+doc/crossings.rst, from one run of `make crossings` at commit 83037ec (burst, trim and div), with
+burst at the code its own search finds. Some documents were uncommitted then; the circuits,
+benches and configurations were those of that commit. No row was missed there: the trimmed code
+stays between 3 and 12, the five-bit range keeps 0.87% to spare at the low end (ss devices at
+-40 C with bcs passives) and 0.92% at the high end (ff devices at 105 C with wcs passives), the
+worst h3 is -34.5 dBc (ff devices at 1.08 V and 105 C), the worst stress figure 1.47 V, the
+largest output common-mode step 44.6 mV, div misses no edge, and the follower's least current is
+0.044 mA (ss devices at -40 C with bcs passives). Hold is up to 26.9 mV off the burst's level
+there. The run at 585baa0, before the bank was widened, had left 0.07% and 0.49% to spare at the
+high end with wcs passives (doc/failures.rst, Range short at the crossings).
 
 ![Differential antenna voltage keying 1 0 1 1 1 0 at tt](doc/tx_tt.png)
 
@@ -176,7 +185,8 @@ bench and its fault, the coil runs in trim and bk_div in every deck of bk_tx) to
 CPU minutes at 719c188. The disabled divider then left the decks of single blocks (burst, core,
 model core, pnoise), and burst limits its step to 20 ps only where the carrier or an edge is read,
 through a Verilog-A step bound driven by a window source, with every printed figure the same at
-tt; the run at 585baa0 took 105 CPU minutes. doc/failures.rst (Bench run time) holds each bench's
+tt; the run at 585baa0 took 105 CPU minutes, and the one at 83037ec, with the bank widened for
+the crossings, 107. doc/failures.rst (Bench run time) holds each bench's
 CPU time before and after, and shows that no figure moved by more than its tolerance.
 
 ## Layout
@@ -185,8 +195,8 @@ CPU time before and after, and shows that no figure moved by more than its toler
 
 layout/bk_osc.py draws the core with gdstk from the kit's PCells (made one at a time by KLayout
 in layout/pcells.py, with the drawing helpers that both cell scripts share in layout/draw.py);
-the capacitor bank, with its fine bit, is drawn in layout/bank.py. The core is 186.7 um by 250.0
-um (46,672 um2). The tank axis is vertical: TP is on the left and TN on the right, both on
+the capacitor bank, with its fine bit, is drawn in layout/bank.py. The core is 186.7 um by 250.2
+um (46,708 um2). The tank axis is vertical: TP is on the left and TN on the right, both on
 TopMetal1. The cross-coupled pair is an ABBA quad with end dummies, the tail mirror's eight units
 are interdigitated with the reference diode, the kick and its dummy mirror each other under the
 tank straps, and the bank is drawn as two mirrored columns with the switches on the axis. The
