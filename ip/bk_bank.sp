@@ -4,8 +4,8 @@
 
 * fixed capacitance
 * about 3.08 pF a side, with the bits 2% above the binary 800 fF, so that the five-bit range holds
-* 433 MHz with a 57 to 63 nH coil at the corners and the crossings with 0.9% to spare at each end:
-* code 0 on 63 nH is lowest with ff devices and wcs passives, code 31 on 57 nH highest with ss
+* 433 MHz with a 57 to 63 nH coil at the corners and the crossings, 0.87% or more to spare at each
+* end: code 0 on 63 nH is lowest with ff devices and wcs passives, code 31 on 57 nH highest with ss
 * devices and bcs passives
 xfixp TP VSS cap_cmim w=45.32u l=45.32u
 xfixn TN VSS cap_cmim w=45.32u l=45.32u
