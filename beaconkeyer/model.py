@@ -7,10 +7,9 @@ import numpy as np
 
 from beaconkeyer import measure, trimsearch
 from beaconkeyer.measure import MeasureError
-from beaconkeyer.spice import ROOT, bench_deck, signoff_files, simulate
+from beaconkeyer.spice import ROOT, STEP_BOUND, bench_deck, signoff_files, simulate
 
 OSDI = ROOT / "build/va/bk_tx.osdi"
-STEP_BOUND = ROOT / "build/va/step_bound.osdi"
 SEQUENCER = ROOT / "build/rtl/bk_seq_cosim.vvp"
 
 # the pattern deck's EN rises between the first two CLK rises, so PAT[0] is keyed at the fourth

@@ -9,6 +9,8 @@ from beaconkeyer.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+# the step bound that decks place on a window node (model/step_bound.va, make va)
+STEP_BOUND = ROOT / "build/va/step_bound.osdi"
 
 # static trim pins and the reference current, as every bench feeds them
 TUNE_AND_REFERENCE = """\

@@ -4,8 +4,8 @@ import math
 
 from beaconkeyer import measure, trim
 from beaconkeyer.measure import MeasureError
-from beaconkeyer.spice import (ROOT, STDCELL, TUNE_AND_REFERENCE, bench_deck, leaf_includes, signoff_files, simulate,
-                               with_code)
+from beaconkeyer.spice import (ROOT, STDCELL, STEP_BOUND, TUNE_AND_REFERENCE, bench_deck, leaf_includes, signoff_files,
+                               simulate, with_code)
 
 # bk_tx alone, for a bench that has no deck of its own
 TRANSMITTER = """\
@@ -33,13 +33,19 @@ rantenna outp outn 74
 
 # the trim bench's key and window
 KEY = "vkeysrc keysrc 0 pulse(0 {vdd} 2n 0.5n 0.5n 1u 2u)"
+# the step is held to 10 ps from 30 ns, before the window, and left to the truncation error up to
+# 1 ns before that, as in the trim bench
 CONTROL = """\
+vsearchwindow searchwindow 0 pwl(0 0 30n 0 30.1n 1)
+.model searchstepmod step_bound step=10p threshold=0.5
+nsearchstep searchwindow 0 searchstepmod
 .save v(outp) v(outn)
 .control
+pre_osdi {step_bound}
 set wr_singlescale
 set wr_vecnames
 option numdgt=7 klu
-tran 10p 50n 33n
+tran 10p 50n 33n 1n
 wrdata code{code}.txt v(outp) v(outn)
 .endc
 """
@@ -64,7 +70,7 @@ def search_deck(text, code):
                     and words[2].lower() in ("d_cosim", "adc_bridge", "dac_bridge", "step_bound"))
         if not dropping:
             lines.append(line)
-    return "\n".join(lines) + "\n" + KEY + "\n" + CONTROL.format(code=code) + ".end\n"
+    return "\n".join(lines) + "\n" + KEY + "\n" + CONTROL.format(code=code, step_bound=STEP_BOUND) + ".end\n"
 
 
 FIRST_CODE = 7

@@ -34,7 +34,14 @@ rantenna outp outn 74
 
 .save v(outp) v(outn)
 
+* the step is held to 10 ps from 30 ns, ahead of the carrier's window, and left to the truncation
+* error up to 1 ns before it
+vstepwindow stepwindow 0 pwl(0 0 30n 0 30.1n 1)
+.model stepmod step_bound step=10p threshold=0.5
+nstep stepwindow 0 stepmod
+
 .control
+pre_osdi $ROOT/build/va/step_bound.osdi
 set wr_singlescale
 set wr_vecnames
 option numdgt=7 klu
@@ -47,7 +54,7 @@ while code < 16
   alter vtune3 dc = high * floor(code / 8)
 
   * from 35 ns on, the carrier is within 0.01% of its value over 50 to 100 ns
-  tran 10p 50n 33n
+  tran 10p 50n 33n 1n
   wrdata code{$&code}.txt v(outp) v(outn)
   let code = code + 1
 end
@@ -65,7 +72,7 @@ foreach coil 60n 57n 63n
       alter vtune2 dc = high * $code / 31
       alter vtune3 dc = high * $code / 31
       alter vcode0 dc = high * $code / 31
-      tran 10p 50n 33n
+      tran 10p 50n 33n 1n
       wrdata coil{$coil}_code{$code}.txt v(outp) v(outn)
     end
   end

@@ -564,7 +564,7 @@ benches are made cheap as follows.
   tt and three at ss_cold and ff_hot, where the successive approximation needed four.
 * The trim bench and the search read the carrier from 35 to 50 ns after a key edge at 2 ns, and
   stop at 50 ns. From 35 ns the carrier is within 0.01% of its value over 50 to 100 ns at all
-  three corners. Their step limit stays at 10 ps (see below).
+  three corners. Their step limit stays at 10 ps where the carrier is read (see below).
 * tx caps its step at 0.5 ns, so the 1.5 us before the first bit and the two 0 slots take few
   steps, and leaves the carrier's step to the truncation error at the trtol of the analog
   benches (``set xtrtol=7``). The cap is half the 1 ns tick of the Icarus shim, which must not be
@@ -809,6 +809,18 @@ and 22.8 minutes on 8 cores, with two power runs outside CI on the same machine 
 faults. With the bank widened for the crossings, the one at 83037ec took 107 CPU minutes (6356 s
 user and 62 s system) and 23.4 minutes, again with two power runs outside CI during its faults;
 there the fault read 22.7%, 47.0% and 5.6%.
+
+The repeat at b7ff43b, which changed only documents and a comment, gave the same figures but took
+120.4 CPU minutes (7153 s user and 74 s system) and 27.1 minutes on another 8-core machine, at
+the limit. Summed from the record times of each run, trim took 1078 s and the searches of burst,
+tx and model (with key_load_slip's) 944 s, both at the 10 ps limit from the start of the run.
+The step is now held to 10 ps only from 30 ns, 5 ns before the carrier's window, through the same
+step bound as burst, and left to the truncation error up to 1 ns before that. The search deck at
+tt and code 7 took 8.7 s of CPU against 13.9 s, and read 433.1457 MHz against 433.1430 MHz.
+trim at its three corners took 637 s of CPU (``signoff sim ... trim --samples 0``) and moved no
+carrier by more than 0.004% (ss_cold, CODE 31 with 63 nH, 371.932 to 371.917 MHz) and no
+``f_err_pct`` by more than 0.0005 points, with the same codes. burst at its three corners printed
+every figure in every digit as before, except ``f_code_mhz``, which moved by 0.001%.
 
 Carrier read at a coarser step
    *Symptom:* the search's carrier at tt, code 7, over 50 to 100 ns, read 432.855 MHz with a

@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -166,9 +167,21 @@ def test_search_and_trim_bench_record_the_window_at_10_ps(deck):
     lines = [line.split() for line in text.splitlines() if line.strip().startswith("tran ")]
     assert len(lines) == (1 if deck == "search" else 2)
     for line in lines:
-        step, stop, start = (seconds(word) for word in line[1:4])
-        assert len(line) == 4 and step <= 10e-12
+        step, stop, start, largest = (seconds(word) for word in line[1:5])
+        assert len(line) == 5 and step <= 10e-12 and largest <= 1e-9
         assert start <= trim.WINDOW[0] < trim.WINDOW[1] <= stop
+
+    # one step bound of 10 ps, on a window that is high from before the record starts to its end
+    statements = [line.split() for line in text.splitlines()]
+    models = [words[1] for words in statements if words[:1] == [".model"] and words[2:3] == ["step_bound"]]
+    assert len(models) == 1 and f".model {models[0]} step_bound step=10p threshold=0.5" in text
+    bounds = [words for words in statements if words and words[0].lower().startswith("n") and words[-1] == models[0]]
+    assert len(bounds) == 1 and "pre_osdi" in text
+    window = re.search(rf"^v\w+ {bounds[0][1]} 0 pwl\(([^)]*)\)\s*$", text, re.M)
+    points = [seconds(word) for word in window[1].split()]
+    times, levels = points[0::2], points[1::2]
+    assert levels[-1] > 0.5 and all(level < 0.5 for level in levels[:-1])
+    assert times[-1] <= min(seconds(line[3]) for line in lines)
 
 
 def test_bench_deck_flattens_names_inside_an_extracted_core(tmp_path, monkeypatch):

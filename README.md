@@ -174,8 +174,8 @@ extracted.
 minutes. The clean-clone run before this buffer took 229. Three changes brought it down without
 dropping a row, corner, sample or fault: the trim search predicts the code from the bank's step law
 and stops once the two codes around 433 MHz are simulated (two or three short runs where it took
-four or five), the search and trim windows end at 50 ns, and tx and the model's compare deck limit
-the step only where a carrier is measured. The analog transients run on the KLU solver, and the
+four or five), the search and trim windows end at 50 ns, and tx, the model's compare deck, burst,
+trim and the search limit the step only where a carrier is measured. The analog transients run on the KLU solver, and the
 pnoise deck stays on Sparse for its .noise. The drawn cells are simulated from their extraction
 with the identical fingers of each device grouped into one instance (scripts/merge_fingers.py, run
 by `make extract`), because Magic writes each of the buffer's 578 fingers as a device and ngspice
