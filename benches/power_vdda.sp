@@ -48,7 +48,8 @@ rantenna outp outn 74
 set wr_singlescale
 set wr_vecnames
 option numdgt=7 klu
-tran 20p 1030n
+* only mean currents are read, so the step is left to the truncation error, up to 1 ns
+tran 20p 1030n 0 1n
 wrdata power_vdda.txt v(key) i(vdda) i(vkeybuf)
 .endc
 

@@ -43,22 +43,33 @@ rantenna outp outn 74
 
 .save v(outp) v(outn)
 
+* the step is held to 20 ps from 45 ns, ahead of the carrier's window, and left to the truncation
+* error up to 1 ns before it
+vstepwindow stepwindow 0 pwl(0 0 45n 0 45.1n 1)
+.model stepmod step_bound step=20p threshold=0.5
+nstep stepwindow 0 stepmod
+
 .control
+pre_osdi $ROOT/build/va/step_bound.osdi
 set wr_singlescale
 set wr_vecnames
 option numdgt=7 klu
 
-tran 10p 100n 0 20p
+tran 10p 100n 0 1n
 wrdata push_1v20.txt v(outp) v(outn)
 
 alterparam vsup=1.08
 reset
-tran 10p 100n 0 20p
+* reset drops the options set above
+option numdgt=7 klu
+tran 10p 100n 0 1n
 wrdata push_1v08.txt v(outp) v(outn)
 
 alterparam vsup=1.32
 reset
-tran 10p 100n 0 20p
+* reset drops the options set above
+option numdgt=7 klu
+tran 10p 100n 0 1n
 wrdata push_1v32.txt v(outp) v(outn)
 .endc
 

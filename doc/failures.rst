@@ -822,6 +822,23 @@ carrier by more than 0.004% (ss_cold, CODE 31 with 63 nH, 371.932 to 371.917 MHz
 ``f_err_pct`` by more than 0.0005 points, with the same codes. burst at its three corners printed
 every figure in every digit as before, except ``f_code_mhz``, which moved by 0.001%.
 
+The clean-clone run at 6b43323, with that change, took 124.6 CPU minutes (7395 s user and 82 s
+system) and 26.5 minutes. Its figures were those of b7ff43b except trim's and the searched carriers,
+which moved as above (trim ``f_step_pct`` at ss_cold 1.244 to 1.245%). The machine's time
+for one run moves with other work on its host: tx took 222 s a run at b7ff43b and 308 s at
+6b43323 with the same deck, and one tx deck at tt took 211 s alone and 273 s beside two other
+runs. Two more benches were made cheaper:
+
+* power_vdda held its 20 ps step over the whole 1030 ns, where only mean currents over whole bits
+  are read. With the step left to the truncation error up to 1 ns, power at tt took 102 s of CPU
+  against 204 s, and read ``p_on_mw`` 7.404 mW against 7.437 mW (0.45% lower) and
+  ``i_off_ua`` 8.778 uA against 8.706 uA (0.8% higher), within the 1% of an output level. The
+  deck runs three times in ``make test`` (power and the two faults that aim at it).
+* push held 20 ps over its 100 ns, and its second and third runs lost the KLU solver at their
+  ``reset``. With 20 ps from 45 ns, 5 ns before its window, and KLU set again after each reset,
+  tt and ss_cold took 89 s of CPU together against 158 s, and ``push_pct`` read 0.00498% and
+  0.0391% against 0.00488% and 0.0388%, with every carrier within 0.003 MHz.
+
 Carrier read at a coarser step
    *Symptom:* the search's carrier at tt, code 7, over 50 to 100 ns, read 432.855 MHz with a
    10 ps step limit, 432.545 MHz with 20 ps, 431.349 MHz with 40 ps and 430.842 MHz with the
