@@ -44,11 +44,18 @@ rantenna outp outn 74
 
 .save v(key) i(vdda) i(vkeybuf)
 
+* the step is held to 20 ps from 10 ns before the rising key to 50 ns after the falling one and left
+* to the truncation error up to 1 ns in the 0 bit, where the tank has rung down. The current after
+* the burst depends on the step held in it, so the burst keeps the 20 ps of the burst bench.
+vstepwindow stepwindow 0 pwl(0 0 10n 0 10.1n 1 570n 1 570.1n 0)
+.model stepmod step_bound step=20p threshold=0.5
+nstep stepwindow 0 stepmod
+
 .control
+pre_osdi $ROOT/build/va/step_bound.osdi
 set wr_singlescale
 set wr_vecnames
 option numdgt=7 klu
-* only mean currents are read, so the step is left to the truncation error, up to 1 ns
 tran 20p 1030n 0 1n
 wrdata power_vdda.txt v(key) i(vdda) i(vkeybuf)
 .endc

@@ -361,6 +361,23 @@ Keyed-off current at ff_hot
    sink's peak current, where ss_cold's margin is already -17 to -21 mV, and a smaller replica sink
    slows hold further (above).
 
+Keyed-off current after a burst follows the step
+   *Symptom:* the power deck at ff_hot, run with different steps while the key is high, read the
+   VDDA current over the 0 bit after the burst as 13.97 uA with 20 ps, 14.67 uA with 10 ps,
+   14.94 uA with 5 ps and 14.95 uA with the step left to the truncation error (up to 1 ns), while
+   the current after the idle read 14.67 uA in each and the keyed-on current moved by 0.3%. With
+   20 ps it rises by 0.37 uA over the 0 bit, with 5 ps it falls by 0.15 uA, and with 10 ps it is
+   flat at the idle level.
+   *Cause:* not run apart. The step sets the carrier's phase error (burst ``f_mhz`` at ff_hot read
+   433.54 MHz with 20 ps and 433.85 MHz with 10 ps, a third of a cycle over the 500 ns bit), and
+   the state that the ties close onto at key-off depends on where in the cycle the key falls
+   (see "Hold off the burst's source level"), so the reading after a burst is one sample of a
+   figure that moves by about 7% at ff_hot with that phase. burst ``hold_error_mv`` at ff_hot read
+   24.9 mV with 10 ps against 23.7 mV with 20 ps.
+   *Fix:* none in the circuit. The power deck keeps the 20 ps step of the burst bench while the key
+   is high, so its figures are those of earlier runs. A reading over several key-fall phases was
+   not run. The i_off aim at ff_hot is missed either way, by the reading after the idle.
+
 Divider
 -------
 
@@ -829,11 +846,15 @@ for one run moves with other work on its host: tx took 222 s a run at b7ff43b an
 6b43323 with the same deck, and one tx deck at tt took 211 s alone and 273 s beside two other
 runs. Two more benches were made cheaper:
 
-* power_vdda held its 20 ps step over the whole 1030 ns, where only mean currents over whole bits
-  are read. With the step left to the truncation error up to 1 ns, power at tt took 102 s of CPU
-  against 204 s, and read ``p_on_mw`` 7.404 mW against 7.437 mW (0.45% lower) and
-  ``i_off_ua`` 8.778 uA against 8.706 uA (0.8% higher), within the 1% of an output level. The
-  deck runs three times in ``make test`` (power and the two faults that aim at it).
+* power_vdda held its 20 ps step over the whole 1030 ns, where mean currents over whole bits are
+  read. It now holds 20 ps from 10 ns before the rising key to 50 ns after the falling one, as
+  burst does, and leaves the step to the truncation error up to 1 ns in the 0 bit. At the three
+  corners every figure is the same in every digit as before (``p_on_mw`` 7.4373, 5.7957 and
+  8.8322 mW, ``i_off_burst_ua`` 8.7057, 7.0107 and 15.792 uA), and the three corners took 391 s
+  of CPU together. The deck runs three times in ``make test`` (power and the two faults that aim
+  at it). The step cannot be left to the truncation error during the burst as well: the VDDA
+  current after the burst follows the step held in it (see "Keyed-off current after a burst
+  follows the step").
 * push held 20 ps over its 100 ns, and its second and third runs lost the KLU solver at their
   ``reset``. With 20 ps from 45 ns, 5 ns before its window, and KLU set again after each reset,
   tt and ss_cold took 89 s of CPU together against 158 s, and ``push_pct`` read 0.00498% and
