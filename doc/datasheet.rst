@@ -144,10 +144,10 @@ Results
 -------
 
 Every figure below comes from one run of ``.ci/run`` (``make test``) on a clean clone with an
-empty HOME at commit 83037ec, in 23.4 minutes on 8 cores and 107 CPU minutes; it ended in SIGNOFF
+empty HOME at commit 9e4b957, in 24.3 minutes on 8 cores and 109 CPU minutes; it ended in SIGNOFF
 PASS for all three configurations. The figures marked "outside CI" come from one run of
-``signoff sim signoff/beaconkeyer.toml power --corner ss_cold,ff_hot --samples 0`` at the same
-commit, because the power rows judge tt only. The source column says what was simulated.
+``signoff sim signoff/beaconkeyer.toml power --corner ss_cold,ff_hot --samples 0`` at 83037ec,
+repeated with the benches of 9e4b957 with the same figures, because the power rows judge tt only. The source column says what was simulated.
 "Extracted" means that bk_osc and bk_buf are both simulated as extracted from their layouts
 (capacitance only), while the coil model, the divider, the key buffer and the sequencer are
 schematic transistors with estimated wire loads. The sign-off tool labels those rows "met on the
@@ -181,14 +181,14 @@ disabled divider, finds 8, 4 and 12), and push runs at code 7 as its row asks fo
    * - Largest four-bit step, fine step (trim ``f_step_pct``, ``f_fine_step_pct``)
      -
      - 1.20%, 0.42%
-     - 1.24%, 0.43%
+     - 1.25%, 0.44%
      - 1.16%, 0.40%
      - extracted
    * - Carrier at CODE 0 and 31 with 57 nH (trim)
      -
-     - 480.5, 408.4 MHz
+     - 480.6, 408.4 MHz
      - 462.9, 391.3 MHz
-     - 499.3, 426.9 MHz
+     - 499.4, 426.9 MHz
      - extracted
    * - Carrier at CODE 0 and 31 with 60 nH (trim)
      -
@@ -591,7 +591,7 @@ since the antenna takes the difference.
 The five-bit range is read by the trim bench at CODE 0 and 31 with the corner's coil and with
 it at 57 and 63 nH (60 nH within 5%), since the carrier scales as L^-1/2. spare_high_pct is how
 far CODE 0 lies above 433 MHz on the worst coil, and spare_low_pct how far CODE 31 lies below;
-both stay above 0.6%, more than one fine step (0.40 to 0.43%), at every corner. The least are
+both stay above 0.6%, more than one fine step (0.40 to 0.44%), at every corner. The least are
 ff_hot with 57 nH (426.9 MHz at CODE 31, 1.43% below 433 MHz) and ss_cold with 63 nH (440.1 MHz
 at CODE 0, 1.64% above). At the crossings the least is 0.87% (doc/crossings.rst). The fine bit
 is 0.48 of the four-bit LSB at every corner.

@@ -42,18 +42,18 @@ checked by DRC and LVS, and every transistor row below simulates both as extract
 layouts (capacitance only). The coil model, the divider bk_div, the key buffer and the sequencer
 stay schematic, so signoff names these rows "met on the schematic". Limits are those of the
 specification; the rows marked "own row" are the project's own. Every figure is from one run of
-`.ci/run` (`make test`) on a clean clone with an empty HOME at commit 83037ec, which ended in
+`.ci/run` (`make test`) on a clean clone with an empty HOME at commit 9e4b957, which ended in
 SIGNOFF PASS for signoff/beaconkeyer.toml (33 of 33 rows, 5 of 5 faults), signoff/bk_osc.toml
-and signoff/bk_buf.toml. It took 107 CPU minutes (6356 s user and 62 s system, GNU time) and
-23.4 minutes on 8 cores. burst, tx and model find each corner's own trim code first (7, 3 and
+and signoff/bk_buf.toml. It took 109 CPU minutes (6473 s user and 75 s system, GNU time) and
+24.3 minutes on 8 cores. burst, tx and model find each corner's own trim code first (7, 3 and
 11) and run at it.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | Carrier error after trim, four bits, 60 nH (trim f_err_pct) | at most 1% | 0.10% (code 7) | 0.45% (code 3) | 0.06% (code 11) | extracted |
 | Carrier at TUNE 0 and 15, 60 nH (trim) |  | 468.3, 399.6 MHz | 451.1, 382.9 MHz | 486.6, 417.7 MHz | extracted |
-| Largest four-bit step, fine step (trim f_step_pct, f_fine_step_pct) |  | 1.20%, 0.42% | 1.24%, 0.43% | 1.16%, 0.40% | extracted |
-| Carrier at CODE 0 and 31 with 57 nH (trim) |  | 480.5, 408.4 MHz | 462.9, 391.3 MHz | 499.3, 426.9 MHz | extracted |
+| Largest four-bit step, fine step (trim f_step_pct, f_fine_step_pct) |  | 1.20%, 0.42% | 1.25%, 0.44% | 1.16%, 0.40% | extracted |
+| Carrier at CODE 0 and 31 with 57 nH (trim) |  | 480.6, 408.4 MHz | 462.9, 391.3 MHz | 499.4, 426.9 MHz | extracted |
 | Carrier at CODE 0 and 31 with 63 nH (trim) |  | 456.9, 388.2 MHz | 440.1, 371.9 MHz | 474.8, 405.8 MHz | extracted |
 | CODE 0 above 433 MHz, worst coil (trim spare_high_pct) | at least 0.6% (own row) | 5.52% | 1.64% | 9.65% | extracted |
 | 433 MHz above CODE 31, worst coil (trim spare_low_pct) | at least 0.6% (own row) | 6.02% | 10.66% | 1.43% | extracted |
@@ -104,7 +104,7 @@ and signoff/bk_buf.toml. It took 107 CPU minutes (6356 s user and 62 s system, G
 
 \* The power rows are judged at tt only. The figures marked with a star come from one run of
 `signoff sim signoff/beaconkeyer.toml power --corner ss_cold,ff_hot --samples 0` at 83037ec,
-outside CI. At ff_hot the keyed-off current misses the aim of 10 uA (16.1 uA after an idle,
+outside CI, and its repeat with the benches of 9e4b957 gave the same figures. At ff_hot the keyed-off current misses the aim of 10 uA (16.1 uA after an idle,
 15.8 uA after a burst, VDDD included). An operating point of the schematic buffer on the extracted
 core with the key low at ff_hot, at 585baa0 with the same buffer, puts 11.7 uA in the buffer,
 of which 5.6 uA is the hold replica's sink and 2.5 uA leaks through each off 640 um sink switch,
@@ -186,8 +186,11 @@ CPU minutes at 719c188. The disabled divider then left the decks of single block
 model core, pnoise), and burst limits its step to 20 ps only where the carrier or an edge is read,
 through a Verilog-A step bound driven by a window source, with every printed figure the same at
 tt; the run at 585baa0 took 105 CPU minutes, and the one at 83037ec, with the bank widened for
-the crossings, 107. doc/failures.rst (Bench run time) holds each bench's
-CPU time before and after, and shows that no figure moved by more than its tolerance.
+the crossings, 107. Its repeat at b7ff43b took 120 on another machine, so trim, the search, push
+and power now hold their fine step only around the part of the record that needs it, and the run
+at 9e4b957 took 109. The time of one run moves by up to 40% with other work on the machine's
+host. doc/failures.rst (Bench run time) holds each bench's CPU time before and after, and shows
+that no figure moved by more than its tolerance.
 
 ## Layout
 
