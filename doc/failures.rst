@@ -852,10 +852,10 @@ runs. Two more benches were made cheaper:
   figure is the same in every digit as in the clean-clone run at 6b43323 (``p_on_mw`` 7.4373 mW,
   ``i_off_ua`` 8.7057 uA), and at ss_cold and ff_hot in every digit that the README gives from
   the 20 ps deck at 83037ec (5.80 and 8.83 mW, 7.85 and 16.1 uA after the idle, 7.01 and 15.8 uA
-  after the burst). The three corners took 391 s of CPU together. The deck runs three times in ``make test`` (power and the two faults that aim
-  at it). The step cannot be left to the truncation error during the burst as well: the VDDA
-  current after the burst follows the step held in it (see "Keyed-off current after a burst
-  follows the step").
+  after the burst). The three corners took 391 s of CPU together. The deck runs three times in
+  ``make test`` (power and the two faults that aim at it). The step cannot be left to the
+  truncation error during the burst as well: the VDDA current after the burst follows the step
+  held in it (see "Keyed-off current after a burst follows the step").
 * push held 20 ps over its 100 ns, and its second and third runs lost the KLU solver at their
   ``reset``. With 20 ps from 45 ns, 5 ns before its window, and KLU set again after each reset,
   tt and ss_cold took 89 s of CPU together against 158 s, and ``push_pct`` read 0.00498% and
@@ -863,8 +863,8 @@ runs. Two more benches were made cheaper:
 
 The clean-clone run at 9e4b957, with these three changes, took 109 CPU minutes (6473 s user and
 75 s system) and 24.3 minutes on 8 cores, and ended in SIGNOFF PASS for all three
-configurations. Its figures are those of 6b43323 except push's, which moved as above, and power's are
-those of 6b43323 and 83037ec.
+configurations. Its figures are those of 6b43323 except push's, which moved as above, and
+power's are those of 6b43323 and 83037ec.
 
 Carrier read at a coarser step
    *Symptom:* the search's carrier at tt, code 7, over 50 to 100 ns, read 432.855 MHz with a
