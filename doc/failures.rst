@@ -293,9 +293,9 @@ Output common-mode step under mismatch
    step at tt being the second rising key's (see "Hold off the burst's source level"); at 83037ec,
    with the widened bank, 28.2, 37.1 and 28.9 mV, and 19.8 to 45.7 mV over the ten samples,
    where the worst is the first rising key's after an idle. Between the followers' push and the
-   sinks' pull the step spans about 31 mV at tt and 44 mV at ss_cold, so no hold level suits every corner: a 0.45 um
-   follower gave 23.6 mV at tt but 54.9 mV at ss_cold (hold 28 mV under), and a 0.6 um one
-   31.0 mV at ss_cold but 35.3 mV at tt (hold 15 mV over).
+   sinks' pull the step spans about 31 mV at tt and 44 mV at ss_cold, so no hold level suits
+   every corner: a 0.45 um follower gave 23.6 mV at tt but 54.9 mV at ss_cold (hold 28 mV
+   under), and a 0.6 um one 31.0 mV at ss_cold but 35.3 mV at tt (hold 15 mV over).
 
 Sink pull at key-on
    *Symptom:* at a rising key the sources fell about 40 mV under hold within 2 ns of the sinks
