@@ -50,7 +50,8 @@ Pins
      - input
      - bk_seq
      - Enable. Low clears the sequencer at once and keys the transmitter off. High is released
-       through a two-flop synchroniser.
+       through a two-flop synchroniser. Hold EN low until the supplies are up. The sequencer has
+       no other reset, so with EN high from power-up the pattern starts at an arbitrary bit.
    * - PAT[31:0]
      - input
      - bk_seq
@@ -68,7 +69,9 @@ Pins
      - analog
      - bk_tx
      - Tank nodes of bk_osc, to the off-core 60 nH centre-tapped coil (Q of 10 at 433 MHz),
-       whose tap goes to VDDA. bk_tx holds a lumped model of the coil for simulation.
+       whose tap goes to VDDA. bk_tx holds a lumped model of the coil for simulation. Each tank
+       pin may carry one kit analog pad (sg13g2_IOPadAnalog) beyond the macro. More capacitance
+       there can leave no code within 1% of 433 MHz at ss_cold.
 
 KEY runs from bk_seq to bk_tx inside the macro. bk_tx has four more pins inside the macro, for
 the frequency-locked calibration whose logic is not built yet. Until it is, BUFKEY is tied to KEY,

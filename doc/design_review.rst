@@ -238,6 +238,8 @@ which bears on the buffer's off state.
 A reading of the class-AB buffer as landed, with the key held on for 1 us, off for 0.5 us and on
 again, found its steady state sound and its edges not (R24, R25). A reading of the calibration
 plan against the built core found the bank's range and step short for the board's coil (C3).
+Runs outside the benches, with a kit pad on each tank pin and with EN high from power-up, found two
+conditions of use unstated (U1).
 
 .. list-table::
    :header-rows: 1
@@ -297,3 +299,9 @@ plan against the built core found the bank's range and step short for the board'
        (row carrier_trimmed). At 83037ec: at least 1.64% to spare at the high end (ss_cold, 63
        nH) and 1.43% at the low end (ff_hot, 57 nH), fine step 0.40 to 0.43%; at the crossings
        of ``make crossings``, 0.87% or more (doc/crossings.rst).
+   * - U1
+     - Tank-pin capacitance beyond one kit pad can leave no code within 1% at ss_cold; EN high
+       from power-up starts the pattern at an arbitrary bit.
+     - small
+     - Stated in the datasheet's TP, TN and EN rows.
+     - no bench

@@ -275,7 +275,12 @@ come from the gm/ID tables that gmid/sweep.py generates from kit sweeps at the t
 
 With EN rising between CLK rises e0 and e1, the synchroniser is through at e2 and PAT[0] is keyed
 at e3. Bit k occupies e(3+k) to e(4+k), and the pattern repeats every 32 bits. EN low clears the
-sequencer at once.
+sequencer at once. Hold EN low until the supplies are up. The sequencer has no other reset, so with
+EN high from power-up the pattern starts at an arbitrary bit.
+
+The coil is off the macro and reaches TP and TN through pads. Each tank pin may carry one kit analog
+pad (sg13g2_IOPadAnalog) beyond the macro. More capacitance there can leave no code within 1% of
+433 MHz at ss_cold.
 
 ## Benches
 
