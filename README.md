@@ -189,10 +189,11 @@ tt; the run at 585baa0 took 105 CPU minutes, and the one at 83037ec, with the ba
 the crossings, 107. Its repeat at b7ff43b took 120 on another machine, so trim, the search, push
 and power now hold their fine step only around the part of the record that needs it, and the run
 at 9e4b957 took 109. The time of one run moves by up to 40% with other work on the machine's
-host: two clean-clone runs at aeef7cc, whose benches are those of 9e4b957, took 137 and 142 CPU
-minutes (32 minutes on 8 cores), so the budget is missed on some hosts and tx (about 26 CPU
-minutes) is where the next cut has to come from. doc/failures.rst (Bench run time) holds each
-bench's CPU time before and after, and shows that no figure moved by more than its tolerance.
+host: clean-clone runs at aeef7cc (two) and 4802c39, whose benches are those of 9e4b957, took
+137, 142 and 126 CPU minutes (27 to 32 minutes on 8 cores), so the budget is missed on some hosts
+and tx (about 26 CPU minutes) is where the next cut has to come from. doc/failures.rst (Bench
+run time) holds each bench's CPU time before and after, and shows that no figure moved by more
+than its tolerance.
 
 ## Layout
 
